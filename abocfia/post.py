@@ -1,0 +1,132 @@
+"""Post-processing of the abocfia benches: reads what a deck wrote in its run folder, prints figures.
+
+Usage: python3 -m abocfia.post BENCH [RUN_FOLDER]
+The run folder defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from abocfia import measure
+
+REF_VOLTS = 0.35
+SETTLE_TOLERANCE = 1.5e-3
+FULL_SCALE_OUT = 0.15
+
+
+def nominal_gain():
+    try:
+        g40 = float(os.environ["SIGNOFF_G40"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError("SIGNOFF_G40 is not set to a number") from error
+    if g40 not in (0.0, 1.0):
+        raise measure.MeasureError(f"g40 must be 0 or 1, not {g40}")
+    return 10.0 ** (1 + g40)
+
+
+def ac(folder):
+    freq, response = measure.vector(measure.read_table(os.path.join(folder, "ac.dat")), "v(out)")
+    gain = nominal_gain()
+    figures = {
+        "gain_err_pct": measure.gain_error_pct(freq, response, gain),
+        "bw_khz": measure.bandwidth_hz(freq, response) / 1e3,
+    }
+    unservoed = os.path.join(folder, "ac_noservo.dat")
+    if os.path.exists(unservoed):
+        freq2, response2 = measure.vector(measure.read_table(unservoed), "v(out)")
+        shift = measure.gain_at(freq2, response2, 10.0) / measure.gain_at(freq, response, 10.0) - 1
+        figures["servo_shift_pct"] = abs(shift) * 100.0
+    return figures
+
+
+def cmrr(folder):
+    table = measure.read_table(os.path.join(folder, "cmrr.dat"))
+    excitation, offset = measure.vector(table, "v(vos)")
+    common_mode = excitation / 2.0
+    return {
+        "cmrr_db": measure.cmrr_db(common_mode, offset),
+        "vos_mv": float(np.interp(REF_VOLTS, common_mode, offset)) * 1e3,
+    }
+
+
+def noise(folder):
+    freq, density = measure.vector(measure.read_table(os.path.join(folder, "noise.dat")),
+                                   "inoise_spectrum")
+    return {"en_nv": measure.value_at(freq, np.abs(density), 1e4) * 1e9}
+
+
+def loop(folder):
+    freq, v_drive = measure.vector(measure.read_table(os.path.join(folder, "loop_v.dat")), "v(out)")
+    _, v_load = measure.vector(measure.read_table(os.path.join(folder, "loop_v.dat")), "v(sense)")
+    freq_i, i_probe = measure.vector(measure.read_table(os.path.join(folder, "loop_i.dat")),
+                                     "i(vprobe)")
+    if len(freq_i) != len(freq) or not np.allclose(freq_i, freq):
+        raise measure.MeasureError("the two probe runs have different frequencies")
+    # i(vprobe) flows from sense to out inside the source, so the load current is its negative
+    gain = measure.tian_loop_gain(v_drive, v_load, -i_probe)
+    margin, crossover = measure.phase_margin(freq, gain)
+    return {"pm_deg": margin, "ugf_khz": crossover / 1e3}
+
+
+def startup(folder):
+    table = measure.read_table(os.path.join(folder, "startup.dat"))
+    time, out = measure.vector(table, "v(out)")
+    _, supply = measure.vector(table, "i(vsup)")
+    end = time[-1]
+    final = measure.window_mean(time, out, end - 10e-6, end)
+    return {
+        "settle_us": measure.settle_time(time, out, SETTLE_TOLERANCE, final) * 1e6,
+        # i(vsup) flows into the source's positive node, so the supply current is its negative
+        "idd_ua": -measure.window_mean(time, supply, end - 10e-6, end) * 1e6,
+    }
+
+
+def tran(folder):
+    time, out = measure.vector(measure.read_table(os.path.join(folder, "tran.dat")), "v(out)")
+    fundamental, harmonics = measure.fourier(time, out, 1e3)
+    return {
+        "amp_err_pct": abs(fundamental / FULL_SCALE_OUT - 1.0) * 100.0,
+        "thd_db": measure.thd_db(fundamental, harmonics),
+    }
+
+
+def ssf(folder):
+    table = measure.read_table(os.path.join(folder, "ssf.dat"))
+    time, current_in = measure.vector(table, "i(vm_in)")
+    _, current_fb = measure.vector(table, "i(vm_fb)")
+    return {
+        "os_in_pct": measure.overshoot_pct(time, current_in, 100e-9, 600e-9),
+        "os_fb_pct": measure.overshoot_pct(time, current_fb, 800e-9, 1300e-9),
+    }
+
+
+BENCHES = {"ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup,
+           "tran": tran, "ssf": ssf}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m abocfia.post {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: no run folder and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"post {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

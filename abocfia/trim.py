@@ -1,0 +1,176 @@
+"""Offset trim of one abocfia sample, run by signoff as the command bench `trim`.
+
+The offset is read from the bench servo at the nominal 27 C for codes 15 and 16 in both ranges,
+a code is computed from the straight line through them, its neighbours are checked in the worse
+range, and the chosen code is measured again to show that the mismatch draw held. The drift is then
+read at -40 C and 105 C at that code. Every operating point runs in one ngspice process, so the
+sample keeps one mismatch draw.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+CODES = range(32)
+MID_LOW, MID_HIGH = 15, 16
+RANGES = (1, 0)
+REPEAT_TOLERANCE = 1e-6
+TRIM_TEMP = 27.0
+DRIFT_TEMPS = (-40.0, 105.0)
+MAX_TRIM_POINTS = 10
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def predict(measured, g40, code):
+    low, high = measured[(g40, MID_LOW)], measured[(g40, MID_HIGH)]
+    return low + (code - MID_LOW) * (high - low)
+
+
+def trim(offset):
+    """Choose a trim code. offset(code, g40) returns the input offset in volts at 27 C.
+
+    Returns the chosen code, the worse range at it, the measured offsets by (g40, code), the
+    offset before trim (worse of both ranges) and the offset after trim (worse of both ranges).
+    """
+    measured = {}
+
+    def take(code, g40):
+        value = offset(code, g40)
+        if not math.isfinite(value):
+            raise TrimError(f"offset at code {code}, g40={g40} is not a number")
+        return value
+
+    for g40 in RANGES:
+        for code in (MID_LOW, MID_HIGH):
+            measured[(g40, code)] = take(code, g40)
+    for g40 in RANGES:
+        if measured[(g40, MID_HIGH)] == measured[(g40, MID_LOW)]:
+            raise TrimError(f"codes 15 and 16 give the same offset at g40={g40}: the DAC does not act")
+    raw = max(abs(measured[(g, MID_LOW)] + measured[(g, MID_HIGH)]) / 2 for g in RANGES)
+
+    # code with the least predicted worst-range offset
+    computed = min(CODES, key=lambda c: (max(abs(predict(measured, g, c)) for g in RANGES), c))
+    at_code = {g: take(computed, g) for g in RANGES}
+    worse = max(RANGES, key=lambda g: (abs(at_code[g]), g))
+    other = 1 - worse
+    in_worse = {computed: at_code[worse]}
+    for code in (computed - 1, computed + 1):
+        if code in CODES:
+            in_worse[code] = take(code, worse)
+
+    # other range estimated from its reading at the computed code and its own step
+    step_other = measured[(other, MID_HIGH)] - measured[(other, MID_LOW)]
+
+    def worst(code):
+        return max(abs(in_worse[code]), abs(at_code[other] + (code - computed) * step_other))
+
+    chosen = min(in_worse, key=lambda c: (worst(c), c))
+    repeat = take(chosen, worse)
+    if abs(repeat - in_worse[chosen]) > REPEAT_TOLERANCE:
+        raise TrimError(f"code {chosen} read {in_worse[chosen]:.9g} V and then {repeat:.9g} V: "
+                        "the mismatch draw did not hold")
+    final_other = at_code[other] if chosen == computed else take(chosen, other)
+    after = max(abs(repeat), abs(final_other))
+    return {"code": chosen, "worse_range": worse, "raw": raw, "trimmed": after,
+            "trimmed_by_range": {worse: repeat, other: final_other}}
+
+
+class Ngspice:
+    """One ngspice process in pipe mode, kept for every operating point of a sample."""
+
+    def __init__(self, deck, folder):
+        self.points = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.log = open(os.path.join(folder, "trim.log"), "w")
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        self.process.stdin.write(text + "\necho @@end\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == "@@end":
+                return lines
+            lines.append(line.rstrip())
+        raise TrimError(f"ngspice ended during '{text}'")
+
+    def offset(self, code, g40, temp=TRIM_TEMP):
+        self.command(f"alterparam code={code}")
+        self.command(f"alterparam g40={g40}")
+        self.command("reset")
+        self.command(f"option temp={temp}")
+        answer = self.command("op")
+        if any(re.search(r"error|singular|failed|timestep too small", line, re.I) for line in answer):
+            raise TrimError(f"operating point failed at code {code}, g40={g40}, {temp} C")
+        self.points += 1
+        for line in self.command("print v(vos)"):
+            match = re.match(r"\s*v\(vos\)\s*=\s*(\S+)", line)
+            if match:
+                return float(match.group(1))
+        raise TrimError(f"no v(vos) in the answer at code {code}, g40={g40}, {temp} C")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def write_deck(folder, root):
+    deck = os.path.join(folder, "trim.sp")
+    with open(deck, "w") as handle:
+        handle.write("* abocfia trim sample\n")
+        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
+        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        handle.write(f".include {os.path.join(root, 'ip', 'abocfia.spice')}\n")
+        handle.write(f".include {os.path.join(root, 'benches', 'fixture.sp')}\n")
+        handle.write(f".param vdd={os.environ['SIGNOFF_VDD']}\n")
+        handle.write("Vsup vdd 0 {vdd}\n")
+        handle.write("Vsig_p bp sp 0\n")
+        handle.write("Vsig_n inn bn 0\n")
+        handle.write("xdut vdd 0 inp inn out out ref ibias range trim4 trim3 trim2 trim1 trim0 abocfia\n")
+        handle.write(".end\n")
+    return deck
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("trim: run it as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    spice = Ngspice(write_deck(folder, root), folder)
+    try:
+        result = trim(lambda code, g40: spice.offset(code, g40))
+        if spice.points > MAX_TRIM_POINTS:
+            raise TrimError(f"the trim took {spice.points} operating points")
+        trimmed = result["trimmed_by_range"][result["worse_range"]]
+        drifts = []
+        for temp in DRIFT_TEMPS:
+            moved = spice.offset(result["code"], result["worse_range"], temp) - trimmed
+            drifts.append(abs(moved) / abs(temp - TRIM_TEMP))
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        spice.close()
+    print(f"code = {result['code']}")
+    print(f"vos_raw_mv = {result['raw'] * 1e3:.6g}")
+    print(f"vos_trim_mv = {result['trimmed'] * 1e3:.6g}")
+    print(f"drift_uv_c = {max(drifts) * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+pytestmark = pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
+
+
+def bench_figures(bench, *extra):
+    run = subprocess.run(["signoff", "sim", "signoff/abocfia.toml", bench, "--corner", "tt",
+                          "--samples", "0", *extra], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def test_servo_leaves_the_10hz_gain_alone():
+    text = bench_figures("ac", "--at", "servo_check=1")
+    shifts = [float(value) for value in re.findall(r"servo_shift_pct=([-0-9.e+]+)", text)]
+    assert shifts, text
+    assert max(shifts) <= 0.01
