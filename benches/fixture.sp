@@ -11,10 +11,12 @@ Rtop_n exc bn 1k
 Rbot_n bn 0 1k
 
 * nulling servo, crossover near 0.01 Hz in both ranges
-* v(vos) is the input-referred offset that holds out at ref
-Gservo 0 vos out ref {servo}
-Rservo vos 0 1e4
-Cservo vos 0 {16*gnom}
+* v(vos) is the input-referred offset that holds out at ref. it is clamped to +-50 mV, because
+* an unbounded servo lets the operating point settle with out at a rail and an input far outside
+Gservo 0 servo_int out ref {servo}
+Rservo servo_int 0 1e4
+Cservo servo_int 0 {16*gnom}
+Bclamp vos 0 v = 0.05*tanh(v(servo_int)/0.05)
 Ecorr inp sp vos 0 -1
 
 * bias, reference and load

@@ -3,23 +3,23 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB vnc vn VSS sky130_fd_pr__res_high_po W=0.35 L=144 ; 0.18 V above the diode gate for the sink cascodes
-XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos unit
+XRB vnc vn VSS sky130_fd_pr__res_high_po W=0.35 L=100 ; 100k, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
+XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XRC VDD vr VSS sky130_fd_pr__res_high_po W=0.35 L=136 ; 136k, 0.17 V keeps the top mirror in weak-inversion saturation
 XB3 vc vc vr VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; cascode replica at the cascode current density
-XB4 vc vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA replica sink
+XB4 vc vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA replica sink
 
 * p side
 XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; 20 uA, 4x the diode, weak inversion
 XTP2 sp vc xp VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9 ; top cascode, weak inversion for 0.15 V total
 XM1P cp INP sp sp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
 XM1CP dp VSS cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate at VSS, a copy of M1 leaves M1 about vcm of Vsd
-XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode
-XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 11.25 uA, M1 plus the level shift current
+XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode, r_ds at D sets g_S
+XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 leaves 0.25 V for it under the cascode
 XLP gp IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA through the level shift
-XRLP gp dp VSS sky130_fd_pr__res_high_po W=0.35 L=401 ; 0.5 V up from D to the M2 gate
+XRLP gp dp VSS sky130_fd_pr__res_high_po W=0.35 L=337 ; 0.42 V up from D to the M2 gate, keeps D inside both cascodes at the hot corners
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
-XCDP dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop
+XCDP dp VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; dominant pole of the local loop
 XM2P sp gp IOP VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; weak inversion, low gate voltage above the fold node
 
 * n side
@@ -27,12 +27,12 @@ XTN1 xn IB VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=32
 XTN2 sn vc xn VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9 ; as XTP2
 XM1N cn INN sn sn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1P
 XM1CN dn VSS cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
-XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode
-XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSP
+XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSCP
+XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
 XLN gn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XLP
-XRLN gn dn VSS sky130_fd_pr__res_high_po W=0.35 L=401 ; as XRLP
+XRLN gn dn VSS sky130_fd_pr__res_high_po W=0.35 L=337 ; as XRLP
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
-XCDN dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP
+XCDN dn VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; as XCDP
 XM2N sn gn ION VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; as XM2P
 
 * r_in, 4 strings of 4 units of 5 kohm
