@@ -103,7 +103,50 @@ def ssf(folder):
     }
 
 
-BENCHES = {"ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup,
+def op(folder):
+    table = measure.read_table(os.path.join(folder, "op.dat"))
+    names = {"s_in": "v(xgm_in.sp)", "d_in": "v(xgm_in.dp)", "g2_in": "v(xgm_in.gp)", "f1": "v(f1)",
+             "s_fb": "v(xgm_fb.sp)", "d_fb": "v(xgm_fb.dp)", "g2_fb": "v(xgm_fb.gp)", "f2": "v(f2)",
+             "o": "v(o)", "out": "v(out)"}
+    figures = {name: float(measure.vector(table, vector)[1][0]) for name, vector in names.items()}
+    for block in ("bias", "in", "fb", "sum", "out", "dac", "ctrl"):
+        figures[f"idd_{block}_ua"] = float(measure.vector(table, f"i(vdd_{block})")[1][0]) * 1e6
+    figures["idd_ua"] = -float(measure.vector(table, "i(vsup)")[1][0]) * 1e6
+
+    # conductance at s, with the other follower seen through the degeneration resistor
+    for name, path, resistance in (("gs_in_s", "op_zin.dat", 5e3), ("gs_fb_s", "op_zfb.dat", 500e3)):
+        _, impedance = measure.vector(measure.read_table(os.path.join(folder, path)), name_of_s(path))
+        figures[name] = follower_conductance(abs(impedance[0]), resistance)
+
+    sense, top = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")),
+                                "@m.xgm_fb.xtp2.msky130_fd_pr__pfet_01v8[id]")
+    _, sense = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")), "v(sense)")
+    if len(sense) != 3 or not np.all(top != 0):
+        raise measure.MeasureError("the top-source current was not saved over the sense sweep")
+    order = np.argsort(sense)
+    figures["top_fb_low_na"] = abs(top[order[0]] - top[order[1]]) * 1e9
+    figures["top_fb_high_na"] = abs(top[order[2]] - top[order[1]]) * 1e9
+    figures["sense_low"], figures["sense_high"] = float(sense[order[0]]), float(sense[order[2]])
+    return figures
+
+
+def name_of_s(path):
+    return "v(xgm_in.sp)" if path == "op_zin.dat" else "v(xgm_fb.sp)"
+
+
+def follower_conductance(impedance, resistance):
+    """g_S from the impedance at one S node: g_S in parallel with R in series with the other g_S."""
+    admittance = 1.0 / impedance
+    # solve y = g + 1 / (r + 1 / g) for g by bisection; y is monotonic in g
+    low, high = 0.0, admittance
+    for _ in range(200):
+        middle = (low + high) / 2
+        guess = middle + (1.0 / (resistance + 1.0 / middle) if middle > 0 else 0.0)
+        low, high = (middle, high) if guess < admittance else (low, middle)
+    return (low + high) / 2
+
+
+BENCHES = {"op": op, "ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup,
            "tran": tran, "ssf": ssf}
 
 

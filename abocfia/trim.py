@@ -89,7 +89,6 @@ class Ngspice:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
         self.log = open(os.path.join(folder, "trim.log"), "w")
-        self.command("set num_threads=1")
 
     def command(self, text):
         self.process.stdin.write(text + "\necho @@end\n")
@@ -108,7 +107,8 @@ class Ngspice:
         self.command("reset")
         self.command(f"option temp={temp}")
         answer = self.command("op")
-        if any(re.search(r"error|singular|failed|timestep too small", line, re.I) for line in answer):
+        if any(re.search(r"^error|singular matrix|iteration limit|timestep too small", line, re.I)
+               for line in answer) or not any(line.startswith("No. of Data Rows") for line in answer):
             raise TrimError(f"operating point failed at code {code}, g40={g40}, {temp} C")
         self.points += 1
         for line in self.command("print v(vos)"):
@@ -127,7 +127,17 @@ class Ngspice:
         self.log.close()
 
 
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
 def write_deck(folder, root):
+    # ngspice reads .spiceinit from its working folder; the PDK models need the hsa behaviour
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICE_INIT)
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as handle:
         handle.write("* abocfia trim sample\n")

@@ -11,10 +11,11 @@ Rtop_n exc bn 1k
 Rbot_n bn 0 1k
 
 * nulling servo, crossover near 0.01 Hz in both ranges
+* a dc gain of 100 reads the offset to within 1e-3 of itself in either range; more makes the dc sweeps slow
 * v(vos) is the input-referred offset that holds out at ref. it is clamped to +-50 mV, because
 * an unbounded servo lets the operating point settle with out at a rail and an input far outside
 Gservo 0 servo_int out ref {servo}
-Rservo servo_int 0 1e4
+Rservo servo_int 0 100
 Cservo servo_int 0 {16*gnom}
 Bclamp vos 0 v = 0.05*tanh(v(servo_int)/0.05)
 Ecorr inp sp vos 0 -1

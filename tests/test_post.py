@@ -1,0 +1,43 @@
+import pytest
+
+from abocfia import post
+
+
+@pytest.mark.parametrize("conductance,resistance", [(0.1, 5e3), (0.02, 5e3), (0.1, 500e3)])
+def test_follower_conductance_known_answer(conductance, resistance):
+    admittance = conductance + 1.0 / (resistance + 1.0 / conductance)
+    assert post.follower_conductance(1.0 / admittance, resistance) == pytest.approx(conductance, rel=1e-6)
+
+
+def test_follower_conductance_catches_factor_two():
+    admittance = 0.1 + 1.0 / (5e3 + 10.0)
+    assert post.follower_conductance(1.0 / admittance, 5e3) != pytest.approx(0.05, rel=0.1)
+
+
+def test_missing_results_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_G40", "1")
+    for bench in post.BENCHES:
+        assert post.main(["post", bench, str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_unknown_range_fails(tmp_path, monkeypatch):
+    (tmp_path / "ac.dat").write_text("frequency v(out) v(out)\n1 100 0\n10 100 0\n1e6 1 0\n")
+    monkeypatch.setenv("SIGNOFF_G40", "2")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+    monkeypatch.delenv("SIGNOFF_G40")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+
+
+def test_ac_reads_gain_error_of_a_known_response(tmp_path, monkeypatch, capsys):
+    rows = []
+    for index in range(81):
+        freq = 10 ** (index / 10)
+        response = 99.0 / (1 + 1j * freq / 150e3)
+        rows.append(f"{freq:.9e} {response.real:.9e} {response.imag:.9e}")
+    (tmp_path / "ac.dat").write_text("frequency v(out) v(out)\n" + "\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_G40", "1")
+    assert post.main(["post", "ac", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_err_pct"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["bw_khz"]) == pytest.approx(150.0, rel=0.01)

@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met in simulation, its cause and the fix. Figures are from the schematic
+(no layout exists yet) and name the bench and corner that showed them.
+
+## Follower D-sink flicker noise
+
+The first whole-circuit `noise` run at tt gave 103 nV/rtHz at 10 kHz in the 40 dB range. The per-device
+contributions showed the D sinks of gm_in (nMOS 36/2 um under a cascode) at 67 nV/rtHz each, almost all
+flicker. A current at D reaches M2's source one to one, so it refers to the input like a current at S,
+and through gm_in's own 1/gm of M1 it is weighted about 2.3 times. The sinks were changed to long devices
+(36/20 um, flicker current falling as 1/L^2 in strong inversion) under the same cascode. `noise` then read
+35 nV/rtHz at tt and 40 nV/rtHz at fs_hot.
+
+## Gain error at the hot corners without the sink cascode
+
+An intermediate cut dropped the sink cascode to make room for the long sink. `ac` at ff_hot then gave
+2.1 % gain error in both ranges: the lower output resistance at D cut the follower loop gain, and g_S of
+gm_in fell to about 0.02 S, so 2/(g_S R_in) reached 2 %. The cascode was restored, with its gate 0.15 V
+above the sink diode and the sink at W/L = 1.8 so that both fit below D (0.40 V at fs_hot). `ac` at
+ff_hot then gave 0.21 % and 0.46 %.
+
+## False operating point with the bench servo
+
+At ss_cold and sf_cold every bench with the nulling servo reported the output at the rail and an input
+offset of several volts. The servo had driven the input far outside its range, where the amplifier has a
+second DC solution. The servo output is now clamped to +-50 mV (a tanh law, linear to within 0.1 % at the
+offsets met), and the figure read is the clamped voltage actually applied.
+
+## Phase margin at ff_hot
+
+With the real transconductors in the loop, `loop` gave 45 degrees at ff_hot in the 20 dB range (the summer
+and output stage alone, with ideal transconductors, had 68 degrees). The follower loops of gm_fb add phase
+lag near the 1.2 MHz crossover. Rz was raised from 10 to 25 kohm, which moves the Miller zero into the left
+half plane near 1.7 MHz. `loop` then read 57 degrees at ff_hot and 72 degrees at tt.
+
+## Feedback top source at the top of the output swing (open)
+
+At sf_cold and ss_cold (1.62 V, -40 C) with SENSE at 0.5 V, S of gm_fb sits at about 1.46 V and leaves about
+0.16 V for the cascoded top source, which collapses. The `op` bench reads a 54 nA shift of the top current
+from SENSE = 0.35 to 0.48 V at sf_cold, against 1.4 nA at tt. `tran` in the 40 dB range gives 3.1 to 4.4 %
+amplitude error and -29 dB THD at sf_cold, and 1.7 to 2.6 % at ss_cold. The rows `func` stay pending until
+the top source holds its current at that headroom.
+
+## Summer branch current
+
+A first summer with 30 uA fold sinks and 10 uA cascode branches put F at 0.37 V at fs_hot, drove the F2-side
+cascode into triode at sf_cold and raised its current noise to 4.7 pA/rtHz. The sinks were set to 25 uA
+and the branches to about 5 uA (summer's own test deck with ideal transconductors, all five corners).
+
+## Trim DAC unit width
+
+Unit cells 1 um wide drifted up to 1.4 times against the reference diode across the corners because of the
+narrow-width shift of pfet_01v8. The unit cells and the diode fingers are 4 um wide, which holds the spread
+to about 6 % (trim_dac's own test deck, five corners).
