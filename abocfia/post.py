@@ -119,7 +119,7 @@ def op(folder):
         figures[name] = follower_conductance(abs(impedance[0]), resistance)
 
     sense, top = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")),
-                                "@m.xgm_fb.xtp2.msky130_fd_pr__pfet_01v8[id]")
+                                "@m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]")
     _, sense = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")), "v(sense)")
     if len(sense) != 3 or not np.all(top != 0):
         raise measure.MeasureError("the top-source current was not saved over the sense sweep")

@@ -87,6 +87,9 @@ No limit was eased to close one.
    * - 12
      - gm_fb's top source at SENSE = 0.5 V, sf_cold, 1.62 V has about 0.15 V. A 9 nA change of its 20 uA is
        1.5 % gain error in the 40 dB range, and the ``ac`` bench sits at OUT = REF where it does not show.
+       The case held: the first cut lost 54 nA and gave 4.4 % amplitude error at sf_cold.
      - serious
-     - See the operating-point table in the README for the measured top-source current against SENSE.
-     - ``func`` (amplitude at full scale) at sf_cold; the static gain at both output extremes.
+     - Regulated cascode on the top source of both transconductors, so the mirror keeps a fixed drop while
+       the cascode works near triode.
+     - ``func`` (full-scale amplitude in both ranges) at sf_cold and ss_cold; the ``op`` bench prints the
+       top-current shift from SENSE = 0.35 V to both ends of the output swing.

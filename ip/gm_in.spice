@@ -5,13 +5,16 @@ XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
 XRB vnc vn VSS sky130_fd_pr__res_high_po W=0.35 L=100 ; 100k, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
-XRC VDD vr VSS sky130_fd_pr__res_high_po W=0.35 L=136 ; 136k, 0.17 V keeps the top mirror in weak-inversion saturation
-XB3 vc vc vr VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; cascode replica at the cascode current density
-XB4 vc vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA replica sink
+XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
+XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
 
 * p side
-XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; 20 uA, 4x the diode, weak inversion
-XTP2 sp vc xp VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9 ; top cascode, weak inversion for 0.15 V total
+XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; 19.4 uA at tt after the booster share, weak inversion
+XTP2 sp kp xp VDD sky130_fd_pr__pfet_01v8 W=320 L=1 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; top cascode, narrow for little Cgd at S, since the regulated gate copies it into the top current
+XTP3 ap vx xp VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; common-gate booster, senses xp against vx
+XTP4 kp IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.3 uA booster load, sets the booster current
+XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; booster mirror, strong inversion for low current noise, which reaches S 1:1
+XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverts the booster current onto the cascode gate
 XM1P cp INP sp sp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
 XM1CP dp VSS cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate at VSS, a copy of M1 leaves M1 about vcm of Vsd
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode, r_ds at D sets g_S
@@ -23,8 +26,12 @@ XCDP dp VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; dominant pole of the local lo
 XM2P sp gp IOP VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; weak inversion, low gate voltage above the fold node
 
 * n side
-XTN1 xn IB VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; as XTP1
-XTN2 sn vc xn VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9 ; as XTP2
+XTN1 xn IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; as XTP1
+XTN2 sn kn xn VDD sky130_fd_pr__pfet_01v8 W=320 L=1 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; as XTP2
+XTN3 an vx xn VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XTP3
+XTN4 kn IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as XTP4
+XTN5 an an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP5
+XTN6 kn an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP6
 XM1N cn INN sn sn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1P
 XM1CN dn VSS cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSCP
@@ -56,6 +63,11 @@ XR16 r4c sn VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
 * wire estimates
 Cw_sp sp VSS 30f
 Cw_sn sn VSS 30f
+Cw_kp kp VSS 10f
+Cw_kn kn VSS 10f
+Cw_ap ap VSS 5f
+Cw_an an VSS 5f
+Cw_vx vx VSS 15f
 Cw_dp dp VSS 15f
 Cw_dn dn VSS 15f
 Cw_gp gp VSS 10f

@@ -34,13 +34,17 @@ and output stage alone, with ideal transconductors, had 68 degrees). The followe
 lag near the 1.2 MHz crossover. Rz was raised from 10 to 25 kohm, which moves the Miller zero into the left
 half plane near 1.7 MHz. `loop` then read 57 degrees at ff_hot and 72 degrees at tt.
 
-## Feedback top source at the top of the output swing (open)
+## Feedback top source at the top of the output swing
 
 At sf_cold and ss_cold (1.62 V, -40 C) with SENSE at 0.5 V, S of gm_fb sits at about 1.46 V and leaves about
-0.16 V for the cascoded top source, which collapses. The `op` bench reads a 54 nA shift of the top current
-from SENSE = 0.35 to 0.48 V at sf_cold, against 1.4 nA at tt. `tran` in the 40 dB range gives 3.1 to 4.4 %
-amplitude error and -29 dB THD at sf_cold, and 1.7 to 2.6 % at ss_cold. The rows `func` stay pending until
-the top source holds its current at that headroom.
+0.16 V for the cascoded top source, whose cascode was biased by a fixed 0.17 V drop below VDD. The cascode
+collapsed. The `op` bench read a 54 nA shift of the top current from SENSE = 0.35 to 0.48 V at sf_cold,
+against 1.4 nA at tt, and `tran` in the 40 dB range gave 3.1 to 4.4 % amplitude error and -29 dB THD at
+sf_cold and 1.7 to 2.6 % at ss_cold. The cascode gate is now regulated: a common-gate booster holds the node
+under the cascode at a small drop below VDD (110 mV at -40 C), so the mirror keeps its current while the
+cascode works near triode. The same top source is used in gm_in. `tran` then read 0.19 to 0.39 % and -54 dB
+THD at both cold corners in the 40 dB range. The booster's body had to be tied to VDD: with its body at its
+source the operating point at ss_cold, 40 dB, vcm = 0.2 V was not found and the run started railed.
 
 ## Summer branch current
 
