@@ -6,6 +6,7 @@ The run folder defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -121,12 +122,17 @@ def op(folder):
     sense, top = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")),
                                 "@m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]")
     _, sense = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")), "v(sense)")
+    _, node_s = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")), "v(xgm_fb.sp)")
     if len(sense) != 3 or not np.all(top != 0):
         raise measure.MeasureError("the top-source current was not saved over the sense sweep")
     order = np.argsort(sense)
     figures["top_fb_low_na"] = abs(top[order[0]] - top[order[1]]) * 1e9
     figures["top_fb_high_na"] = abs(top[order[2]] - top[order[1]]) * 1e9
     figures["sense_low"], figures["sense_high"] = float(sense[order[0]]), float(sense[order[2]])
+    # chord output resistance of the top source over the wider half of the swing
+    shifts = [(abs(node_s[order[end]] - node_s[order[1]]), abs(top[order[end]] - top[order[1]]))
+              for end in (0, 2)]
+    figures["rs_fb_mohm"] = min(volts / max(amps, 1e-15) for volts, amps in shifts) / 1e6
     return figures
 
 
@@ -146,7 +152,42 @@ def follower_conductance(impedance, resistance):
     return (low + high) / 2
 
 
-BENCHES = {"op": op, "ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup,
+NOISE_GROUPS = [
+    (r"xgm_in\.xs[pn]\b", "gm_in_sinks"), (r"xgm_in\.xm1[pn]\b", "gm_in_m1"),
+    (r"xgm_in\.(xt[pn]\d|xb)", "gm_in_top"), (r"xgm_in\.(xl[pn]\b|xrl)", "gm_in_shift"),
+    (r"xgm_in\.xr\d", "r_in"), (r"xgm_in\.", "gm_in_other"),
+    (r"xgm_fb\.xs[pn]\b", "gm_fb_sinks"), (r"xgm_fb\.(xt[pn]\d|xb)", "gm_fb_top"),
+    (r"xgm_fb\.xr\d", "r_fb"), (r"xgm_fb\.", "gm_fb_other"),
+    (r"xsummer\.", "summer"), (r"xtrim\.", "trim_dac"), (r"xoutstage\.", "outstage"),
+    (r"xbias\.", "bias"), (r"rtop|rbot", "bridge"), (r".", "bench_other"),
+]
+
+
+def noise_devices(folder):
+    """Input-referred contributions at 10 kHz, 40 dB range, grouped by block and role."""
+    squares = dict.fromkeys([group for _, group in NOISE_GROUPS], 0.0)
+    try:
+        lines = open(os.path.join(folder, "noise_devices.txt")).read().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the device noise: {error}") from error
+    for line in lines:
+        match = re.match(r"\s*onoise[._](\S+)\s*=\s*(\S+)", line)
+        if not match or match.group(1).startswith("spectrum") or "total" in match.group(1):
+            continue
+        name = match.group(1)
+        # a device's total is listed beside its parts; keep the total only
+        if re.search(r"(_1overf|_thermal|\.id|\.1overf|\.rg|\.rs|\.rd)$", name):
+            continue
+        value = float(match.group(2)) / 100.0
+        squares[next(group for pattern, group in NOISE_GROUPS if re.search(pattern, name))] += value ** 2
+    figures = {f"en_{group}_nv": math.sqrt(total) * 1e9 for group, total in squares.items()}
+    figures["en_sum_nv"] = math.sqrt(sum(squares.values())) * 1e9
+    if figures["en_sum_nv"] <= 0:
+        raise measure.MeasureError("no device noise was read")
+    return figures
+
+
+BENCHES = {"noise_devices": noise_devices, "op": op, "ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup,
            "tran": tran, "ssf": ssf}
 
 

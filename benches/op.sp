@@ -45,8 +45,8 @@ wrdata op_zfb.dat v(xgm_fb.sp)
 
 * feedback top source against sense over the output swing, 40 dB range, read at the mirror
 * because the cascode above it works near triode there
-save v(sense) @m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]
+save v(sense) v(xgm_fb.sp) @m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]
 dc Vsig_p -1.5m 1.5m 1.5m
-wrdata op_top.dat v(sense) @m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]
+wrdata op_top.dat v(sense) v(xgm_fb.sp) @m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]
 .endc
 .end

@@ -41,3 +41,24 @@ def test_ac_reads_gain_error_of_a_known_response(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_err_pct"]) == pytest.approx(1.0, abs=0.01)
     assert float(printed["bw_khz"]) == pytest.approx(150.0, rel=0.01)
+
+
+def test_noise_devices_groups_and_skips_parts(tmp_path, capsys):
+    (tmp_path / "noise_devices.txt").write_text(
+        "frequency = 1.0e+04\n"
+        "onoise_spectrum = 9.9e-06\n"
+        "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8 = 3.0e-06\n"
+        "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8.1overf = 2.9e-06\n"
+        "onoise.m.xdut.xgm_in.xsn.msky130_fd_pr__nfet_01v8 = 4.0e-06\n"
+        "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n"
+        "onoise_r.xdut.xgm_in.xr1.rbody_thermal = 1.0e-06\n")
+    assert post.main(["post", "noise_devices", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["en_gm_in_sinks_nv"]) == pytest.approx(50.0, rel=1e-6)
+    assert float(printed["en_r_in_nv"]) == pytest.approx(10.0, rel=1e-6)
+    assert float(printed["en_sum_nv"]) == pytest.approx((50.0 ** 2 + 10.0 ** 2) ** 0.5, rel=1e-6)
+
+
+def test_noise_devices_empty_fails(tmp_path):
+    (tmp_path / "noise_devices.txt").write_text("frequency = 1.0e+04\n")
+    assert post.main(["post", "noise_devices", str(tmp_path)]) == 1
