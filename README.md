@@ -58,7 +58,8 @@ asks for it, over 20 fixed-seed mismatch samples at each corner.
 The table is printed by `python3 -m abocfia.results_table` from the run's
 `build/signoff/abocfia/spec/values.csv`. Every binding row is met on the schematic at every corner.
 The narrowest margins are `bw_40db` at fs_hot (resistors and capacitors high) and `pm_20db` at ff_hot.
-The follower conductance g_S is 0.03 to 0.13 S over the corners, below the 0.13 S first planned,
+The follower conductance g_S in the `op` runs at vcm = 0.35 V is 0.027 S at ff_hot to 0.135 S at ss_cold,
+below the 0.13 S first planned at most corners,
 but the gain-error rows hold with the measured values.
 
 The binding rows are meant for extracted transconductors. They stay open in `signoff/pending` until
