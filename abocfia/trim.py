@@ -1,11 +1,4 @@
-"""Offset trim of one abocfia sample, run by signoff as the command bench `trim`.
-
-The offset is read from the bench servo at the nominal 27 C for codes 15 and 16 in both ranges,
-a code is computed from the straight line through them, its neighbours are checked in the worse
-range, and the chosen code is measured again to show that the mismatch draw held. The drift is then
-read at -40 C and 105 C at that code. Every operating point runs in one ngspice process, so the
-sample keeps one mismatch draw.
-"""
+"""Offset trim of one abocfia sample, run by signoff as the command bench `trim`."""
 
 import math
 import os

@@ -12,7 +12,7 @@ trim pins.
 ```
  IBIAS (5 uA) ──► bias ──► 5 uA to each block's own pMOS diode
 
- INP, INN ───► gm_in ──── IOP ──► F1 ┐                 Cc 4 pF + Rz 25 kohm
+ INP, INN ───► gm_in ──── IOP ──► F1 ┐                 Cc 3.7 pF + Rz 30 kohm
                      └─── ION ──► F2 │                 ┌──────────────┐
                                      ├── summer ── O ──┴─► outstage ──┴──► OUT (10 pF)
  SENSE, REF ─► gm_fb ──── ION ──► F1 │      ▲
@@ -92,6 +92,22 @@ Supply current by block at tt, same run (the bias block draws only its 5 uA refe
 | ctrl | 0.00 |
 | bias (IBIAS) | 5.00 |
 | total from VDD | 164.1 |
+
+## Crossings
+
+The shortest whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`, `cmrr`) were run once
+without mismatch, outside CI, at crossings of the ranges that the locked corners leave out
+(`signoff sim crossings/abocfia.toml BENCH --corner NAME`, schematic). The first pass found one miss, 97.8 kHz
+of 40 dB bandwidth with ff at 1.98 V and 105 C but resistors and capacitors high. Cc and Rz were changed
+(`doc/failures.md`), and that case and the low-supply fast case are now corners of
+`signoff/abocfia.toml`, so CI holds them. The other four crossings, rerun after the change, met every row:
+
+| crossing | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | cmrr, no mismatch (dB) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, passives low | 190 | 67.4 | 31.3 | 0.37 | 118 |
+| sf, 1.62 V, -40 C, passives high | 112 | 85.5 | 36.7 | 0.43 | 118 |
+| fs, 1.62 V, 105 C, passives low | 182 | 57.7 | 35.4 | 0.79 | 121 |
+| ss, 1.98 V, -40 C, passives high | 113 | 90.1 | 36.3 | 0.42 | 115 |
 
 ## Corner devices
 

@@ -34,6 +34,14 @@ and output stage alone, with ideal transconductors, had 68 degrees). The followe
 lag near the 1.2 MHz crossover. Rz was raised from 10 to 25 kohm, which moves the Miller zero into the left
 half plane near 1.7 MHz. `loop` then read 57 degrees at ff_hot and 72 degrees at tt.
 
+## 40 dB bandwidth at a crossing corner
+
+The crossing runs outside the locked corners (`crossings/abocfia.toml`) found one miss: with ff at 1.98 V and
+105 C but resistors and capacitors high, `ac` gave 97.8 kHz in the 40 dB range, because R_fb and Cc were both
+at their high end. Cc was cut from 4 to 3.7 pF, and Rz raised to 30 kohm to win back the phase margin that
+this costs. The case then read 103 kHz, ff_hot 57.7 degrees and the low-supply crossing (ff, 1.62 V, 105 C,
+passives low) 55.9 degrees. Both crossings are now corners of `signoff/abocfia.toml`.
+
 ## Feedback top source at the top of the output swing
 
 At sf_cold and ss_cold (1.62 V, -40 C) with SENSE at 0.5 V, S of gm_fb sits at about 1.46 V and leaves about
