@@ -31,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 trim: build
-	signoff sim signoff/abocfia.toml trim --corner tt --samples 1
+	signoff sim signoff/abocfia.toml trim --corner tt --samples 2
 
 vgs:
 	$(PYTHON) -m abocfia.vgs_corners

@@ -1,4 +1,4 @@
-"""Runs each bench once at the typical corner, without mismatch, and prints the rows it decides."""
+"""Runs each bench once at the typical corner, without mismatch, and prints its figures and rows."""
 
 import re
 import subprocess
@@ -6,21 +6,29 @@ import sys
 
 CONFIG = "signoff/abocfia.toml"
 ROW = re.compile(r"^row (\S+), (.*)$")
+FIGURES = re.compile(r"^(\S+) (tt[^:]*): (.*)$")
 
 
 def main(benches):
-    rows, failed = [], []
+    rows, figures, failed = [], [], []
     for bench in benches:
         run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
                              capture_output=True, text=True)
-        found = [ROW.match(line) for line in run.stdout.splitlines()]
-        found = [match for match in found if match]
-        if run.returncode or not found:
+        lines = run.stdout.splitlines()
+        found = [match for match in map(FIGURES.match, lines) if match and match.group(1) == bench]
+        # a run that printed no figure, or an error instead of figures, did not run
+        if run.returncode or not found or any("=" not in match.group(3) for match in found):
             failed.append(bench)
             print(f"{bench}: signoff sim failed\n{run.stdout[-1500:]}{run.stderr[-1500:]}", file=sys.stderr)
-        rows += [(bench, match.group(1), match.group(2)) for match in found]
+        figures += [(bench, match.group(2), match.group(3)) for match in found]
+        rows += [(bench, match.group(1), match.group(2)) for match in map(ROW.match, lines) if match]
 
-    print("| bench | row | result at tt, schematic, no mismatch |")
+    print("| bench | run | figures at tt, schematic, no mismatch |")
+    print("|---|---|---|")
+    for bench, where, text in figures:
+        print(f"| {bench} | {where} | {text} |")
+    print()
+    print("| bench | row | verdict of this run |")
     print("|---|---|---|")
     for bench, name, text in rows:
         print(f"| {bench} | {name} | {text} |")

@@ -72,7 +72,8 @@ No limit was eased to close one.
      - A nulling servo faster than about 0.1 Hz takes part of the 10 Hz gain.
      - moderate
      - Servo crossover at or below 0.01 Hz in both ranges.
-     - ``tests/test_benches.py``: ``ac`` at tt with and without the servo agrees within 0.01 %.
+     - ``tests/test_benches.py``: ``ac`` at tt with the servo and with the servo cut and its correction
+       frozen agrees within 0.01 %.
    * - 10
      - CPU time: five corners, 20 samples, a trim search and the cmrr sweep were estimated at 85 to 195 CPU
        minutes.

@@ -25,30 +25,32 @@ trim pins.
 
 Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire
 loads, simulated in ngspice 45 by `signoff run signoff/abocfia.toml`. The tt column is the nominal run;
-the worst column is the worst over the corners tt, ss_cold, sf_cold, fs_hot and ff_hot and, where the row
-asks for it, over 20 fixed-seed mismatch samples at each corner.
+the worst column is the worst over the locked corners tt, ss_cold, sf_cold, fs_hot and ff_hot, the two
+crossing corners ff_hot_rhigh and ff_hot_lowv where a row names no corners, and, where the row asks for
+it, over 20 fixed-seed mismatch samples at each corner. This run was the `signoff run` inside `.ci/run`
+in a clean clone.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| gain_err_20db | at most 1.5 % | 0.4141 | 0.506 (ff_hot g40=0 sample 5) | met |
-| gain_err_40db | at most 1.5 % | 0.3306 | 0.5675 (ff_hot g40=1 sample 5) | met |
-| bw_20db | at least 100 kHz | 1645 | 1169 (fs_hot g40=0) | met |
-| bw_40db | at least 100 kHz | 135.4 | 101.1 (fs_hot g40=1) | met |
+| gain_err_20db | at most 1.5 % | 0.4141 | 0.5059 (ff_hot g40=0 sample 5) | met |
+| gain_err_40db | at most 1.5 % | 0.3306 | 0.5674 (ff_hot g40=1 sample 5) | met |
+| bw_20db | at least 100 kHz | 1750 | 1184 (ff_hot_rhigh g40=0) | met |
+| bw_40db | at least 100 kHz | 142.7 | 103.1 (ff_hot_rhigh g40=1) | met |
 | cmrr_40db | at least 76 dB | 87.76 | 85.95 (fs_hot g40=1 sample 1) | met |
-| vos_trim | at most 0.3 mV | 0.1212 | 0.1439 (fs_hot temp=27 sample 6) | met |
-| noise_40db | at most 45 nV/√Hz | 35.83 | 40.53 (fs_hot g40=1) | met |
-| pm_20db | at least 50 deg | 71.19 | 55.48 (ff_hot g40=0) | met |
+| vos_trim | at most 0.3 mV | 0.1203 | 0.1467 (fs_hot temp=27 sample 6) | met |
+| noise_40db | at most 45 nV/√Hz | 35.83 | 41.98 (ff_hot_rhigh g40=1) | met |
+| pm_20db | at least 50 deg | 73.13 | 55.92 (ff_hot_lowv g40=0) | met |
 | idd | at most 300 µA | 164.1 | 164.1 (tt) | met |
 | cmrr_40db_goal | at least 90 dB | 87.76 | 85.95 (fs_hot g40=1 sample 1) | missed (stretch) |
-| noise_40db_goal | at most 30 nV/√Hz | 35.83 | 40.53 (fs_hot g40=1) | missed (stretch) |
-| cmrr_20db | reported dB | 87.8 to 125.6 | 85.98 to 125.6 (all corners) | reported (stretch) |
-| vos_raw | reported mV | 0.1344 to 1.736 | 0.04507 to 1.883 (all corners) | reported (stretch) |
-| vos_drift | reported µV/C | 0.1764 to 4.065 | 0.1764 to 4.552 (all corners) | reported (stretch) |
+| noise_40db_goal | at most 30 nV/√Hz | 35.83 | 41.98 (ff_hot_rhigh g40=1) | missed (stretch) |
+| cmrr_20db | reported dB | 87.81 to 125.4 | 85.99 to 125.4 (all corners) | reported (stretch) |
+| vos_raw | reported mV | 0.1344 to 1.736 | 0.04505 to 1.883 (all corners) | reported (stretch) |
+| vos_drift | reported µV/C | 0.1753 to 4.072 | 0.1753 to 4.593 (all corners) | reported (stretch) |
 | func_tt | at most 1.5 % | 0.4664 | 0.4664 (tt g40=0 vcm=0.5) | met |
-| func | at most 1.5 % | 0.4664 | 0.659 (ff_hot g40=1 vcm=0.2) | met |
-| ssf_in_stable | at most 15 % | 0.1401 | 0.2853 (fs_hot) | met |
-| ssf_fb_stable | at most 15 % | 0.01746 | 2.196 (sf_cold g40=1) | met |
-| startup | at most 100 µs | 12.81 | 14.53 (ss_cold) | met |
+| func | at most 1.5 % | 0.4664 | 1.129 (ff_hot_rhigh g40=0 vcm=0.2) | met |
+| ssf_in_stable | at most 15 % | 0.1401 | 0.3332 (ff_hot_rhigh) | met |
+| ssf_fb_stable | at most 15 % | 0.01745 | 2.226 (sf_cold g40=1) | met |
+| startup | at most 100 µs | 12.74 | 14.64 (ss_cold) | met |
 | model_agree | at most 4 dB | | | not built, pending |
 | logic_bench | at most 0  | | | not built, pending |
 | logic_setup | at least 0 ns | | | not built, pending |
@@ -57,7 +59,7 @@ asks for it, over 20 fixed-seed mismatch samples at each corner.
 
 The table is printed by `python3 -m abocfia.results_table` from the run's
 `build/signoff/abocfia/spec/values.csv`. Every binding row is met on the schematic at every corner.
-The narrowest margins are `bw_40db` at fs_hot (resistors and capacitors high) and `pm_20db` at ff_hot.
+The narrowest margins are `bw_40db` with resistors and capacitors high and `pm_20db` at ff_hot.
 The follower conductance g_S in the `op` runs at vcm = 0.35 V is 0.027 S at ff_hot to 0.135 S at ss_cold,
 below the 0.13 S first planned at most corners,
 but the gain-error rows hold with the measured values.
@@ -152,14 +154,14 @@ weighted again by 1/gm of M1 against R_in.
 |---|---|
 | `make` | builds the control netlist and simulates every bench once at tt without mismatch, then prints the rows they decide |
 | `make test` | builds everything, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
-| `make trim` | trims one mismatch sample at tt and prints its code, the offsets before and after trim and the drift |
+| `make trim` | trims two fixed-seed mismatch samples at tt (signoff takes no fewer than two) and prints their codes, the offsets before and after trim and the drift |
 | `make vgs` | prints the corner table above |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
-runs `make test` and prints `signoff/pending`. A whole `signoff run signoff/abocfia.toml` took 17 min 24 s
-of wall time (133 CPU minutes) on 8 cores.
+runs `make test` and prints `signoff/pending`. In a clean clone with an empty HOME, `.ci/run` took 944 s of wall time on 8 cores,
+934 s of it in the `spec` check of `signoff run`.
 
 ## Trim
 
