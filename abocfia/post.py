@@ -115,29 +115,26 @@ def op(folder):
     figures["idd_ua"] = -float(measure.vector(table, "i(vsup)")[1][0]) * 1e6
 
     # conductance at s, with the other follower seen through the degeneration resistor
-    for name, path, resistance in (("gs_in_s", "op_zin.dat", 5e3), ("gs_fb_s", "op_zfb.dat", 500e3)):
-        _, impedance = measure.vector(measure.read_table(os.path.join(folder, path)), name_of_s(path))
+    for name, path, node, resistance in (("gs_in_s", "op_zin.dat", "v(xgm_in.sp)", 5e3),
+                                         ("gs_fb_s", "op_zfb.dat", "v(xgm_fb.sp)", 500e3)):
+        _, impedance = measure.vector(measure.read_table(os.path.join(folder, path)), node)
         figures[name] = follower_conductance(abs(impedance[0]), resistance)
 
-    sense, top = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")),
-                                "@m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]")
-    _, sense = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")), "v(sense)")
-    _, node_s = measure.vector(measure.read_table(os.path.join(folder, "op_top.dat")), "v(xgm_fb.sp)")
+    sweep = measure.read_table(os.path.join(folder, "op_top.dat"))
+    _, top = measure.vector(sweep, "@m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]")
+    _, sense = measure.vector(sweep, "v(sense)")
+    _, node_s = measure.vector(sweep, "v(xgm_fb.sp)")
     if len(sense) != 3 or not np.all(top != 0):
         raise measure.MeasureError("the top-source current was not saved over the sense sweep")
     order = np.argsort(sense)
     figures["top_fb_low_na"] = abs(top[order[0]] - top[order[1]]) * 1e9
     figures["top_fb_high_na"] = abs(top[order[2]] - top[order[1]]) * 1e9
     figures["sense_low"], figures["sense_high"] = float(sense[order[0]]), float(sense[order[2]])
-    # chord output resistance of the top source over the wider half of the swing
+    # chord output resistance of the top source, the lower of the two halves of the swing
     shifts = [(abs(node_s[order[end]] - node_s[order[1]]), abs(top[order[end]] - top[order[1]]))
               for end in (0, 2)]
     figures["rs_fb_mohm"] = min(volts / max(amps, 1e-15) for volts, amps in shifts) / 1e6
     return figures
-
-
-def name_of_s(path):
-    return "v(xgm_in.sp)" if path == "op_zin.dat" else "v(xgm_fb.sp)"
 
 
 def follower_conductance(impedance, resistance):
