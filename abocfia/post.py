@@ -164,7 +164,8 @@ def noise_devices(folder):
     """Input-referred contributions at 10 kHz, 40 dB range, grouped by block and role."""
     squares = dict.fromkeys([group for _, group in NOISE_GROUPS], 0.0)
     try:
-        lines = open(os.path.join(folder, "noise_devices.txt")).read().splitlines()
+        with open(os.path.join(folder, "noise_devices.txt")) as handle:
+            lines = handle.read().splitlines()
     except OSError as error:
         raise measure.MeasureError(f"cannot read the device noise: {error}") from error
     for line in lines:
@@ -184,8 +185,8 @@ def noise_devices(folder):
     return figures
 
 
-BENCHES = {"noise_devices": noise_devices, "op": op, "ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup,
-           "tran": tran, "ssf": ssf}
+BENCHES = {"ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup, "tran": tran,
+           "ssf": ssf, "op": op, "noise_devices": noise_devices}
 
 
 def main(argv):
