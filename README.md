@@ -160,8 +160,8 @@ weighted again by 1/gm of M1 against R_in.
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
-runs `make test` and prints `signoff/pending`. In a clean clone with an empty HOME, `.ci/run` took 944 s of wall time on 8 cores,
-934 s of it in the `spec` check of `signoff run`.
+runs `make test` and prints `signoff/pending`. In two runs in a clean clone with an empty HOME, `.ci/run` took 944 s and 1016 s of wall
+time on 8 cores, 934 s and 1005 s of it in the `spec` check of `signoff run`.
 
 ## Trim
 
