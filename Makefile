@@ -3,11 +3,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac cmrr noise loop ssf startup tran trim
 
-.PHONY: all build results test pytest trim vgs clean
+.PHONY: all build layout results test pytest trim vgs crossings clean
 
 all: results
 
-build: build/ctrl.spice
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CROSSINGS := ss_cold_rlow sf_cold_rhigh fs_hot_rlow ss_cold_highv ff_hot_lowv
+SHORT_BENCHES := ac loop ssf startup noise tran cmrr
+
+build: build/ctrl.spice layout
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# each script writes its cell and the generated devices into build/layout
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null
+	test -s $@
 
 build/ctrl.spice: rtl/ctrl.sv rtl/synth_ctrl.ys
 	mkdir -p build
@@ -32,6 +45,18 @@ pytest:
 
 trim: build
 	signoff sim signoff/abocfia.toml trim --corner tt --samples 2
+
+# crossings of the ranges that the locked corners leave out, one run each, no mismatch
+crossings: build
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT_BENCHES); do \
+	    log=build/crossings/$$corner.$$bench.log; \
+	    signoff sim crossings/abocfia.toml $$bench --corner $$corner --samples 0 >$$log 2>&1 || status=1; \
+	    grep -E "^($$bench|row) " $$log || { echo "$$bench at $$corner printed nothing"; status=1; }; \
+	  done; \
+	done; \
+	exit $$status
 
 vgs:
 	$(PYTHON) -m abocfia.vgs_corners

@@ -3,7 +3,8 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB vnc vn VSS sky130_fd_pr__res_high_po W=0.35 L=100 ; 100k, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
+XRB1 vnc vnm VSS sky130_fd_pr__res_high_po_0p35 L=49.52 ; 100k in two segments, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
+XRB2 vnm vn VSS sky130_fd_pr__res_high_po_0p35 L=49.52 ; second segment
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
@@ -20,9 +21,17 @@ XM1CP dp VSS cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 p
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode, r_ds at D sets g_S
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 leaves 0.25 V for it under the cascode
 XLP gp IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA through the level shift
-XRLP gp dp VSS sky130_fd_pr__res_high_po W=0.35 L=337 ; 0.42 V up from D to the M2 gate, keeps D inside both cascodes at the hot corners
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 336k in eight segments, 0.42 V up from D to the M2 gate, keeps D inside both cascodes at the hot corners
+XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP5 lp4 lp5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP6 lp5 lp6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP7 lp6 lp7 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP8 lp7 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
-XCDP dp VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; dominant pole of the local loop
+XCDP1 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop, two plates inside the 30 um limit
+XCDP2 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second plate
 XM2P sp gp IOP VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; weak inversion, low gate voltage above the fold node
 
 * n side
@@ -37,9 +46,17 @@ XM1CN dn VSS cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 p
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
 XLN gn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XLP
-XRLN gn dn VSS sky130_fd_pr__res_high_po W=0.35 L=337 ; as XRLP
+XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP1
+XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP2
+XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP3
+XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP4
+XRLN5 ln4 ln5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP5
+XRLN6 ln5 ln6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP6
+XRLN7 ln6 ln7 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP7
+XRLN8 ln7 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP8
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
-XCDN dn VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; as XCDP
+XCDN1 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP1
+XCDN2 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP2
 XM2N sn gn ION VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; as XM2P
 
 * range switches, kelvin: force and sense meet only at the resistor
@@ -54,106 +71,106 @@ XKN20 ssn G40 tn ssn sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 
 
 * r_fb, 100 units of 5 kohm in series, the middle 10 units between the taps
 * the XR lines below are typed by ip/rfb_string.py
-XR1 ep r1 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR2 r1 r2 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR3 r2 r3 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR4 r3 r4 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR5 r4 r5 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR6 r5 r6 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR7 r6 r7 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR8 r7 r8 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR9 r8 r9 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR10 r9 r10 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR11 r10 r11 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR12 r11 r12 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR13 r12 r13 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR14 r13 r14 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR15 r14 r15 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR16 r15 r16 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR17 r16 r17 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR18 r17 r18 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR19 r18 r19 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR20 r19 r20 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR21 r20 r21 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR22 r21 r22 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR23 r22 r23 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR24 r23 r24 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR25 r24 r25 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR26 r25 r26 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR27 r26 r27 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR28 r27 r28 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR29 r28 r29 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR30 r29 r30 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR31 r30 r31 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR32 r31 r32 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR33 r32 r33 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR34 r33 r34 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR35 r34 r35 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR36 r35 r36 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR37 r36 r37 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR38 r37 r38 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR39 r38 r39 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR40 r39 r40 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR41 r40 r41 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR42 r41 r42 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR43 r42 r43 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR44 r43 r44 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR45 r44 tp VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR46 tp r45 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR47 r45 r46 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR48 r46 r47 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR49 r47 r48 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR50 r48 r49 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR51 r49 r50 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR52 r50 r51 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR53 r51 r52 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR54 r52 r53 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR55 r53 tn VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR56 tn r54 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR57 r54 r55 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR58 r55 r56 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR59 r56 r57 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR60 r57 r58 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR61 r58 r59 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR62 r59 r60 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR63 r60 r61 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR64 r61 r62 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR65 r62 r63 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR66 r63 r64 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR67 r64 r65 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR68 r65 r66 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR69 r66 r67 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR70 r67 r68 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR71 r68 r69 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR72 r69 r70 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR73 r70 r71 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR74 r71 r72 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR75 r72 r73 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR76 r73 r74 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR77 r74 r75 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR78 r75 r76 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR79 r76 r77 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR80 r77 r78 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR81 r78 r79 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR82 r79 r80 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR83 r80 r81 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR84 r81 r82 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR85 r82 r83 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR86 r83 r84 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR87 r84 r85 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR88 r85 r86 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR89 r86 r87 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR90 r87 r88 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR91 r88 r89 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR92 r89 r90 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR93 r90 r91 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR94 r91 r92 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR95 r92 r93 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR96 r93 r94 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR97 r94 r95 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR98 r95 r96 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR99 r96 r97 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR100 r97 en VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
+XR1 ep r1 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR2 r1 r2 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR3 r2 r3 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR4 r3 r4 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR5 r4 r5 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR6 r5 r6 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR7 r6 r7 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR8 r7 r8 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR9 r8 r9 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR10 r9 r10 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR11 r10 r11 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR12 r11 r12 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR13 r12 r13 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR14 r13 r14 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR15 r14 r15 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR16 r15 r16 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR17 r16 r17 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR18 r17 r18 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR19 r18 r19 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR20 r19 r20 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR21 r20 r21 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR22 r21 r22 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR23 r22 r23 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR24 r23 r24 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR25 r24 r25 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR26 r25 r26 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR27 r26 r27 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR28 r27 r28 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR29 r28 r29 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR30 r29 r30 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR31 r30 r31 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR32 r31 r32 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR33 r32 r33 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR34 r33 r34 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR35 r34 r35 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR36 r35 r36 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR37 r36 r37 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR38 r37 r38 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR39 r38 r39 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR40 r39 r40 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR41 r40 r41 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR42 r41 r42 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR43 r42 r43 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR44 r43 r44 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR45 r44 tp VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR46 tp r45 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR47 r45 r46 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR48 r46 r47 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR49 r47 r48 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR50 r48 r49 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR51 r49 r50 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR52 r50 r51 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR53 r51 r52 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR54 r52 r53 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR55 r53 tn VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR56 tn r54 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR57 r54 r55 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR58 r55 r56 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR59 r56 r57 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR60 r57 r58 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR61 r58 r59 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR62 r59 r60 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR63 r60 r61 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR64 r61 r62 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR65 r62 r63 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR66 r63 r64 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR67 r64 r65 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR68 r65 r66 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR69 r66 r67 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR70 r67 r68 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR71 r68 r69 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR72 r69 r70 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR73 r70 r71 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR74 r71 r72 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR75 r72 r73 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR76 r73 r74 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR77 r74 r75 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR78 r75 r76 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR79 r76 r77 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR80 r77 r78 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR81 r78 r79 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR82 r79 r80 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR83 r80 r81 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR84 r81 r82 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR85 r82 r83 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR86 r83 r84 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR87 r84 r85 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR88 r85 r86 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR89 r86 r87 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR90 r87 r88 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR91 r88 r89 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR92 r89 r90 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR93 r90 r91 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR94 r91 r92 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR95 r92 r93 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR96 r93 r94 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR97 r94 r95 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR98 r95 r96 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR99 r96 r97 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR100 r97 en VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 
 * wire estimates
 Cw_sp sp VSS 30f

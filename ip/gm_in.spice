@@ -3,7 +3,8 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB vnc vn VSS sky130_fd_pr__res_high_po W=0.35 L=100 ; 100k, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
+XRB1 vnc vnm VSS sky130_fd_pr__res_high_po_0p35 L=49.52 ; 100k in two segments, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
+XRB2 vnm vn VSS sky130_fd_pr__res_high_po_0p35 L=49.52 ; second segment
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
@@ -20,9 +21,17 @@ XM1CP dp VSS cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 p
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode, r_ds at D sets g_S
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 leaves 0.25 V for it under the cascode
 XLP gp IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA through the level shift
-XRLP gp dp VSS sky130_fd_pr__res_high_po W=0.35 L=337 ; 0.42 V up from D to the M2 gate, keeps D inside both cascodes at the hot corners
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 336k in eight segments, 0.42 V up from D to the M2 gate, keeps D inside both cascodes at the hot corners
+XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP5 lp4 lp5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP6 lp5 lp6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP7 lp6 lp7 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP8 lp7 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
-XCDP dp VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; dominant pole of the local loop
+XCDP1 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop, two plates inside the 30 um limit
+XCDP2 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second plate
 XM2P sp gp IOP VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; weak inversion, low gate voltage above the fold node
 
 * n side
@@ -37,28 +46,36 @@ XM1CN dn VSS cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 p
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
 XLN gn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XLP
-XRLN gn dn VSS sky130_fd_pr__res_high_po W=0.35 L=337 ; as XRLP
+XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP1
+XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP2
+XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP3
+XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP4
+XRLN5 ln4 ln5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP5
+XRLN6 ln5 ln6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP6
+XRLN7 ln6 ln7 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP7
+XRLN8 ln7 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP8
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
-XCDN dn VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; as XCDP
+XCDN1 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP1
+XCDN2 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP2
 XM2N sn gn ION VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 ; as XM2P
 
 * r_in, 4 strings of 4 units of 5 kohm
-XR1 sp r1a VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR2 r1a r1b VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR3 r1b r1c VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR4 r1c sn VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR5 sp r2a VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR6 r2a r2b VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR7 r2b r2c VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR8 r2c sn VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR9 sp r3a VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR10 r3a r3b VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR11 r3b r3c VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR12 r3c sn VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR13 sp r4a VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR14 r4a r4b VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR15 r4b r4c VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
-XR16 r4c sn VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k
+XR1 sp r1a VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR2 r1a r1b VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR3 r1b r1c VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR4 r1c sn VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR5 sp r2a VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR6 r2a r2b VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR7 r2b r2c VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR8 r2c sn VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR9 sp r3a VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR10 r3a r3b VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR11 r3b r3c VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR12 r3c sn VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR13 sp r4a VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR14 r4a r4b VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR15 r4b r4c VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
+XR16 r4c sn VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 
 * wire estimates
 Cw_sp sp VSS 30f

@@ -14,12 +14,12 @@ XMLD OUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=1 nf=11 ad=6.96 as=6.96 pd=51
 * lifts the phase at the 20 dB crossover, which the follower loops of gm_fb otherwise pull below 50
 * degrees at ff_hot. Cc is 3.7 pF and not 4 pF to keep 100 kHz in the 40 dB range with R_fb and Cc
 * both high (ff, 1.98 V, 105 C, resistors and capacitors high).
-XRZ O Z1 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; nulling resistor, 30k in six units
-XRZ2 Z1 Z2 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; second unit
-XRZ3 Z2 Z3 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; third unit
-XRZ4 Z3 Z4 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; fourth unit
-XRZ5 Z4 Z5 VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; fifth unit
-XRZ6 Z5 Z VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; sixth unit
+XRZ O Z1 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; nulling resistor, 30k in six units
+XRZ2 Z1 Z2 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; second unit
+XRZ3 Z2 Z3 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; third unit
+XRZ4 Z3 Z4 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; fourth unit
+XRZ5 Z4 Z5 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; fifth unit
+XRZ6 Z5 Z VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; sixth unit
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 W=43 L=43 ; 3.7 pF, bottom plate on the driven OUT
 
 * wire estimates

@@ -17,4 +17,4 @@ def node(index):
 
 
 for unit in range(1, UNITS + 1):
-    print(f"XR{unit} {node(unit - 1)} {node(unit)} VSS sky130_fd_pr__res_high_po W=2 L=29.6 ; unit 5k")
+    print(f"XR{unit} {node(unit - 1)} {node(unit)} VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k")
