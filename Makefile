@@ -16,11 +16,12 @@ build: build/ctrl.spice layout
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-# each script writes its cell and the generated devices into build/layout
+# each script runs in a folder of its own and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null
-	test -s $@
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl </dev/null
+	mv build/layout/$*/$*.gds $@
 
 build/ctrl.spice: rtl/ctrl.sv rtl/synth_ctrl.ys
 	mkdir -p build
