@@ -69,6 +69,19 @@ def gain_error_pct(freq, response, nominal, f0=10.0):
     return abs(gain_at(freq, response, f0) / nominal - 1.0) * 100.0
 
 
+def endpoint_gain_error_pct(points, nominal):
+    """Gain error of the straight line through two DC points (output, differential input), in percent.
+
+    The sign of the gain is not judged, since the benches drive the inputs in either polarity.
+    """
+    if nominal <= 0:
+        raise MeasureError("nominal gain must be positive")
+    (out_a, in_a), (out_b, in_b) = points
+    if in_a == in_b:
+        raise MeasureError("the two end points have the same input")
+    return abs(abs((out_a - out_b) / (in_a - in_b)) / nominal - 1.0) * 100.0
+
+
 def bandwidth_hz(freq, response, f_ref=10.0):
     """First frequency above f_ref where the gain falls 3 dB below its value at f_ref."""
     magnitude = np.abs(response)
@@ -83,19 +96,38 @@ def bandwidth_hz(freq, response, f_ref=10.0):
     raise MeasureError("the gain never falls 3 dB inside the sweep")
 
 
-def cmrr_db(common_mode, offset):
-    """DC CMRR from an offset swept over the common-mode range: span of vcm over span of offset."""
+def cmrr_db(common_mode, offset, window=0.1):
+    """DC CMRR from an offset swept over the common-mode range, in dB.
+
+    The least of the whole span and of every window of the given width: swing of the common mode
+    over the spread of the offset in each. A window that falls outside the sweep is not taken.
+    """
     common_mode = np.asarray(common_mode, dtype=float)
     offset = np.asarray(offset, dtype=float)
     if len(common_mode) < 2 or len(common_mode) != len(offset):
         raise MeasureError("common-mode sweep and offsets do not pair up")
-    swing = common_mode.max() - common_mode.min()
-    spread = offset.max() - offset.min()
-    if swing <= 0:
-        raise MeasureError("the common mode was not swept")
-    if spread <= 0:
+    order = np.argsort(common_mode)
+    common_mode, offset = common_mode[order], offset[order]
+    tolerance = 1e-6
+    if common_mode[-1] - common_mode[0] < window - tolerance:
+        raise MeasureError("the sweep is narrower than one window")
+
+    spans = [(0, len(common_mode) - 1)]
+    for start in range(len(common_mode)):
+        inside = np.nonzero(common_mode <= common_mode[start] + window + tolerance)[0]
+        stop = inside[-1]
+        if common_mode[stop] - common_mode[start] >= window - tolerance:
+            spans.append((start, stop))
+
+    least = math.inf
+    for start, stop in spans:
+        swing = common_mode[stop] - common_mode[start]
+        spread = offset[start:stop + 1].max() - offset[start:stop + 1].min()
+        if spread > 0:
+            least = min(least, 20.0 * math.log10(swing / spread))
+    if math.isinf(least):
         raise MeasureError("the offset did not move at all, so the CMRR is undecided")
-    return 20.0 * math.log10(swing / spread)
+    return least
 
 
 def overshoot_pct(time, signal, t_step, t_end):

@@ -28,15 +28,34 @@ def nominal_gain():
     return 10.0 ** (1 + g40)
 
 
+COMMON_MODES = ("0.2", "0.35", "0.5")
+
+
+def dc_point(folder, name):
+    table = measure.read_table(os.path.join(folder, name))
+    out, plus, minus = (float(measure.vector(table, vector)[1][-1]) for vector in ("v(out)", "v(inp)", "v(inn)"))
+    return out, plus - minus
+
+
 def ac(folder):
-    freq, response = measure.vector(measure.read_table(os.path.join(folder, "ac.dat")), "v(out)")
+    """Gain error and bandwidth at each common mode: the 10 Hz gain and the DC end-point gain."""
     gain = nominal_gain()
+    small, full, bandwidth = [], [], []
+    for common in COMMON_MODES:
+        freq, response = measure.vector(measure.read_table(os.path.join(folder, f"ac_{common}.dat")), "v(out)")
+        small.append(measure.gain_error_pct(freq, response, gain))
+        bandwidth.append(measure.bandwidth_hz(freq, response))
+        ends = [dc_point(folder, f"dc_{end}_{common}.dat") for end in ("plus", "minus")]
+        full.append(measure.endpoint_gain_error_pct(ends, gain))
     figures = {
-        "gain_err_pct": measure.gain_error_pct(freq, response, gain),
-        "bw_khz": measure.bandwidth_hz(freq, response) / 1e3,
+        "gain_err_pct": max(small + full),
+        "gain_err_10hz_pct": max(small),
+        "gain_err_fs_pct": max(full),
+        "bw_khz": min(bandwidth) / 1e3,
     }
     unservoed = os.path.join(folder, "ac_noservo.dat")
     if os.path.exists(unservoed):
+        freq, response = measure.vector(measure.read_table(os.path.join(folder, "ac_0.35.dat")), "v(out)")
         freq2, response2 = measure.vector(measure.read_table(unservoed), "v(out)")
         shift = measure.gain_at(freq2, response2, 10.0) / measure.gain_at(freq, response, 10.0) - 1
         figures["servo_shift_pct"] = abs(shift) * 100.0

@@ -2,12 +2,10 @@ import re
 import shutil
 import subprocess
 
-import pytest
-
-pytestmark = pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
-
 
 def bench_figures(bench, *extra):
+    # a missing signoff fails here, since these checks cannot run without it
+    assert shutil.which("signoff"), "signoff is not installed"
     run = subprocess.run(["signoff", "sim", "signoff/abocfia.toml", bench, "--corner", "tt",
                           "--samples", "0", *extra], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -17,5 +15,5 @@ def bench_figures(bench, *extra):
 def test_servo_leaves_the_10hz_gain_alone():
     text = bench_figures("ac", "--at", "servo_check=1")
     shifts = [float(value) for value in re.findall(r"servo_shift_pct=([-0-9.e+]+)", text)]
-    assert shifts, text
+    assert len(shifts) == 2, text
     assert max(shifts) <= 0.01

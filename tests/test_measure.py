@@ -38,6 +38,25 @@ def test_gain_error_high_reads_positive():
     assert measure.gain_error_pct(freq, response, 100.0) == pytest.approx(1.0, abs=0.01)
 
 
+def test_endpoint_gain_error_known_answer():
+    # 10 V/V nominal, 9.9 V/V measured: 1 % low, in either polarity and either order
+    points = [(0.35 + 0.1485, 0.015), (0.35 - 0.1485, -0.015)]
+    assert measure.endpoint_gain_error_pct(points, 10.0) == pytest.approx(1.0, abs=1e-6)
+    assert measure.endpoint_gain_error_pct(points[::-1], 10.0) == pytest.approx(1.0, abs=1e-6)
+    inverted = [(0.35 - 0.1485, 0.015), (0.35 + 0.1485, -0.015)]
+    assert measure.endpoint_gain_error_pct(inverted, 10.0) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_endpoint_gain_error_catches_factor_two():
+    points = [(0.35 + 0.075, 0.015), (0.35 - 0.075, -0.015)]
+    assert measure.endpoint_gain_error_pct(points, 10.0) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_endpoint_gain_same_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_gain_error_pct([(0.4, 0.01), (0.3, 0.01)], 10.0)
+
+
 def test_bandwidth_of_single_pole():
     freq, response = single_pole(100.0, 150e3)
     assert measure.bandwidth_hz(freq, response) == pytest.approx(150e3, rel=0.01)
@@ -63,7 +82,24 @@ def test_cmrr_uses_the_whole_spread():
     common_mode = np.linspace(0.2, 0.5, 13)
     offset = np.zeros(13)
     offset[6] = 60e-6
-    assert measure.cmrr_db(common_mode, offset) == pytest.approx(20 * math.log10(0.3 / 60e-6), abs=0.01)
+    assert measure.cmrr_db(common_mode, offset) == pytest.approx(20 * math.log10(0.1 / 60e-6), abs=0.01)
+
+
+def test_cmrr_window_catches_a_slope_the_span_hides():
+    # offset rises 30 uV to mid range and falls back: the span sees 30 uV over 0.3 V (80 dB),
+    # each 0.1 V window 20 uV over 0.1 V (74 dB)
+    common_mode = np.linspace(0.2, 0.5, 13)
+    offset = 200e-6 * (0.15 - np.abs(common_mode - 0.35))
+    expected = 20 * math.log10(0.1 / 20e-6)
+    assert measure.cmrr_db(common_mode, offset) == pytest.approx(expected, abs=0.01)
+    assert measure.cmrr_db(common_mode[::-1], -offset[::-1]) == pytest.approx(expected, abs=0.01)
+
+
+def test_cmrr_window_at_the_bottom_of_the_range():
+    # all the movement between 0.2 and 0.3 V: 50 uV over the window (66 dB)
+    common_mode = np.linspace(0.2, 0.5, 13)
+    offset = np.where(common_mode < 0.3, 50e-6 * (0.3 - common_mode) / 0.1, 0.0)
+    assert measure.cmrr_db(common_mode, offset) == pytest.approx(20 * math.log10(0.1 / 50e-6), abs=0.01)
 
 
 def test_cmrr_flat_offset_is_undecided():
@@ -71,10 +107,15 @@ def test_cmrr_flat_offset_is_undecided():
         measure.cmrr_db([0.2, 0.35, 0.5], [1e-3, 1e-3, 1e-3])
 
 
+def test_cmrr_sweep_narrower_than_a_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.cmrr_db([0.2, 0.25], [0.0, 1e-6])
+
+
 # overshoot
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_overshoot_of_rlc_zeta_half(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     shutil.copy("tests/cases/rlc_step.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "rlc_step.sp"], cwd=tmp_path, check=True, capture_output=True)
     time, signal = measure.vector(measure.read_table(tmp_path / "rlc_step.dat"), "v(b)")

@@ -21,26 +21,51 @@ def test_missing_results_fail(tmp_path, monkeypatch, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+def write_ac_run(folder, small_gains, poles, full_gains):
+    """One ac run: a single-pole response and two DC end points at each common mode."""
+    for common, gain, pole, full in zip(post.COMMON_MODES, small_gains, poles, full_gains):
+        rows = []
+        for index in range(81):
+            freq = 10 ** (index / 10)
+            response = gain / (1 + 1j * freq / pole)
+            rows.append(f"{freq:.9e} {response.real:.9e} {response.imag:.9e}")
+        (folder / f"ac_{common}.dat").write_text("frequency v(out) v(out)\n" + "\n".join(rows) + "\n")
+        # inverting, as the bench drives it: +0.75 mV at inp and -0.75 mV at inn
+        for end, sign in (("plus", 1), ("minus", -1)):
+            out = 0.35 - sign * full * 1.5e-3
+            (folder / f"dc_{end}_{common}.dat").write_text(
+                "exc v(out) v(inp) v(inn)\n"
+                f"0.4 {out:.9e} {0.2 + sign * 0.75e-3:.9e} {0.2 - sign * 0.75e-3:.9e}\n")
+
+
 def test_unknown_range_fails(tmp_path, monkeypatch):
-    (tmp_path / "ac.dat").write_text("frequency v(out) v(out)\n1 100 0\n10 100 0\n1e6 1 0\n")
+    write_ac_run(tmp_path, (100, 100, 100), (150e3, 150e3, 150e3), (100, 100, 100))
     monkeypatch.setenv("SIGNOFF_G40", "2")
     assert post.main(["post", "ac", str(tmp_path)]) == 1
     monkeypatch.delenv("SIGNOFF_G40")
     assert post.main(["post", "ac", str(tmp_path)]) == 1
 
 
-def test_ac_reads_gain_error_of_a_known_response(tmp_path, monkeypatch, capsys):
-    rows = []
-    for index in range(81):
-        freq = 10 ** (index / 10)
-        response = 99.0 / (1 + 1j * freq / 150e3)
-        rows.append(f"{freq:.9e} {response.real:.9e} {response.imag:.9e}")
-    (tmp_path / "ac.dat").write_text("frequency v(out) v(out)\n" + "\n".join(rows) + "\n")
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_ac_takes_the_worst_common_mode(tmp_path, monkeypatch, capsys, order):
+    small = [(99.0, 99.5, 100.2)[index] for index in order]
+    poles = [(140e3, 150e3, 160e3)[index] for index in order]
+    full = [(101.5, 99.6, 100.0)[index] for index in order]
+    write_ac_run(tmp_path, small, poles, full)
     monkeypatch.setenv("SIGNOFF_G40", "1")
     assert post.main(["post", "ac", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain_err_pct"]) == pytest.approx(1.0, abs=0.01)
-    assert float(printed["bw_khz"]) == pytest.approx(150.0, rel=0.01)
+    assert float(printed["gain_err_10hz_pct"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["gain_err_fs_pct"]) == pytest.approx(1.5, abs=0.01)
+    assert float(printed["gain_err_pct"]) == pytest.approx(1.5, abs=0.01)
+    assert float(printed["bw_khz"]) == pytest.approx(140.0, rel=0.01)
+
+
+def test_ac_missing_end_point_fails(tmp_path, monkeypatch):
+    write_ac_run(tmp_path, (100, 100, 100), (150e3, 150e3, 150e3), (100, 100, 100))
+    (tmp_path / "dc_minus_0.5.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_G40", "1")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
 
 
 def test_noise_devices_groups_and_skips_parts(tmp_path, capsys):
