@@ -179,6 +179,9 @@ NOISE_GROUPS = [
 ]
 
 
+NAMED_GROUPS = ("gm_in_sinks", "gm_in_m1", "r_in", "gm_fb_sinks", "r_fb", "summer")
+
+
 def noise_devices(folder):
     """Input-referred contributions at 10 kHz, 40 dB range, grouped by block and role."""
     squares = dict.fromkeys([group for _, group in NOISE_GROUPS], 0.0)
@@ -201,6 +204,11 @@ def noise_devices(folder):
     figures["en_sum_nv"] = math.sqrt(sum(squares.values())) * 1e9
     if figures["en_sum_nv"] <= 0:
         raise measure.MeasureError("no device noise was read")
+    # an extracted netlist renames the devices, and its noise would all land in the catch-all groups
+    missing = [group for group in NAMED_GROUPS if squares[group] <= 0]
+    if missing:
+        raise measure.MeasureError(f"no device of {', '.join(missing)} was found by name; "
+                                   "run this bench on the schematic (--schematic)")
     return figures
 
 

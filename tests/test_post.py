@@ -68,6 +68,13 @@ def test_ac_missing_end_point_fails(tmp_path, monkeypatch):
     assert post.main(["post", "ac", str(tmp_path)]) == 1
 
 
+NAMED_DEVICES = (
+    "onoise.m.xdut.xgm_in.xm1p.msky130_fd_pr__pfet_01v8 = 1.0e-06\n"
+    "onoise.m.xdut.xgm_fb.xsp.msky130_fd_pr__nfet_01v8 = 1.0e-06\n"
+    "onoise_r.xdut.xgm_fb.xr7.rbody = 1.0e-06\n"
+    "onoise.m.xdut.xsummer.xms1.msky130_fd_pr__nfet_01v8 = 1.0e-06\n")
+
+
 def test_noise_devices_groups_and_skips_parts(tmp_path, capsys):
     (tmp_path / "noise_devices.txt").write_text(
         "frequency = 1.0e+04\n"
@@ -76,12 +83,22 @@ def test_noise_devices_groups_and_skips_parts(tmp_path, capsys):
         "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8.1overf = 2.9e-06\n"
         "onoise.m.xdut.xgm_in.xsn.msky130_fd_pr__nfet_01v8 = 4.0e-06\n"
         "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n"
-        "onoise_r.xdut.xgm_in.xr1.rbody_thermal = 1.0e-06\n")
+        "onoise_r.xdut.xgm_in.xr1.rbody_thermal = 1.0e-06\n" + NAMED_DEVICES)
     assert post.main(["post", "noise_devices", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["en_gm_in_sinks_nv"]) == pytest.approx(50.0, rel=1e-6)
     assert float(printed["en_r_in_nv"]) == pytest.approx(10.0, rel=1e-6)
-    assert float(printed["en_sum_nv"]) == pytest.approx((50.0 ** 2 + 10.0 ** 2) ** 0.5, rel=1e-6)
+    assert float(printed["en_summer_nv"]) == pytest.approx(10.0, rel=1e-6)
+    assert float(printed["en_sum_nv"]) == pytest.approx((50.0 ** 2 + 5 * 10.0 ** 2) ** 0.5, rel=1e-6)
+
+
+def test_noise_devices_of_renamed_devices_fails(tmp_path):
+    # extracted names: every contribution lands in a catch-all group
+    (tmp_path / "noise_devices.txt").write_text(
+        "frequency = 1.0e+04\n"
+        "onoise.m.xdut.xgm_in.m12.msky130_fd_pr__nfet_01v8 = 3.0e-06\n"
+        "onoise_r.xdut.xgm_in.r3.rbody = 1.0e-06\n")
+    assert post.main(["post", "noise_devices", str(tmp_path)]) == 1
 
 
 def test_noise_devices_empty_fails(tmp_path):
