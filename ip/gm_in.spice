@@ -77,18 +77,4 @@ XR14 r4a r4b VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 XR15 r4b r4c VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 XR16 r4c sn VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 
-* wire estimates
-Cw_sp sp VSS 30f
-Cw_sn sn VSS 30f
-Cw_kp kp VSS 10f
-Cw_kn kn VSS 10f
-Cw_ap ap VSS 5f
-Cw_an an VSS 5f
-Cw_vx vx VSS 15f
-Cw_dp dp VSS 15f
-Cw_dn dn VSS 15f
-Cw_gp gp VSS 10f
-Cw_gn gn VSS 10f
-Cw_iop IOP VSS 20f
-Cw_ion ION VSS 20f
 .ends
