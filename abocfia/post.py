@@ -31,32 +31,36 @@ def nominal_gain():
 COMMON_MODES = ("0.2", "0.35", "0.5")
 
 
-def dc_point(folder, name):
+def end_points(folder, name):
+    """The (output, differential input) pairs of a DC sweep over the full-scale end points."""
     table = measure.read_table(os.path.join(folder, name))
-    out, plus, minus = (float(measure.vector(table, vector)[1][-1]) for vector in ("v(out)", "v(inp)", "v(inn)"))
-    return out, plus - minus
+    out, plus, minus = (measure.vector(table, vector)[1] for vector in ("v(out)", "v(inp)", "v(inn)"))
+    if len(out) != 2:
+        raise measure.MeasureError(f"{name} holds {len(out)} points, not the two end points")
+    return [(float(out[k]), float(plus[k] - minus[k])) for k in range(2)]
 
 
 def ac(folder):
-    """Gain error and bandwidth at each common mode: the 10 Hz gain and the DC end-point gain."""
+    """Gain error and bandwidth at each common mode, the servo correction frozen: the 10 Hz gain and
+    the DC end-point gain."""
     gain = nominal_gain()
     small, full, bandwidth = [], [], []
     for common in COMMON_MODES:
         freq, response = measure.vector(measure.read_table(os.path.join(folder, f"ac_{common}.dat")), "v(out)")
         small.append(measure.gain_error_pct(freq, response, gain))
         bandwidth.append(measure.bandwidth_hz(freq, response))
-        ends = [dc_point(folder, f"dc_{end}_{common}.dat") for end in ("plus", "minus")]
-        full.append(measure.endpoint_gain_error_pct(ends, gain))
+        full.append(measure.endpoint_gain_error_pct(end_points(folder, f"dc_{common}.dat"), gain))
     figures = {
         "gain_err_pct": max(small + full),
         "gain_err_10hz_pct": max(small),
         "gain_err_fs_pct": max(full),
         "bw_khz": min(bandwidth) / 1e3,
     }
-    unservoed = os.path.join(folder, "ac_noservo.dat")
-    if os.path.exists(unservoed):
+    # the servo in place against its correction frozen, where the bench was asked for it
+    servoed = os.path.join(folder, "ac_servo.dat")
+    if os.path.exists(servoed):
         freq, response = measure.vector(measure.read_table(os.path.join(folder, "ac_0.35.dat")), "v(out)")
-        freq2, response2 = measure.vector(measure.read_table(unservoed), "v(out)")
+        freq2, response2 = measure.vector(measure.read_table(servoed), "v(out)")
         shift = measure.gain_at(freq2, response2, 10.0) / measure.gain_at(freq, response, 10.0) - 1
         figures["servo_shift_pct"] = abs(shift) * 100.0
     return figures

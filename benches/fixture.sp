@@ -14,11 +14,12 @@ Rbot_n bn 0 1k
 * a dc gain of 100 reads the offset to within 1e-3 of itself in either range; more makes the dc sweeps slow
 * v(vos) is the input-referred offset that holds out at ref. it is clamped to +-50 mV, because
 * an unbounded servo lets the operating point settle with out at a rail and an input far outside.
-* with servo=0, vos_fixed holds a correction read from an earlier run in its place
+* with the servo's gain at zero, the source Vheld holds a correction read earlier in its place
 Gservo 0 servo_int out ref {servo}
 Rservo servo_int 0 100
 Cservo servo_int 0 {16*gnom}
-Bclamp vos 0 v = 0.05*tanh(v(servo_int)/0.05) + vos_fixed
+Vheld held 0 {vos_fixed}
+Bclamp vos 0 v = 0.05*tanh(v(servo_int)/0.05) + v(held)
 Ecorr inp sp vos 0 -1
 
 * bias, reference and load

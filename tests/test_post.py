@@ -30,12 +30,10 @@ def write_ac_run(folder, small_gains, poles, full_gains):
             response = gain / (1 + 1j * freq / pole)
             rows.append(f"{freq:.9e} {response.real:.9e} {response.imag:.9e}")
         (folder / f"ac_{common}.dat").write_text("frequency v(out) v(out)\n" + "\n".join(rows) + "\n")
-        # inverting, as the bench drives it: +0.75 mV at inp and -0.75 mV at inn
-        for end, sign in (("plus", 1), ("minus", -1)):
-            out = 0.35 - sign * full * 1.5e-3
-            (folder / f"dc_{end}_{common}.dat").write_text(
-                "exc v(out) v(inp) v(inn)\n"
-                f"0.4 {out:.9e} {0.2 + sign * 0.75e-3:.9e} {0.2 - sign * 0.75e-3:.9e}\n")
+        # inverting, as the bench drives it: -0.75 mV and then +0.75 mV at inp, the opposite at inn
+        rows = [f"{sign * 7.5e-4:.9e} {0.35 - sign * full * 1.5e-3:.9e} "
+                f"{0.2 + sign * 0.75e-3:.9e} {0.2 - sign * 0.75e-3:.9e}" for sign in (-1, 1)]
+        (folder / f"dc_{common}.dat").write_text("v-sweep v(out) v(inp) v(inn)\n" + "\n".join(rows) + "\n")
 
 
 def test_unknown_range_fails(tmp_path, monkeypatch):
@@ -43,6 +41,14 @@ def test_unknown_range_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_G40", "2")
     assert post.main(["post", "ac", str(tmp_path)]) == 1
     monkeypatch.delenv("SIGNOFF_G40")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+
+
+def test_ac_single_end_point_fails(tmp_path, monkeypatch):
+    write_ac_run(tmp_path, (100, 100, 100), (150e3, 150e3, 150e3), (100, 100, 100))
+    lines = (tmp_path / "dc_0.35.dat").read_text().splitlines()
+    (tmp_path / "dc_0.35.dat").write_text("\n".join(lines[:2]) + "\n")
+    monkeypatch.setenv("SIGNOFF_G40", "1")
     assert post.main(["post", "ac", str(tmp_path)]) == 1
 
 
@@ -61,9 +67,9 @@ def test_ac_takes_the_worst_common_mode(tmp_path, monkeypatch, capsys, order):
     assert float(printed["bw_khz"]) == pytest.approx(140.0, rel=0.01)
 
 
-def test_ac_missing_end_point_fails(tmp_path, monkeypatch):
+def test_ac_missing_end_points_fail(tmp_path, monkeypatch):
     write_ac_run(tmp_path, (100, 100, 100), (150e3, 150e3, 150e3), (100, 100, 100))
-    (tmp_path / "dc_minus_0.5.dat").unlink()
+    (tmp_path / "dc_0.5.dat").unlink()
     monkeypatch.setenv("SIGNOFF_G40", "1")
     assert post.main(["post", "ac", str(tmp_path)]) == 1
 
