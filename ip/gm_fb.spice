@@ -172,20 +172,4 @@ XR98 r95 r96 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 XR99 r96 r97 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 XR100 r97 en VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; unit 5k
 
-* wire estimates
-Cw_sp sp VSS 30f
-Cw_sn sn VSS 30f
-Cw_kp kp VSS 10f
-Cw_kn kn VSS 10f
-Cw_ap ap VSS 5f
-Cw_an an VSS 5f
-Cw_vx vx VSS 15f
-Cw_ssp ssp VSS 20f
-Cw_ssn ssn VSS 20f
-Cw_dp dp VSS 15f
-Cw_dn dn VSS 15f
-Cw_gp gp VSS 10f
-Cw_gn gn VSS 10f
-Cw_iop IOP VSS 20f
-Cw_ion ION VSS 20f
 .ends
