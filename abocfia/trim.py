@@ -138,6 +138,7 @@ def write_deck(folder, root):
         handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
         handle.write(f".include {os.path.join(root, 'ip', 'abocfia.spice')}\n")
         handle.write(f".include {os.path.join(root, 'benches', 'fixture.sp')}\n")
+        handle.write(f".include {os.path.join(root, 'benches', 'nodeset.sp')}\n")
         handle.write(f".param vdd={os.environ['SIGNOFF_VDD']}\n")
         handle.write("Vsup vdd 0 {vdd}\n")
         handle.write("Vsig_p bp sp 0\n")

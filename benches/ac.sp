@@ -1,6 +1,7 @@
 * abocfia closed-loop gain and bandwidth
 .include ip/abocfia.spice
 .include benches/fixture.sp
+.include benches/nodeset.sp
 .param servo_check=0
 
 Vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * abocfia dc common-mode rejection
 .include ip/abocfia.spice
 .include benches/fixture.sp
+.include benches/nodeset.sp
 
 Vsup vdd 0 {vdd}
 Vsig_p bp sp 0

@@ -1,6 +1,7 @@
 * abocfia loop gain by a tian probe between out and sense
 .include ip/abocfia.spice
 .include benches/fixture.sp
+.include benches/nodeset.sp
 
 Vsup vdd 0 {vdd}
 Vsig_p bp sp 0

@@ -1,6 +1,7 @@
 * abocfia input-referred noise
 .include ip/abocfia.spice
 .include benches/fixture.sp
+.include benches/nodeset.sp
 
 Vsup vdd 0 {vdd}
 Vsig_p bp sp dc 0 ac 1

@@ -1,6 +1,7 @@
 * abocfia noise contributions by device at 10 khz
 .include ip/abocfia.spice
 .include benches/fixture.sp
+.include benches/nodeset.sp
 .param g40=1
 
 Vsup vdd 0 {vdd}

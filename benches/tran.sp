@@ -1,6 +1,7 @@
 * abocfia full-scale sine through the bridge
 .include ip/abocfia.spice
 .include benches/fixture.sp
+.include benches/nodeset.sp
 
 Vsup vdd 0 {vdd}
 Vsig_p bp sp dc 0 sin(0 {vfs/2} 1k)
