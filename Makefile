@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac cmrr noise loop ssf startup tran trim
 
-.PHONY: all build layout results test pytest trim vgs crossings clean
+.PHONY: all build layout merged results test pytest trim vgs crossings clean
 
 all: results
 
@@ -12,7 +12,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CROSSINGS := ss_cold_rlow sf_cold_rhigh fs_hot_rlow ss_cold_highv ff_hot_lowv
 SHORT_BENCHES := ac loop ssf startup noise tran cmrr
 
-build: build/ctrl.spice layout
+build: build/ctrl.spice layout merged
+
+# the drawn blocks' extraction with parallel fingers merged, simulated by signoff/abocfia.toml
+merged: $(LAYOUTS:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
