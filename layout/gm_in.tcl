@@ -1,15 +1,16 @@
 # sizes of one drawn part: finger width, length, fingers
-# every device is two equal parallel parts unless it is a bias device
+# every finger is the schematic's: even devices are two equal parts, one-finger devices one part,
+# and the nine-finger sinks and sink cascodes nine and three parts a side
 set top_source     {20.5 2 8}
 set top_cascode    {20 1 8}
-set booster        {10 1 1}
-set booster_load   {5 4 1}
-set booster_mirror {0.5 20 1}
+set booster        {20 1 1}
+set booster_load   {10 4 1}
+set booster_mirror {1 20 1}
 set follower       {25 0.35 20}
 set follower_dummy {25 0.35 2}
-set sink_cascode   {6 1 3}
-set sink           {18 20 1}
-set shift_source   {10 2 1}
+set sink_cascode   {4 1 3}
+set sink           {4 20 1}
+set shift_source   {20 2 1}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
@@ -138,15 +139,6 @@ proc row {type parts} {
     }
     set ::xmax [expr {max($::xmax, $total / 2.0)}]
     set ::ycur [expr {[channel [expr {$y - 2.9}] -1] - 1.2}]
-}
-
-# a half row and its mirror image, so every pair shares one centroid
-proc mirrored {half} {
-    set other {}
-    foreach part [lreverse $half] {
-        lappend other [lreplace $part 0 0 [string map {a b} [lindex $part 0]]]
-    }
-    return [concat $half $other]
 }
 
 # one track per net, stepping from y in direction step; every pending terminal drops onto its track
@@ -281,17 +273,19 @@ row pfet {
     {XB3 booster_ref vx vx VDD VDD}
 }
 
-# top cascodes, boosters and level-shift sources, each pair abba
-row pfet [mirrored {
-    {XTP4a booster_load kp IB VDD VDD}
-    {XLPa shift_source gp IB VDD VDD}
-    {XTP3a booster ap vx xp VDD}
+# top cascodes abba, the one-finger devices mirrored about the centre
+row pfet {
+    {XTP4 booster_load kp IB VDD VDD}
+    {XLP shift_source gp IB VDD VDD}
+    {XTP3 booster ap vx xp VDD}
     {XTP2a top_cascode sp kp xp VDD}
     {XTN2a top_cascode sn kn xn VDD}
-    {XTN3a booster an vx xn VDD}
-    {XLNa shift_source gn IB VDD VDD}
-    {XTN4a booster_load kn IB VDD VDD}
-}]
+    {XTN2b top_cascode sn kn xn VDD}
+    {XTP2b top_cascode sp kp xp VDD}
+    {XTN3 booster an vx xn VDD}
+    {XLN shift_source gn IB VDD VDD}
+    {XTN4 booster_load kn IB VDD VDD}
+}
 
 # followers: each part in its own well, abba, dummies at the ends
 row pfet {
@@ -312,38 +306,44 @@ row pfet {
     {XDM1Cb follower_dummy VDD VDD VDD VDD}
 }
 
-# d sinks, abba, between the bias sinks
+# bias sinks and booster mirrors, mirrored about the centre
 row nfet {
     {XB2 bias_sink vn vn VSS VSS}
-    {XSPa sink bp vn VSS VSS}
-    {XSNa sink bn vn VSS VSS}
-    {XSNb sink bn vn VSS VSS}
-    {XSPb sink bp vn VSS VSS}
+    {XTP6 booster_mirror kp ap VSS VSS}
+    {XTP5 booster_mirror ap ap VSS VSS}
+    {XTN5 booster_mirror an an VSS VSS}
+    {XTN6 booster_mirror kn an VSS VSS}
     {XB4 bias_sink vx vn VSS VSS}
 }
 
-# booster mirrors, abba
-row nfet {
-    {XTP5a booster_mirror ap ap VSS VSS}
-    {XTN5a booster_mirror an an VSS VSS}
-    {XTN5b booster_mirror an an VSS VSS}
-    {XTP5b booster_mirror ap ap VSS VSS}
+# d sinks: nine one-finger parts a side, three of each in every row
+# nine units a side cannot share a centroid on an even grid: XSP's lies 1/18 of a column (1.3 um)
+# left of the centre and XSN's as far right, with no vertical error
+set count(P) 0
+set count(N) 0
+foreach pattern {{P N N P P N} {N P P N N P} {P N N P P N}} {
+    set parts {}
+    foreach side $pattern {
+        incr count($side)
+        lappend parts [list XS$side$count($side) sink b[string tolower $side] vn VSS VSS]
+    }
+    row nfet $parts
 }
 
+# output devices abba, sink cascodes in three parts a side with the odd pair at the centre,
+# which puts XSCP's centroid 1/6 of a part pitch (1.2 um) left of the centre and XSCN's as far right
 row nfet {
-    {XTP6a booster_mirror kp ap VSS VSS}
-    {XTN6a booster_mirror kn an VSS VSS}
-    {XTN6b booster_mirror kn an VSS VSS}
-    {XTP6b booster_mirror kp ap VSS VSS}
-}
-
-# sink cascodes and output devices, abba
-row nfet [mirrored {
     {XM2Pa output sp gp IOP VSS}
-    {XSCPa sink_cascode dp vnc bp VSS}
-    {XSCNa sink_cascode dn vnc bn VSS}
+    {XSCP1 sink_cascode dp vnc bp VSS}
+    {XSCN1 sink_cascode dn vnc bn VSS}
     {XM2Na output sn gn ION VSS}
-}]
+    {XSCP2 sink_cascode dp vnc bp VSS}
+    {XSCN2 sink_cascode dn vnc bn VSS}
+    {XM2Nb output sn gn ION VSS}
+    {XSCN3 sink_cascode dn vnc bn VSS}
+    {XSCP3 sink_cascode dp vnc bp VSS}
+    {XM2Pb output sp gp IOP VSS}
+}
 
 # resistors: nine tracks above the arrays, tops aligned
 set top [expr {$ycur - 9 * $pitch - 1.9}]
