@@ -20,15 +20,15 @@ XM1P cp SENSE ssp ssp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.
 XM1CP dp VSS cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate at VSS, a copy of M1 leaves M1 about vcm of Vsd
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode, r_ds at D sets g_S
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 leaves 0.25 V for it under the cascode
-XLP gp IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA through the level shift
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 336k in eight segments, 0.42 V up from D to the M2 gate, keeps D inside both cascodes at the hot corners
+XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.3 uA through the level shift
+XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 42k, sets the shift current to n*UT*ln(4) over a segment, so the shift no longer scales with the resistor corner
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 294k in seven segments, 0.4 V up from D to the M2 gate at tt, puts D near 0.39 V at both hot corners
 XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP5 lp4 lp5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP6 lp5 lp6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP7 lp6 lp7 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP8 lp7 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP7 lp6 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
 XCDP1 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop, two plates inside the 30 um limit
 XCDP2 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second plate
@@ -45,15 +45,15 @@ XM1N cn REF ssn ssn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 
 XM1CN dn VSS cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
-XLN gn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XLP
+XLN gn IB sln VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; as XLP
+XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRDP
 XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP1
 XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP2
 XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP3
 XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP4
 XRLN5 ln4 ln5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP5
 XRLN6 ln5 ln6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP6
-XRLN7 ln6 ln7 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP7
-XRLN8 ln7 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP8
+XRLN7 ln6 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP7
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
 XCDN1 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP1
 XCDN2 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP2
