@@ -12,7 +12,7 @@ Vm_in f1_in f1 0
 xgm_fb vdd_fb 0 sense ref f2_fb f1 g40 g40b ib_fb gm_fb
 Vm_fb f2_fb f2 0
 xsummer vdd_sum 0 f1 f2 o ib_sum summer
-xoutstage vdd_out 0 o out ib_out outstage
+xoutstage vdd_out 0 o out g40b ib_out outstage
 xtrim vdd_dac 0 f1 f2 sgn sgnb mag3 mag2 mag1 mag0 magb3 magb2 magb1 magb0 ib_dac trim_dac
 xctrl range trim4 trim3 trim2 trim1 trim0 g40 g40b sgn sgnb mag3 mag2 mag1 mag0 magb3 magb2 magb1
 + magb0 vdd_ctrl 0 ctrl

@@ -25,7 +25,7 @@ Vm_in f1_in f1 0
 xgm_fb vdd 0 sense ref f2_fb f1 range rangeb ib_fb gm_fb
 Vm_fb f2_fb f2 0
 xsummer vdd 0 f1 f2 o ib_sum summer
-xoutstage vdd 0 o out ib_out outstage
+xoutstage vdd 0 o out rangeb ib_out outstage
 xtrim vdd 0 f1 f2 sgn 0 0 0 0 0 magb magb magb magb ib_dac trim_dac
 
 * sense follows out at dc and holds over a short run
