@@ -1,6 +1,7 @@
 # sizes of one drawn part: finger width, length, fingers
-# every finger is the schematic's: even devices are two equal parts, one-finger devices one part,
-# and the nine-finger sinks and sink cascodes nine and three parts a side
+# every finger is the schematic's: the bias diode is one part, the other even devices two equal
+# parts, one-finger devices one part, and the nine-finger sinks and sink cascodes nine and three
+# parts a side
 set top_source     {20.5 2 8}
 set top_cascode    {20 1 8}
 set booster        {20 1 1}
@@ -10,7 +11,7 @@ set follower       {25 0.35 20}
 set follower_dummy {25 0.35 2}
 set sink_cascode   {4 1 3}
 set sink           {4 20 1}
-set shift_source   {20 2 1}
+set shift_source   {20 2 2}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
@@ -248,6 +249,16 @@ proc exit_top {array unit net} {
     terminal $net $ux [expr {$top + 1.3}]
 }
 
+# a bottom end leaves on metal2 past the end of the array and rises on metal3 at column,
+# clear of any top exit in the unit's own column
+proc exit_bottom {array unit net lane column} {
+    set ux [unit_x $array $unit]
+    set level [unit_level $array bottom $lane]
+    via 1 $ux $level
+    strap $ux $column $level
+    terminal $net $column $level
+}
+
 # mim capacitor: top plate and bottom plate leave downwards
 # the top plate's via to metal3 sits 2 um below the cap, outside the plate spacing rules
 proc cap {name x y top bottom} {
@@ -262,12 +273,18 @@ proc cap {name x y top bottom} {
     terminal $bottom $bx [expr {$y - 2.6}] m3
 }
 
-# top sources and bias diode
+# top sources, bias diode and level-shift sources
+# the level-shift sources flank the bias diode abba, since their current is set by the Vgs
+# difference between them and the diode
 row pfet {
     {XB1 bias_feed vnc IB VDD VDD}
     {XTP1a top_source xp IB VDD VDD}
     {XTN1a top_source xn IB VDD VDD}
+    {XLPa shift_source gp IB slp VDD}
+    {XLNa shift_source gn IB sln VDD}
     {XB0 bias_diode IB IB VDD VDD}
+    {XLNb shift_source gn IB sln VDD}
+    {XLPb shift_source gp IB slp VDD}
     {XTN1b top_source xn IB VDD VDD}
     {XTP1b top_source xp IB VDD VDD}
     {XB3 booster_ref vx vx VDD VDD}
@@ -276,14 +293,12 @@ row pfet {
 # top cascodes abba, the one-finger devices mirrored about the centre
 row pfet {
     {XTP4 booster_load kp IB VDD VDD}
-    {XLP shift_source gp IB VDD VDD}
     {XTP3 booster ap vx xp VDD}
     {XTP2a top_cascode sp kp xp VDD}
     {XTN2a top_cascode sn kn xn VDD}
     {XTN2b top_cascode sn kn xn VDD}
     {XTP2b top_cascode sp kp xp VDD}
     {XTN3 booster an vx xn VDD}
-    {XLN shift_source gn IB VDD VDD}
     {XTN4 booster_load kn IB VDD VDD}
 }
 
@@ -345,8 +360,8 @@ row nfet {
     {XM2Pb output sp gp IOP VSS}
 }
 
-# resistors: nine tracks above the arrays, tops aligned
-set top [expr {$ycur - 9 * $pitch - 1.9}]
+# resistors: twelve tracks above the arrays, tops aligned
+set top [expr {$ycur - 12 * $pitch - 1.9}]
 
 # r_in: four strings of four, strings three and four mirrored so sp and sn share one centroid
 set r_in_width [expr {18 * 3.33 + 0.65}]
@@ -366,28 +381,26 @@ foreach {first a b c} {9 r3c r3b r3a 13 r4c r4b r4a} {
     exit_top $r_in [expr {$first + 3}] sp
 }
 
-# level shift: the p chain on units 1 4 5 8 9 12 13 16, the n chain on the others
+# level shift: degeneration on units 1 (p) and 2 (n), the p chain on units 4 5 8 9 12 13 16,
+# the n chain on the others; the chains' centroids lie 1/7 of a unit (0.12 um) apart
 set shift_width [expr {18 * 0.83 + 0.65}]
-set shift [res_array RL 0p35 $shift_length 18 [expr {-$r_in_width / 2.0 - 3.0 - $shift_width}] $top]
-exit_top $shift 1 gp
-exit_top $shift 2 gn
-exit_top $shift 15 dn
-exit_top $shift 16 dp
-set lp 1
-set ln 1
-foreach group {1 5 9 13} {
-    link $shift bottom $group [expr {$group + 3}] lp$lp
-    incr lp
-    if {$group < 13} {
-        link $shift top [expr {$group + 3}] [expr {$group + 4}] lp$lp
-        incr lp
-    }
-    link $shift bottom [expr {$group + 1}] [expr {$group + 2}] ln$ln
-    incr ln
-    if {$group < 13} {
-        link $shift top [expr {$group + 2}] [expr {$group + 5}] ln$ln
-        incr ln
-    }
+set shift_left [expr {-$r_in_width / 2.0 - 3.0 - $shift_width}]
+set shift_right [expr {$shift_left + $shift_width}]
+set shift [res_array RL 0p35 $shift_length 18 $shift_left $top]
+exit_top $shift 1 VDD
+exit_top $shift 2 VDD
+exit_bottom $shift 1 slp m1 [expr {$shift_left - 0.8}]
+exit_bottom $shift 2 sln m2 [expr {$shift_left - 1.6}]
+exit_top $shift 3 gn
+exit_top $shift 4 gp
+exit_bottom $shift 16 dp m1 [expr {$shift_right + 0.8}]
+exit_bottom $shift 15 dn m2 [expr {$shift_right + 1.6}]
+foreach group {4 8 12} {
+    set k [expr {$group / 2 - 1}]
+    link $shift bottom $group [expr {$group + 1}] lp$k
+    link $shift top [expr {$group + 1}] [expr {$group + 4}] lp[expr {$k + 1}]
+    link $shift bottom [expr {$group - 1}] [expr {$group + 2}] ln$k
+    link $shift top [expr {$group + 2}] [expr {$group + 3}] ln[expr {$k + 1}]
 }
 
 # bias resistors
@@ -414,7 +427,7 @@ channel [expr {$ycur - $cap_side - 0.4 - 3.2}] -1
 set index(-1) 0
 set index(1) 0
 foreach {net side} {VDD -1 VSS 1 IB -1 vx 1 vn -1 vnc 1 xp -1 xn 1 kp -1 kn 1 gp -1 gn 1
-                    ap -1 an 1 sp -1 sn 1 cp -1 cn 1 dp -1 dn 1 bp -1 bn 1} {
+                    slp -1 sln 1 ap -1 an 1 sp -1 sn 1 cp -1 cn 1 dp -1 dn 1 bp -1 bn 1} {
     if {[info exists tracks($net)] && [llength $tracks($net)] > 1} {
         spine $net $side $index($side)
         incr index($side)
