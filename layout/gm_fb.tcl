@@ -12,8 +12,8 @@ set bmirror_w 1;  set bmirror_l 20                   ;# xtp5, xtp6
 set sink_w 4;     set sink_l 20;  set sink_nf 3      ;# xsp in three parts
 set scas_w 4;     set scas_l 1;   set scas_nf 3      ;# xscp in three parts
 set m2_w 10;      set m2_l 0.5;   set m2_nf 5        ;# xm2p in two parts
-set shift_w 20;   set shift_l 2                      ;# xlp
-set shift_r 41.28                                    ;# xrlp1..8, res_high_po_0p35
+set shift_w 20;   set shift_l 2;  set shift_nf 4     ;# xlp
+set shift_r 41.28                                    ;# xrdp, xrlp1..7, res_high_po_0p35
 set force_w 10;   set force_nf 5                     ;# xfp40, xfp20
 set sense_w 10;   set sense_nf 10                    ;# xkp40, xkp20
 set switch_l 0.15                                    ;# every range switch
@@ -32,7 +32,7 @@ set pitch 160      ;# stub columns, 0.8 um
 set track_pitch 200
 
 # nets on the bus, top to bottom
-set nets {VDD IB xp xn kp kn ap an vx vnc vn gp gn IOP ION G40 G40B sp sn ep en tp tn
+set nets {VDD IB xp xn kp kn ap an vx vnc vn gp gn slp sln IOP ION G40 G40B sp sn ep en tp tn
           ssp ssn SENSE REF cp cn dp dn bp bn VSS}
 set ports {VDD VSS SENSE REF IOP ION G40 G40B IB}
 
@@ -342,14 +342,14 @@ lassign [row $y bottom [list \
     [nmos tn5 $bmirror_w $bmirror_l 1] [nmos tn6 $bmirror_w $bmirror_l 1]] 6] - y
 set y [expr {$y + [internal $row_gap]}]
 
-# level shift units interleaved abba, a dummy unit at each end, plates outside
+# level shift units interleaved abba, a dummy unit at each end, sources mirrored, plates outside
 set mim_keys [list w $mim_w l $mim_l]
 set shift_keys [list l $shift_r nx 18 viagb 100 viagt 100]
 row $y bottom [list \
     [list cdp1 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] [list clp sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] \
-    [list cdp2 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] {- 6} [pmos lp $shift_w $shift_l 1] {- 6} \
+    [list cdp2 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] {- 6} [pmos lp $shift_w $shift_l $shift_nf] {- 6} \
     [list shift sky130_fd_pr__res_high_po_0p35 {*}$shift_keys] \
-    {- 6} [pmos ln $shift_w $shift_l 1] {- 6} [list cdn2 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] \
+    {- 6} [pmos ln $shift_w $shift_l $shift_nf] {- 6} [list cdn2 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] \
     [list cln sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] [list cdn1 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys]]
 
 # m1 and m1c: abba of own wells, a dummy at each end
@@ -392,7 +392,7 @@ foreach {name s d g b} {
     tp3 xp ap vx VDD      tp4 VDD kp IB VDD     tp5 VSS ap ap VSS     tp6 VSS kp ap VSS
     tn3 xn an vx VDD      tn4 VDD kn IB VDD     tn5 VSS an an VSS     tn6 VSS kn an VSS
     b0 VDD IB IB VDD      b1 VDD vnc IB VDD     b2 VSS vn vn VSS      b3 VDD vx vx VDD
-    b4 VSS vx vn VSS      lp VDD gp IB VDD      ln VDD gn IB VDD
+    b4 VSS vx vn VSS      lp slp gp IB VDD      ln sln gn IB VDD
     m1p_a ssp cp SENSE ssp  m1p_b ssp cp SENSE ssp  m1n_a ssn cn REF ssn  m1n_b ssn cn REF ssn
     m1cp_a cp dp VSS cp   m1cp_b cp dp VSS cp   m1cn_a cn dn VSS cn   m1cn_b cn dn VSS cn
     m1dl VDD VDD VDD VDD  m1dr VDD VDD VDD VDD  m1cdl VDD VDD VDD VDD m1cdr VDD VDD VDD VDD
@@ -414,14 +414,26 @@ set units [units $shapes]
 body $shapes VSS
 chain $units {0 1} vnc vnm vn
 
-# level shift: units 1..16 as p n n p ..., dummies at 0 and 17
+# level shift: units 1..16 as p n n p ..., the degeneration pair on 1 and 2, dummies at 0 and 17
 set shapes [shapes shift]
 set units [units $shapes]
 body $shapes VSS 6
 dummy_unit $shapes [lindex $units 0]
 dummy_unit $shapes [lindex $units end]
-chain $units {1 4 5 8 9 12 13 16} gp {lp1 lp2 lp3 lp4 lp5 lp6 lp7} dp
-chain $units {2 3 6 7 10 11 14 15} gn {ln1 ln2 ln3 ln4 ln5 ln6 ln7} dn
+chain $units {4 5 8 9 12 13 16} gp {lp1 lp2 lp3 lp4 lp5 lp6} dp
+chain $units {3 6 7 10 11 14 15} gn {ln1 ln2 ln3 ln4 ln5 ln6} dn
+unit_pin slp [lindex $units 1] top 0
+unit_pin sln [lindex $units 2] top 0
+
+# the slp and sln stubs hold the columns of units 1 and 2, so their joined vdd ends leave on
+# metal2 to a column left of the array
+lassign [join_ends [lindex $units 1] [lindex $units 2] bottom] x y
+set y [expr {$y - 150}]
+rect metal1 [expr {$x - 32}] [expr {$y - 50}] [expr {$x + 32}] [expr {$y + 50}]
+via1 $x $y
+set left [lindex [dict get $shapes abut] 0]
+rect metal2 $left [expr {$y - 50}] $x [expr {$y + 50}]
+pin VDD m2 [expr {$left + 60}] [expr {$x - $pitch}] $y
 
 # r_fb: ep at unit 1, tp after unit 45, tn after unit 55, en after unit 100
 set shapes [shapes rfb]
