@@ -65,3 +65,38 @@ and the branches to about 5 uA (summer's own test deck with ideal transconductor
 Unit cells 1 um wide drifted up to 1.4 times against the reference diode across the corners because of the
 narrow-width shift of pfet_01v8. The unit cells and the diode fingers are 4 um wide, which holds the spread
 to about 6 % (trim_dac's own test deck, five corners).
+
+## Gain error at the low common mode at ff_hot
+
+With ff_hot at resistors and capacitors high and the gain figure taken at common modes of 0.2, 0.35 and
+0.5 V, `ac` at ff_hot with 20 samples gave 1.77 % in the 20 dB range and 1.63 % in the 40 dB range
+(sample 15 both, `signoff sim signoff/abocfia.toml ac --corner ff_hot --samples 20`), and `tran` at
+vcm = 0.2 V read 1.14 % without mismatch. The level shift between D and the M2 gate was a fixed 1.25 uA through
+336 kohm, so its drop followed the resistor corner, 0.52 V with resistors high at 105 C and 0.38 V with
+them low. At ff_hot D sat at 0.35 V and the sink cascode XSCP had 73 mV of Vds against a vdsat of 86 mV.
+The D node fell to about 1 Mohm and g_S to about 0.01 S in both transconductors, and the spread over
+mismatch grew with it. At fs_hot D sat at 0.44 V, 89 mV below M1C's source.
+
+Fewer segments alone could not serve both hot corners (seven segments gave 2.1 % at fs_hot, where M1C
+went into triode), and a smaller sink cascode gate offset traded ff_hot for fs_hot in the same way
+(0.51 % at ff_hot, 1.11 % at fs_hot, without mismatch). The level-shift source is now a copy of the reference
+diode XB0 over one 42 kohm segment, so its current is n·UT·ln(4)/R and the drop through the seven
+remaining segments no longer follows the resistor corner. D now sits at 0.38 V at ff_hot and 0.40 V at
+fs_hot, and every device of the stack is saturated or within 10 mV of its vdsat. The change is made in
+gm_in and gm_fb alike, because the low g_S of gm_fb at ff_hot alone raised the gain by about 0.4 %. The
+same `ac` run over the five corners and 20 samples then gave at most 0.84 % in either range, and `tran`
+at most 0.62 % without mismatch.
+
+## Phase margin after the level-shift change
+
+The level-shift change moved the follower loops, and `loop` at fs_hot fell from 59.0 to 55.1 degrees in
+the 20 dB range (`signoff sim signoff/abocfia.toml loop --corner fs_hot`). The switched part of Cc
+(below) is sized to give the 20 dB range 4.5 pF in place of 3.7 pF, and `loop` then read 62.0 degrees at
+fs_hot.
+
+## 40 dB bandwidth without room for the layout
+
+`ac` gave 100.6 kHz in the 40 dB range at ff_hot, and 0.2 pF more at each M1 source of gm_fb takes it
+below 100 kHz. Only 2.96 pF of Cc is now fixed, and 1.57 pF is switched in by an nMOS on the OUT side,
+driven by G40B, in the 20 dB range only. `ac` then read 126.8 kHz at ff_hot, and 120.7 kHz with the
+0.2 pF added in a copy of gm_fb.
