@@ -100,3 +100,13 @@ fs_hot.
 below 100 kHz. Only 2.96 pF of Cc is now fixed, and 1.57 pF is switched in by an nMOS on the OUT side,
 driven by G40B, in the 20 dB range only. `ac` then read 126.8 kHz at ff_hot, and 120.7 kHz with the
 0.2 pF added in a copy of gm_fb.
+
+## Finger widths of the first gm_in layout
+
+The first gm_in layout drew several devices as two equal parts by halving the finger width, so the level-shift
+source XLP had two 10 um fingers against the 20 um fingers of its reference XB0, and the sinks, sink cascodes
+and booster mirrors had other finger widths than the schematic. LVS compares only the total width and passed.
+The extracted `ac` at ff_hot (gm_in and gm_fb extracted, no mismatch) read 3.3 % gain error against 1.2 % on
+the schematic, because the narrow-width shift raised the level-shift current by 4 % and took D 30 mV lower. The
+layout now draws every finger as wide and long as the schematic, splits only the finger count, and draws
+one-finger devices as one part in mirror positions. The same run then agreed with the schematic (1.16 %).
