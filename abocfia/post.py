@@ -174,7 +174,7 @@ def follower_conductance(impedance, resistance):
 
 NOISE_GROUPS = [
     (r"xgm_in\.xs[pn]\b", "gm_in_sinks"), (r"xgm_in\.xm1[pn]\b", "gm_in_m1"),
-    (r"xgm_in\.(xt[pn]\d|xb)", "gm_in_top"), (r"xgm_in\.(xl[pn]\b|xrl)", "gm_in_shift"),
+    (r"xgm_in\.(xt[pn]\d|xb)", "gm_in_top"), (r"xgm_in\.(xl[pn]\b|xrl|xrd[pn]\b)", "gm_in_shift"),
     (r"xgm_in\.xr\d", "r_in"), (r"xgm_in\.", "gm_in_other"),
     (r"xgm_fb\.xs[pn]\b", "gm_fb_sinks"), (r"xgm_fb\.(xt[pn]\d|xb)", "gm_fb_top"),
     (r"xgm_fb\.xr\d", "r_fb"), (r"xgm_fb\.", "gm_fb_other"),
