@@ -98,5 +98,6 @@ fs_hot.
 
 `ac` gave 100.6 kHz in the 40 dB range at ff_hot, and 0.2 pF more at each M1 source of gm_fb takes it
 below 100 kHz. Only 2.96 pF of Cc is now fixed, and 1.57 pF is switched in by an nMOS on the OUT side,
-driven by G40B, in the 20 dB range only. `ac` then read 126.8 kHz at ff_hot, and 120.7 kHz with the
-0.2 pF added in a copy of gm_fb.
+driven by G40B, in the 20 dB range only. `ac` on the schematic then read 126.8 kHz at ff_hot, and
+120.7 kHz with the 0.2 pF added in a copy of gm_fb. With gm_in and gm_fb extracted, the same run read
+117.9 kHz and `loop` 58.2 degrees at fs_hot.
