@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met in simulation, its cause and the fix. Figures are from the schematic
-(no layout exists yet) and name the bench and corner that showed them.
+Each entry is a failure met in simulation, its cause and the fix. Figures name the bench and corner that
+showed them, and are from the schematic unless the entry says that gm_in and gm_fb were extracted.
 
 ## Follower D-sink flicker noise
 
@@ -98,8 +98,9 @@ fs_hot.
 
 `ac` gave 100.6 kHz in the 40 dB range at ff_hot, and 0.2 pF more at each M1 source of gm_fb takes it
 below 100 kHz. Only 2.96 pF of Cc is now fixed, and 1.57 pF is switched in by an nMOS on the OUT side,
-driven by G40B, in the 20 dB range only. `ac` then read 126.8 kHz at ff_hot, and 120.7 kHz with the
-0.2 pF added in a copy of gm_fb.
+driven by G40B, in the 20 dB range only. `ac` on the schematic then read 126.8 kHz at ff_hot, and
+120.7 kHz with the 0.2 pF added in a copy of gm_fb. With gm_in and gm_fb extracted, the same run read
+117.9 kHz and `loop` 58.2 degrees at fs_hot.
 
 ## Finger widths of the first gm_in layout
 
