@@ -46,9 +46,8 @@ with its fix and the run that covers it. No limit was eased to close one.
      - The loop gain is twice the first estimate, because the folded mirror adds both fold-node currents.
        With Cc = 2 pF the 20 dB crossover reaches 3.2 MHz and the phase margin falls below 50 degrees at ff_hot.
      - serious
-     - Cc of 3.7 pF with Rz of 30 kohm, which also holds 100 kHz with R_fb and Cc both high.
-     - ``pm_20db`` and ``bw_40db`` at every corner, including the two crossing corners kept in
-       ``signoff/abocfia.toml``.
+     - Cc of 4.5 pF in the 20 dB range (2.96 pF in the 40 dB range, row 12) with Rz of 30 kohm.
+     - ``pm_20db`` and ``bw_40db`` at every locked corner.
    * - 6
      - A step at the input read at D or at the output current shows R_fb times the S-node capacitance
        charging, 210 to 530 % "overshoot" on a well-damped loop.
