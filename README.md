@@ -110,6 +110,10 @@ fingers with the same nets, width and length into one device, keeps every capaci
 is what `signoff/abocfia.toml` simulates (the `extracted` key). The analog configurations simulate
 Magic's netlist as it is. The plots are drawn by `doc/plot_layout.py` from the built GDS.
 
+Before the rows were moved to the extracted netlists, one bench of each kind was timed with
+`signoff sim` at tt on four cores: `ac` took 82 s for its two runs with Magic's netlist of both blocks,
+and `tran` 58 s for its four runs. With the fingers merged, `ac` at ss_cold took 38 s against 131 s.
+
 ## Operating point
 
 Nominal tt run of `benches/op.sp` (`signoff sim signoff/abocfia.toml op --corner tt --schematic --at
