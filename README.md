@@ -146,19 +146,24 @@ Supply current by block at tt, same run (the bias block draws only its 5 uA refe
 
 ## Crossings
 
-The shortest whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`, `cmrr`) were run once
-without mismatch, outside CI, at crossings of the ranges that the locked corners leave out
-(`signoff sim crossings/abocfia.toml BENCH --corner NAME`, schematic). The first pass found one miss, 97.8 kHz
-of 40 dB bandwidth with ff at 1.98 V and 105 C but resistors and capacitors high. Cc and Rz were changed
-(`doc/failures.md`), and that case and the low-supply fast case are now corners of
-`signoff/abocfia.toml`, so CI holds them. The other four crossings, rerun after the change, met every row:
+The short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`, `cmrr`) were run once
+without mismatch, outside CI, at crossings of the ranges that the locked corners leave out, with gm_in and
+gm_fb extracted (`make crossings`, which runs `signoff sim crossings/abocfia.toml BENCH --corner NAME`).
+An earlier pass on the schematic found 97.8 kHz of 40 dB bandwidth with ff at 1.98 V and 105 C but
+resistors and capacitors high, and that case is now the locked ff_hot. Every binding row was met at every
+crossing of the last pass:
 
-| crossing | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | cmrr, no mismatch (dB) |
-|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, passives low | 190 | 67.4 | 31.3 | 0.37 | 118 |
-| sf, 1.62 V, -40 C, passives high | 112 | 85.5 | 36.7 | 0.43 | 118 |
-| fs, 1.62 V, 105 C, passives low | 182 | 57.7 | 35.4 | 0.79 | 121 |
-| ss, 1.98 V, -40 C, passives high | 113 | 90.1 | 36.3 | 0.42 | 115 |
+| crossing | gain err worst (%) | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | cmrr, no mismatch (dB) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, passives low | 0.41 | 207 | 69.6 | 30.8 | 0.38 | 114 |
+| sf, 1.62 V, -40 C, passives high | 0.47 | 122 | 88.6 | 35.8 | 0.44 | 115 |
+| fs, 1.62 V, 105 C, passives low | 0.68 | 206 | 58.2 | 35.2 | 0.61 | 101 |
+| ss, 1.98 V, -40 C, passives high | 0.51 | 123 | 92.5 | 35.4 | 0.43 | 110 |
+| ff, 1.62 V, 105 C, passives low | 1.03 | 205 | 56.6 | 35.7 | 1.02 | 105 |
+
+The fs crossing is the locked fs_hot since the corners changed. The narrowest case is ff at 1.62 V and
+105 C with passives low, where the gain error at a common mode of 0.2 V reads 1.03 % without mismatch
+against 0.64 % at the locked ff_hot. It is not held by CI, and its mismatch run has not been made.
 
 ## Corner devices
 
