@@ -163,7 +163,9 @@ crossing of the last pass:
 
 The fs crossing is the locked fs_hot since the corners changed. The narrowest case is ff at 1.62 V and
 105 C with passives low, where the gain error at a common mode of 0.2 V reads 1.03 % without mismatch
-against 0.64 % at the locked ff_hot. It is not held by CI, and its mismatch run has not been made.
+against 0.64 % at the locked ff_hot. Its 20-sample run (`signoff sim crossings/abocfia.toml ac --corner
+ff_hot_lowv --samples 20`) gave at most 1.34 % in the 20 dB range and 1.25 % in the 40 dB range, met
+with 0.16 % to spare. CI does not hold this case.
 
 ## Corner devices
 
