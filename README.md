@@ -69,10 +69,10 @@ The narrowest margins are `pm_20db` at fs_hot (58.2 degrees against 50) and `gai
 (40.3 nV/rtHz against 30 nV/rtHz) are missed. The model and the logic's bench and flow are not built, so
 their rows stand in `signoff/pending`.
 
-Between the schematic and the extracted transconductors, `ac` at ff_hot without mismatch went from
-126.8 kHz to 117.9 kHz of 40 dB bandwidth and `loop` at fs_hot from 62.0 to 58.2 degrees
-(`signoff sim signoff/abocfia.toml BENCH --corner CORNER --samples 0`, with and without `--schematic`).
-The gain error at ff_hot did not move (0.64 % in both).
+Between the schematic (without wire estimates in gm_in and gm_fb) and the extracted transconductors, `ac`
+at ff_hot without mismatch went from 128.2 kHz to 117.9 kHz of 40 dB bandwidth and `loop` at fs_hot from
+62.1 to 58.2 degrees (`signoff sim signoff/abocfia.toml BENCH --corner CORNER --samples 0`, with and
+without `--schematic`). The gain error at ff_hot did not move (0.64 % in both).
 
 ## Layout
 
