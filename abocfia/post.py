@@ -44,9 +44,10 @@ def ac(folder):
     """Gain error and bandwidth at each common mode, the servo correction frozen: the 10 Hz gain and
     the DC end-point gain."""
     gain = nominal_gain()
-    small, full, bandwidth = [], [], []
+    small, full, bandwidth, responses = [], [], [], {}
     for common in COMMON_MODES:
         freq, response = measure.vector(measure.read_table(os.path.join(folder, f"ac_{common}.dat")), "v(out)")
+        responses[common] = freq, response
         small.append(measure.gain_error_pct(freq, response, gain))
         bandwidth.append(measure.bandwidth_hz(freq, response))
         full.append(measure.endpoint_gain_error_pct(end_points(folder, f"dc_{common}.dat"), gain))
@@ -59,7 +60,7 @@ def ac(folder):
     # the servo in place against its correction frozen, where the bench was asked for it
     servoed = os.path.join(folder, "ac_servo.dat")
     if os.path.exists(servoed):
-        freq, response = measure.vector(measure.read_table(os.path.join(folder, "ac_0.35.dat")), "v(out)")
+        freq, response = responses["0.35"]
         freq2, response2 = measure.vector(measure.read_table(servoed), "v(out)")
         shift = measure.gain_at(freq2, response2, 10.0) / measure.gain_at(freq, response, 10.0) - 1
         figures["servo_shift_pct"] = abs(shift) * 100.0

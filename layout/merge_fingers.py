@@ -40,7 +40,7 @@ def joined_lines(text):
 
 def transistor(fields):
     """The nets, model and parameters of an X line of a kit MOS, or None for any other line."""
-    if len(fields) < 6 or not fields[0][0] in "Xx" or "fet_" not in fields[5]:
+    if len(fields) < 6 or fields[0][0] not in "Xx" or "fet_" not in fields[5]:
         return None
     parameters = {}
     for field in fields[6:]:
