@@ -77,10 +77,44 @@ def cmrr(folder):
     }
 
 
+LOW_BAND = (0.1, 10.0)
+
+
+def band_rms(freq, density, low, high):
+    """Root of the integral of a spectral density squared from low to high.
+
+    The density is taken as a power law between points, so a flat or a 1/f spectrum integrates
+    exactly whatever the spacing.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(freq) < 2 or len(freq) != len(density) or np.any(np.diff(freq) <= 0):
+        raise measure.MeasureError("the spectrum's frequencies are not rising")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise measure.MeasureError("the spectrum holds a density that is not positive")
+    if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9) or high <= low:
+        raise measure.MeasureError(f"{low} to {high} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
+    inside = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[inside], [high]))
+    power = np.exp(np.interp(np.log(grid), np.log(freq), 2 * np.log(density)))
+    total = 0.0
+    for f0, f1, s0, s1 in zip(grid[:-1], grid[1:], power[:-1], power[1:]):
+        ratio = f1 / f0
+        slope = math.log(s1 / s0) / math.log(ratio)
+        if abs(slope + 1) < 1e-9:
+            total += s0 * f0 * math.log(ratio)
+        else:
+            total += s0 * f0 * (ratio ** (slope + 1) - 1) / (slope + 1)
+    return math.sqrt(total)
+
+
 def noise(folder):
     freq, density = measure.vector(measure.read_table(os.path.join(folder, "noise.dat")),
                                    "inoise_spectrum")
-    return {"en_nv": measure.value_at(freq, np.abs(density), 1e4) * 1e9}
+    density = np.abs(density)
+    return {"en_nv": measure.value_at(freq, density, 1e4) * 1e9,
+            "en_1hz_nv": measure.value_at(freq, density, 1.0) * 1e9,
+            "en_lf_uv": band_rms(freq, density, *LOW_BAND) * 1e6}
 
 
 def loop(folder):

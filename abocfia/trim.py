@@ -44,7 +44,8 @@ def trim(offset):
     for g40 in RANGES:
         if measured[(g40, MID_HIGH)] == measured[(g40, MID_LOW)]:
             raise TrimError(f"codes 15 and 16 give the same offset at g40={g40}: the DAC does not act")
-    raw = max(abs(measured[(g, MID_LOW)] + measured[(g, MID_HIGH)]) / 2 for g in RANGES)
+    raw_by_range = {g: (measured[(g, MID_LOW)] + measured[(g, MID_HIGH)]) / 2 for g in RANGES}
+    raw = max(abs(value) for value in raw_by_range.values())
 
     # code with the least predicted worst-range offset
     computed = min(CODES, key=lambda c: (max(abs(predict(measured, g, c)) for g in RANGES), c))
@@ -70,18 +71,59 @@ def trim(offset):
     final_other = at_code[other] if chosen == computed else take(chosen, other)
     after = max(abs(repeat), abs(final_other))
     return {"code": chosen, "worse_range": worse, "raw": raw, "trimmed": after,
-            "trimmed_by_range": {worse: repeat, other: final_other}}
+            "raw_by_range": raw_by_range, "trimmed_by_range": {worse: repeat, other: final_other},
+            "step_by_range": {g: measured[(g, MID_HIGH)] - measured[(g, MID_LOW)] for g in RANGES}}
+
+
+def drift(offset, result):
+    """Offset of the trimmed code in its worse range at each drift temperature.
+
+    offset(code, g40, temp) returns volts. Returns the offsets by temperature (27 C from the
+    trim itself), the slope to each end in V/C and the worse slope magnitude.
+    """
+    g40 = result["worse_range"]
+    offsets = {TRIM_TEMP: result["trimmed_by_range"][g40]}
+    for temp in DRIFT_TEMPS:
+        value = offset(result["code"], g40, temp)
+        if not math.isfinite(value):
+            raise TrimError(f"offset at {temp} C is not a number")
+        offsets[temp] = value
+    slopes = {temp: (offsets[temp] - offsets[TRIM_TEMP]) / (temp - TRIM_TEMP) for temp in DRIFT_TEMPS}
+    return offsets, slopes, max(abs(slope) for slope in slopes.values())
+
+
+def figures(result, offsets, slopes, worst_slope):
+    """The printed figures: the locked ones first, then both ranges and the drift record."""
+    names = {0: "20db", 1: "40db"}
+    cold, hot = DRIFT_TEMPS
+    lines = [("code", result["code"]),
+             ("vos_raw_mv", result["raw"] * 1e3),
+             ("vos_trim_mv", result["trimmed"] * 1e3),
+             ("drift_uv_c", worst_slope * 1e6)]
+    for g40 in (0, 1):
+        lines.append((f"vos_raw_{names[g40]}_mv", result["raw_by_range"][g40] * 1e3))
+    for g40 in (0, 1):
+        lines.append((f"vos_trim_{names[g40]}_mv", result["trimmed_by_range"][g40] * 1e3))
+    for g40 in (0, 1):
+        lines.append((f"step_{names[g40]}_uv", result["step_by_range"][g40] * 1e6))
+    lines += [("drift_g40", result["worse_range"]),
+              ("vos_cold_mv", offsets[cold] * 1e3),
+              ("vos_27c_mv", offsets[TRIM_TEMP] * 1e3),
+              ("vos_hot_mv", offsets[hot] * 1e3),
+              ("drift_cold_uv_c", slopes[cold] * 1e6),
+              ("drift_hot_uv_c", slopes[hot] * 1e6)]
+    return lines
 
 
 class Ngspice:
     """One ngspice process in pipe mode, kept for every operating point of a sample."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log_name="trim.log"):
         self.points = 0
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
-        self.log = open(os.path.join(folder, "trim.log"), "w")
+        self.log = open(os.path.join(folder, log_name), "w")
 
     def command(self, text):
         self.process.stdin.write(text + "\necho @@end\n")
@@ -148,7 +190,71 @@ def write_deck(folder, root):
     return deck
 
 
+def millivolts(value):
+    return f"{value:.3f}"
+
+
+REPORT_COLUMNS = [("code", "code", lambda value: f"{value:.0f}"),
+                  ("vos_raw_20db_mv", "before, 20 dB (mV)", millivolts),
+                  ("vos_raw_40db_mv", "before, 40 dB (mV)", millivolts),
+                  ("vos_trim_20db_mv", "after, 20 dB (mV)", millivolts),
+                  ("vos_trim_40db_mv", "after, 40 dB (mV)", millivolts),
+                  ("drift_g40", "drift taken in", lambda value: f"{20 + 20 * value:.0f} dB"),
+                  ("vos_cold_mv", "-40 C (mV)", millivolts), ("vos_27c_mv", "27 C (mV)", millivolts),
+                  ("vos_hot_mv", "105 C (mV)", millivolts),
+                  ("drift_uv_c", "drift (uV/C)", lambda value: f"{value:.2f}")]
+
+
+def read_figures(path):
+    """The figures that one trim run printed in its command.log."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error}") from error
+    printed = {}
+    for line in lines:
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    missing = [name for name, _, _ in REPORT_COLUMNS if name not in printed]
+    if missing:
+        raise TrimError(f"{path} lacks {', '.join(missing)}")
+    return printed
+
+
+def report(folder, names=None):
+    """Markdown table of every sample folder of a trim run (or of those named), in sample order."""
+    runs = []
+    try:
+        listed = os.listdir(folder)
+    except OSError as error:
+        raise TrimError(f"cannot list {folder}: {error}") from error
+    for name in names if names is not None else listed:
+        match = re.search(r"(.*)_sample_(\d+)$", name)
+        if names is not None and name not in listed:
+            raise TrimError(f"{folder} holds no {name}")
+        if match:
+            runs.append((match.group(1), int(match.group(2)), name))
+    if not runs:
+        raise TrimError(f"no sample folder under {folder}")
+    lines = ["| run | " + " | ".join(title for _, title, _ in REPORT_COLUMNS) + " |",
+             "|---" * (len(REPORT_COLUMNS) + 1) + "|"]
+    for where, sample, name in sorted(runs):
+        printed = read_figures(os.path.join(folder, name, "command.log"))
+        cells = [form(printed[key]) for key, _, form in REPORT_COLUMNS]
+        lines.append(f"| {where.replace('_temp_27', '')} sample {sample} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "report":
+        try:
+            print(report(sys.argv[2]))
+        except TrimError as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        return 0
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
         print("trim: run it as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)", file=sys.stderr)
@@ -159,20 +265,14 @@ def main():
         result = trim(lambda code, g40: spice.offset(code, g40))
         if spice.points > MAX_TRIM_POINTS:
             raise TrimError(f"the trim took {spice.points} operating points")
-        trimmed = result["trimmed_by_range"][result["worse_range"]]
-        drifts = []
-        for temp in DRIFT_TEMPS:
-            moved = spice.offset(result["code"], result["worse_range"], temp) - trimmed
-            drifts.append(abs(moved) / abs(temp - TRIM_TEMP))
+        record = drift(spice.offset, result)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
         spice.close()
-    print(f"code = {result['code']}")
-    print(f"vos_raw_mv = {result['raw'] * 1e3:.6g}")
-    print(f"vos_trim_mv = {result['trimmed'] * 1e3:.6g}")
-    print(f"drift_uv_c = {max(drifts) * 1e6:.6g}")
+    for name, value in figures(result, *record):
+        print(f"{name} = {value:.6g}")
     return 0
 
 

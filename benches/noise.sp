@@ -11,7 +11,8 @@ xdut vdd 0 inp inn out out ref ibias range trim4 trim3 trim2 trim1 trim0 abocfia
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(out) Vsig_p dec 20 100 1meg
+* from 0.1 Hz for the flicker band; the servo sits a decade lower
+noise v(out) Vsig_p dec 20 0.1 1meg
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc

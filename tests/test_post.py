@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from abocfia import post
@@ -110,3 +112,53 @@ def test_noise_devices_of_renamed_devices_fails(tmp_path):
 def test_noise_devices_empty_fails(tmp_path):
     (tmp_path / "noise_devices.txt").write_text("frequency = 1.0e+04\n")
     assert post.main(["post", "noise_devices", str(tmp_path)]) == 1
+
+
+def write_noise(folder, freq, density):
+    rows = [f"{f:.9e} {d:.9e} {d * 100:.9e}" for f, d in zip(freq, density)]
+    (folder / "noise.dat").write_text("frequency inoise_spectrum onoise_spectrum\n" + "\n".join(rows) + "\n")
+
+
+def noise_sweep():
+    return [10 ** (index / 20 - 1) for index in range(141)]
+
+
+def test_band_rms_flat_and_one_over_f():
+    freq = noise_sweep()
+    # flat 10 nV/rtHz over 9.9 Hz
+    assert post.band_rms(freq, [10e-9] * len(freq), 0.1, 10) == pytest.approx(10e-9 * math.sqrt(9.9), rel=1e-9)
+    # 1 uV/rtHz at 1 Hz falling as 1/f in power: two decades hold ln(100) of it
+    pink = [1e-6 / math.sqrt(f) for f in freq]
+    assert post.band_rms(freq, pink, 0.1, 10) == pytest.approx(1e-6 * math.sqrt(math.log(100)), rel=1e-9)
+    # band edges between points, on a coarse grid
+    coarse = [0.1, 0.7, 3.0, 20.0]
+    assert post.band_rms(coarse, [1e-6 / math.sqrt(f) for f in coarse], 0.5, 5) == \
+        pytest.approx(1e-6 * math.sqrt(math.log(10)), rel=1e-9)
+
+
+def test_noise_figures_from_the_spectrum(tmp_path, capsys):
+    freq = noise_sweep()
+    # 1/f corner at 1 kHz above a 30 nV/rtHz floor
+    density = [30e-9 * math.sqrt(1 + 1e3 / f) for f in freq]
+    write_noise(tmp_path, freq, density)
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["en_nv"]) == pytest.approx(30 * math.sqrt(1.1), rel=1e-3)
+    assert float(printed["en_1hz_nv"]) == pytest.approx(30 * math.sqrt(1001), rel=1e-3)
+    expected = 30e-9 * math.sqrt(9.9 + 1e3 * math.log(100)) * 1e6
+    assert float(printed["en_lf_uv"]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_from_100hz_fails(tmp_path):
+    freq = [10 ** (index / 20 + 2) for index in range(81)]
+    write_noise(tmp_path, freq, [30e-9] * len(freq))
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0])
+def test_band_rms_bad_density_fails(bad):
+    freq = noise_sweep()
+    density = [10e-9] * len(freq)
+    density[30] = bad
+    with pytest.raises(post.measure.MeasureError):
+        post.band_rms(freq, density, 0.1, 10)

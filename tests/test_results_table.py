@@ -1,0 +1,121 @@
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from abocfia import results_table
+
+SPECS = [{"name": "cmrr_40db", "figure": "cmrr.cmrr_db", "min": 76, "unit": "dB"},
+         {"name": "gain_err_40db", "figure": "ac.gain_err_pct", "max": 1.5, "unit": "%"},
+         {"name": "cmrr_40db_goal", "figure": "cmrr.cmrr_db", "min": 90, "unit": "dB", "stretch": True},
+         {"name": "vos_drift", "figure": "trim.drift_uv_c", "unit": "µV/C", "stretch": True},
+         {"name": "model_agree", "figure": "model.cmrr_err_db", "max": 4, "unit": "dB"}]
+
+
+def values(order):
+    cmrr = [("tt g40=1 sample 1", 95.0), ("tt g40=1 sample 2", 91.0), ("fs_hot g40=1 sample 7", 84.5)]
+    gain = [("tt g40=1 sample 1", 0.4), ("ff_hot g40=1 sample 3", 0.9), ("tt g40=1 sample 2", 0.6)]
+    drift = [("tt temp=27 sample 1", 1.0), ("ss_cold temp=27 sample 4", 5.5), ("tt temp=27 sample 2", 2.0)]
+    if order:
+        cmrr, gain, drift = cmrr[::-1], gain[::-1], drift[::-1]
+    return {"cmrr_40db": cmrr, "cmrr_40db_goal": cmrr, "gain_err_40db": gain, "vos_drift": drift}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rows_pick_the_worst_in_either_order(order):
+    lines = results_table.rows_table(SPECS, values(order), "extracted", {"model_agree": "not built"})
+    rows = {line.split(" | ")[0].strip("| "): line for line in lines[2:]}
+    assert "| 93 | 84.5 | fs_hot, g40=1, sample 7 | extracted | met |" in rows["cmrr_40db"]
+    assert "| 0.5 | 0.9 | ff_hot, g40=1, sample 3 | extracted | met |" in rows["gain_err_40db"]
+    assert rows["cmrr_40db_goal"].endswith("| missed (stretch) |")
+    assert "| 1.5 | 5.5 | ss_cold, temp=27, sample 4 |" in rows["vos_drift"]
+    assert rows["model_agree"].endswith("| model against transistors | pending: not built |")
+
+
+def test_open_rows_list_misses_and_pending():
+    lines = results_table.open_rows(SPECS, values(0), {"model_agree": "not built"})
+    assert any(line.startswith("- `cmrr_40db_goal` (stretch row) is missed: 84.5 dB") for line in lines)
+    assert any(line.startswith("- `model_agree` is pending: not built") for line in lines)
+    assert not any("`cmrr_40db`" in line for line in lines)
+
+
+def test_drift_table_statistics():
+    drift = [(f"{corner} temp=27 sample {k}", value) for corner in results_table.CORNERS
+             for k, value in ((1, 1.0), (2, 3.0), (3, 2.0))]
+    lines = results_table.drift_table({"vos_drift": drift})
+    assert lines[2] == "| tt | 3 | 2.00 | 1.00 | 3.00 | 2 |"
+    with pytest.raises(results_table.TableError):
+        results_table.drift_table({"vos_drift": drift[3:]})
+
+
+def test_largest_absolute_normal():
+    assert results_table.largest_absolute_normal(1) == pytest.approx(math.sqrt(2 / math.pi), rel=1e-3)
+    draws = np.random.default_rng(1).standard_normal((200000, 20))
+    assert results_table.largest_absolute_normal(20) == pytest.approx(np.abs(draws).max(axis=1).mean(), rel=5e-3)
+
+
+BUDGET = """source,sigma,unit,vos20_uv,vos40_uv,gain20_pct,gain40_pct,\
+cm_0.2_0.5,cm_0.2_0.3,cm_0.3_0.4,cm_0.4_0.5,cmrr_db,window
+gm_in.m1,0.00044,V,300,-300,0.001,0.002,1,2,0.5,0.5,94,cm_0.2_0.3
+summer.fold_degeneration,0.0021,1,-400,400,0.04,-0.03,1,1.5,0.5,0.5,96.5,cm_0.2_0.3
+total,,,500,500,0.04,0.03,1.4,2.5,0.7,0.7,92,cm_0.2_0.3
+nominal,,,-100,-100,0.18,0.17,0.6,0.3,0.2,0.1,110,cm_0.2_0.3
+"""
+
+
+def test_budget_table_and_comparison(tmp_path):
+    path = tmp_path / "budget.csv"
+    path.write_text(BUDGET)
+    lines = results_table.budget_table(str(path))
+    assert lines[2] == "| gm_in | M1 pair | 0.44 mV | 300.0 | -300.0 | 0.0010 | 0.0020 | 94.0 |"
+    assert lines[3].startswith("| summer | fold sink degeneration | 0.210 % |")
+    assert lines[4].startswith("| root-sum-square | | | 500.0 |")
+    samples = {"vos_raw": [("tt temp=27 sample 1", 0.3), ("tt temp=27 sample 2", 0.4)],
+               "gain_err_20db": [("tt g40=0 sample 1", 0.5), ("tt g40=0 sample 2", 0.7)],
+               "gain_err_40db": [("tt g40=1 sample 1", 0.5), ("tt g40=1 sample 2", 0.5)],
+               "cmrr_40db": [("tt g40=1 sample 1", 90.0), ("tt g40=1 sample 2", 100.0)]}
+    lines = results_table.budget_comparison(str(path), samples)
+    assert "rms 0.35 " in lines[2]
+    assert lines[3].endswith("| 0.100 (20 dB), 0.000 (40 dB) |")
+    # 2.5 uV over the 0.1 V window at 0.6745 sigma
+    median = 20 * math.log10(0.1 / (0.6745 * 2.5e-6))
+    assert lines[4] == f"| CMRR, 40 dB, median sample (dB) | {median:.1f} | 95.0 |"
+
+
+def test_budget_without_total_fails(tmp_path):
+    path = tmp_path / "budget.csv"
+    path.write_text("\n".join(BUDGET.splitlines()[:3]) + "\n")
+    with pytest.raises(results_table.TableError):
+        results_table.budget_table(str(path))
+    with pytest.raises(results_table.TableError):
+        results_table.budget_table(str(tmp_path / "missing.csv"))
+
+
+def test_rewrite_between_markers(tmp_path):
+    path = tmp_path / "sheet.md"
+    begin = f"<!-- begin rows, generated by {results_table.GENERATOR} -->"
+    path.write_text(f"head\n{begin}\nold\n<!-- end rows -->\ntail\n")
+    results_table.rewrite(str(path), {"rows": ["new 1", "new 2"]})
+    assert path.read_text() == f"head\n{begin}\nnew 1\nnew 2\n<!-- end rows -->\ntail\n"
+    with pytest.raises(results_table.TableError):
+        results_table.rewrite(str(path), {"noise": ["x"]})
+
+
+def test_datasheet_of_a_missing_run_fails(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "abocfia.results_table", "--datasheet", "doc/datasheet.md",
+                          str(tmp_path), str(tmp_path / "budget.csv")], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "cannot read" in run.stderr
+
+
+def test_plots_of_a_missing_run_fail(tmp_path):
+    run = subprocess.run([sys.executable, "doc/plot_datasheet.py", str(tmp_path / "none")],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "gm_in.spice").write_text("")
+    run = subprocess.run([sys.executable, "doc/plot_datasheet.py", str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "values.csv" in run.stderr
