@@ -12,7 +12,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CROSSINGS := ss_cold_rlow sf_cold_rhigh fs_hot_rlow ss_cold_highv ff_hot_lowv
 SHORT_BENCHES := ac loop ssf startup noise tran cmrr
 
-build: build/ctrl.spice layout merged
+build: build/ctrl.spice layout merged build/model/cfia.osdi
+
+# the behavioural model, loaded by the model bench with pre_osdi
+build/model/cfia.osdi: model/cfia.va
+	mkdir -p build/model
+	openvaf model/cfia.va -o $@
+
+.PHONY: model
+model: build/model/cfia.osdi
+	signoff sim signoff/abocfia.toml model --corner tt
 
 # the drawn blocks' extraction with parallel fingers merged, simulated by signoff/abocfia.toml
 merged: $(LAYOUTS:%=build/extracted/%_merged.spice)
@@ -53,6 +62,23 @@ pytest:
 
 trim: build
 	signoff sim signoff/abocfia.toml trim --corner tt --samples 2
+	$(PYTHON) -m abocfia.trim report build/signoff/abocfia.sim.trim/spec/trim
+
+# the datasheet's plots and generated tables from a whole run (RUN) and the budget at tt
+RUN ?= build/signoff/abocfia
+BUDGET_CSV := build/signoff/abocfia.sim.budget/spec/budget/tt/budget.csv
+
+.PHONY: plots budget datasheet
+plots:
+	$(PYTHON) doc/plot_datasheet.py $(RUN)
+
+budget: build
+	signoff sim signoff/abocfia.toml budget --corner tt
+	$(PYTHON) -m abocfia.results_table --budget $(BUDGET_CSV)
+
+datasheet: budget plots
+	signoff sim signoff/abocfia.toml noise_devices --corner fs_hot --schematic
+	$(PYTHON) -m abocfia.results_table --datasheet doc/datasheet.md $(RUN) $(BUDGET_CSV)
 
 # crossings of the ranges that the locked corners leave out, one run each, no mismatch
 crossings: build
@@ -65,6 +91,13 @@ crossings: build
 	  done; \
 	done; \
 	exit $$status
+
+.PHONY: logic flow
+logic:
+	signoff sim signoff/abocfia.toml logic
+
+flow:
+	signoff sim signoff/abocfia.toml flow
 
 vgs:
 	$(PYTHON) -m abocfia.vgs_corners

@@ -68,7 +68,8 @@ with its fix and the run that covers it. No limit was eased to close one.
        common-mode range.
      - serious
      - Direct output (no mirror), a cascode on M1's drain.
-     - ``cmrr_40db`` over corners and mismatch; ``model_agree`` once the model exists.
+     - ``cmrr_40db`` over corners and mismatch; ``model_agree``, whose bench prints the gm, rds, r_s, r_d
+       and summer terms at every corner.
    * - 9
      - A nulling servo faster than about 0.1 Hz takes part of the 10 Hz gain.
      - moderate
@@ -149,7 +150,8 @@ with its fix and the run that covers it. No limit was eased to close one.
        40 dB range.
      - moderate
      - The datasheet gives the spectrum from 0.1 Hz and the 0.1 to 10 Hz figure from ``.noise``.
-     - Open: the datasheet is not written yet and stands in ``signoff/pending``.
+     - ``en_lf_uv`` and ``en_1hz_nv`` of the ``noise`` bench at every corner, the noise section and plot of
+       ``doc/datasheet.md``.
    * - 20
      - gm_fb's top source at SENSE = 0.5 V, sf_cold, 1.62 V has about 0.15 V. A 9 nA change of its 20 uA is
        1.5 % gain error in the 40 dB range, and the ``ac`` bench sits at OUT = REF where it does not show.

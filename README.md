@@ -74,6 +74,45 @@ at ff_hot without mismatch went from 128.2 kHz to 117.9 kHz of 40 dB bandwidth a
 62.1 to 58.2 degrees (`signoff sim signoff/abocfia.toml BENCH --corner CORNER --samples 0`, with and
 without `--schematic`). The gain error at ff_hot did not move (0.64 % in both).
 
+## Behavioural model
+
+`model/cfia.va` is a small-signal Verilog-A model of the whole amplifier, compiled by OpenVAF at build
+time. It writes out the KCL equations of "On the Generalization of Common-Mode Rejection Analysis in
+CMOS Current Feedback Instrumentation Amplifiers" (Sections 2 and 3) for the followers of gm_in and
+gm_fb, with the summer's fold-to-output current gains and the output stage closing the loop. The
+command bench `model` (`abocfia/model.py`) takes every parameter from block runs at the corner of the
+comparison (gm_in and gm_fb extracted, the summer as its schematic), then compares the model's CMRR with
+the transistors' under one stated imbalance: the INP-side device of each pair on gm_in's signal path 2 %
+wider and 1 mV lower in threshold magnitude, applied to a copy of the netlist. The figure is the DC
+small-signal CMRR at a common mode of 0.35 V in the 40 dB range. The bench prints the term of each
+mismatch parameter (gm, rds, r_s, r_d and the summer) and the dominant one. The gm and rds terms are
+each about 63 dB and of opposite sign, because g_m·r_ds of M1 in weak inversion does not depend on its
+current, so the total lies far above either. `model/README.md` gives the mapping of the follower onto
+the analysis and the parameters, and `doc/attempts/model_agree.md` the two attempts.
+
+## Control logic
+
+`tb/ctrl_tb.sv` checks `rtl/ctrl.sv` in Icarus against its own model of the trim law over every RANGE and
+TRIM vector, in both orders, and reaches every vector once from all-X and once from all-Z inputs. Every
+mismatch and every X or Z output after the inputs are known counts as a failure. The command bench
+`logic` (`abocfia/logic.py`) prints the count.
+
+`flow/ctrl/run.sh` takes ctrl through the stock OpenROAD-flow-scripts (platform sky130hd) to a routed
+block in the bench's own folder, with the kit's slow and fast Liberty (`ss_n40C_1v60`, the slow library nearest below the 1.62 V supply,
+and `ff_n40C_1v95`, the fast one with the least hold slack, since the kit has none at 1.62 V, 1.98 V
+or 105 C) and a 5 % derate, and
+then times the routed netlist with OpenSTA, one Liberty a run. The pins are static, so a 20 ns virtual
+clock with 5 ns of input and output delay stands for the registers outside the IP, and every input to
+output path must be timed or the bench fails. The command bench `flow` prints the worst setup and hold
+slack and the detailed router's violation count.
+
+## Datasheet
+
+`doc/datasheet.md` is the reference manual of the IP: pins, operating conditions, every row with its
+worst corner and sample, the curves, the noise from 0.1 Hz, the trim and drift records and the error
+budget by mismatch source. Its tables and plots are written by `make datasheet RUN=FOLDER` from the
+folder of a whole run (`abocfia/results_table.py`, `doc/plot_datasheet.py`, and the `budget` bench at tt).
+
 ## Layout
 
 gm_in and gm_fb are drawn by one Magic Tcl script each, `layout/gm_in.tcl` and `layout/gm_fb.tcl`, which
@@ -218,6 +257,10 @@ The extracted run of `noise` at tt reads 35.3 nV/rtHz as well (the results table
 | `make trim` | trims two fixed-seed mismatch samples at tt (signoff takes no fewer than two) and prints their codes, the offsets before and after trim and the drift |
 | `make crossings` | runs the short whole-circuit benches once at the crossings that the locked corners leave out |
 | `make vgs` | prints the corner table above |
+| `make model` | runs the model bench at tt |
+| `make logic`, `make flow` | run the logic bench, and the flow of ctrl with its timing |
+| `make budget` | runs the error budget bench at tt |
+| `make plots`, `make datasheet RUN=FOLDER` | draw the datasheet's plots, and rewrite its generated tables, from a whole run's folder |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -239,8 +282,9 @@ process for a sample, so the mismatch draw holds across its operating points. It
 the bench servo at codes 15 and 16 in both ranges (the offset before trim is their mean, worse range
 reported), computes the code on the straight line through them, reads that code in both ranges and its
 two neighbours in the worse range, and reads the chosen code once more, which must agree within 1 uV.
-That is nine operating points at 27 C. Two more, at -40 C and 105 C at the chosen code, give the drift.
-One LSB is about 94 nA, 0.24 mV at the input, for a range of +-3.6 mV.
+That is nine operating points at 27 C, or ten when the chosen code is a neighbour, since the other range
+is then read at it too. Two more, at -40 C and 105 C at the chosen code, give the drift. One code moves
+the input offset by about 215 uV at tt (`make trim`), for a range of about +-3.3 mV.
 
 ## Layout of the repository
 
@@ -250,8 +294,11 @@ One LSB is about 94 nA, 0.24 mV at the input, for a range of +-3.6 mV.
 | `layout/` | one Magic Tcl script a drawn block, and `merge_fingers.py` |
 | `rtl/` | `ctrl.sv`, the Yosys script and `ctrl_spice.py`, which writes `build/ctrl.spice` |
 | `benches/` | `fixture.sp`, `nodeset.sp` and one ngspice deck a bench |
-| `abocfia/` | measurements, bench post-processing, the trim procedure, the corner table |
+| `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow and budget benches, the tables |
 | `signoff/` | `abocfia.toml`, the configurations of the drawn blocks, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossings outside CI |
 | `tests/` | Python tests, their cases and the planted faults (`tests/faults/`) |
-| `doc/` | design review table, design failures, the layout plots and their script |
+| `model/` | `cfia.va`, the behavioural model, and its notes |
+| `tb/` | `ctrl_tb.sv`, the self-checking bench of ctrl |
+| `flow/ctrl/` | the flow's configuration, constraints, run script and timing script |
+| `doc/` | datasheet, design review table, design failures, attempts, the plots and their scripts |

@@ -111,3 +111,13 @@ The extracted `ac` at ff_hot (gm_in and gm_fb extracted, no mismatch) read 3.3 %
 the schematic, because the narrow-width shift raised the level-shift current by 4 % and took D 30 mV lower. The
 layout now draws every finger as wide and long as the schematic, splits only the finger count, and draws
 one-finger devices as one part in mirror positions. The same run then agreed with the schematic (1.16 %).
+
+## Model block runs at the nominal inputs
+
+The first model bench held gm_in's inputs at exactly 0.35 V in its block runs. At tt it predicted
+93.9 dB of CMRR under the stated imbalance against 117.4 dB from the transistors
+(`signoff sim signoff/abocfia.toml model --corner tt`). The gm and rds terms are each about 63 dB and of
+opposite sign, so the total rests on a 0.1 % difference of g_m·r_ds between the two M1. In the whole
+circuit the servo puts -1.2 mV at INP to null the offset, which moves M1P's Vsd by 1.1 mV and its r_ds
+by 0.1 %, and the block run did not have it. The block runs now take the whole circuit's own DC inputs
+and fold voltages, the servo's correction included, and the model agrees within 0.7 dB at every corner.
