@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from abocfia import trim
+from abocfia.netlist import joined_lines
 
 # kit matching constants, models_global.spice: threshold in V·um, sheet in um
 VT_MATCH = {"sky130_fd_pr__pfet_01v8": 5.856e-3,     # sw_mm_vth0_sky130_fd_pr__pfet_01v8
@@ -170,12 +171,7 @@ SOURCES = (
 
 def split_cells(text):
     """Netlist lines by cell, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     cells, current = {}, None
     for number, line in enumerate(lines):
         words = line.split()
@@ -280,20 +276,13 @@ def plan(text):
 
 
 def write_deck(folder, root, cells):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(trim.SPICE_INIT)
     netlist = os.path.join(folder, "budget_cells.spice")
     with open(netlist, "w") as handle:
         handle.write(cells)
+    head = trim.deck_head(folder, root, "abocfia mismatch budget", netlist)
     deck = os.path.join(folder, "budget.sp")
     with open(deck, "w") as handle:
-        handle.write("* abocfia mismatch budget\n")
-        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        handle.write(f".include {netlist}\n")
-        handle.write(f".include {os.path.join(root, 'ip', 'abocfia.spice')}\n")
-        handle.write(f".include {os.path.join(root, 'benches', 'fixture.sp')}\n")
-        handle.write(f".include {os.path.join(root, 'benches', 'nodeset.sp')}\n")
-        handle.write(f".param vdd={os.environ['SIGNOFF_VDD']}\n")
+        handle.write(head)
         handle.write(".param " + " ".join(f"mm_{k}=0" for k in range(len(SOURCES))) + "\n")
         handle.write("Vsup vdd 0 {vdd}\n")
         handle.write("Vsig_p bp sp dc 0 ac 0.5\n")

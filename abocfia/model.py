@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 from abocfia import measure
+from abocfia.netlist import joined_lines
 
 # stated imbalance
 # One device of every pair on gm_in's signal path, always the INP side, is made 2 % wider and gets a
@@ -44,16 +45,6 @@ class ModelError(RuntimeError):
 
 
 # netlist copies
-
-def join_continuations(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subckt(lines, name):
     """Return the first and last line index of a subcircuit (the .subckt and the .ends line)."""
@@ -172,7 +163,7 @@ def probe(lines, span, found, side):
 
 def gm_in_copy(text, unbalanced, probed, name="gm_in"):
     """The gm_in subcircuit of a netlist, renamed, unbalanced and metered as asked."""
-    lines = join_continuations(text)
+    lines = joined_lines(text)
     span = subckt(lines, "gm_in")
     found = locate(lines, span)
     extra = []
@@ -190,7 +181,7 @@ def gm_in_copy(text, unbalanced, probed, name="gm_in"):
 
 def netlist_with(text, replacement_body):
     """The whole netlist with gm_in replaced by another body of the same name."""
-    lines = join_continuations(text)
+    lines = joined_lines(text)
     span = subckt(lines, "gm_in")
     return "\n".join(lines[:span[0]] + replacement_body + lines[span[1] + 1:]) + "\n"
 
@@ -312,7 +303,7 @@ FEEDBACK_PAIRS = (
 
 def gm_fb_copy(text):
     """gm_fb renamed gm_fb_model, with M1, M1C and M2 named for the operating point."""
-    lines = join_continuations(text)
+    lines = joined_lines(text)
     span = subckt(lines, "gm_fb")
     for name, kind, p_side, n_side in FEEDBACK_PAIRS:
         for side, ends in zip(SIDES, (p_side, n_side)):

@@ -169,19 +169,25 @@ set ngbehavior=hsa
 """
 
 
-def write_deck(folder, root):
+def deck_head(folder, root, title, netlist):
+    """Write .spiceinit and return the deck's first lines: title, models, cells, fixture, supply."""
     # ngspice reads .spiceinit from its working folder; the PDK models need the hsa behaviour
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICE_INIT)
+    return (f"* {title}\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {netlist}\n"
+            f".include {os.path.join(root, 'ip', 'abocfia.spice')}\n"
+            f".include {os.path.join(root, 'benches', 'fixture.sp')}\n"
+            f".include {os.path.join(root, 'benches', 'nodeset.sp')}\n"
+            f".param vdd={os.environ['SIGNOFF_VDD']}\n")
+
+
+def write_deck(folder, root):
+    head = deck_head(folder, root, "abocfia trim sample", os.environ["SIGNOFF_NETLIST"])
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as handle:
-        handle.write("* abocfia trim sample\n")
-        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        handle.write(f".include {os.path.join(root, 'ip', 'abocfia.spice')}\n")
-        handle.write(f".include {os.path.join(root, 'benches', 'fixture.sp')}\n")
-        handle.write(f".include {os.path.join(root, 'benches', 'nodeset.sp')}\n")
-        handle.write(f".param vdd={os.environ['SIGNOFF_VDD']}\n")
+        handle.write(head)
         handle.write("Vsup vdd 0 {vdd}\n")
         handle.write("Vsig_p bp sp 0\n")
         handle.write("Vsig_n inn bn 0\n")
