@@ -385,24 +385,36 @@ def budget_comparison(path, values):
     return lines
 
 
+# the model bench's comparison first, then its block parameters, then the terms
+MODEL_SUMMARY = ("cmrr_model_db", "cmrr_transistor_db", "cmrr_err_db", "cmrr_model_balanced_db",
+                 "cmrr_transistor_balanced_db", "dominant_term")
+
+
+def model_order(name):
+    if name in MODEL_SUMMARY:
+        return (0, MODEL_SUMMARY.index(name), name)
+    return (2 if name.startswith("term_") else 1, 0, name)
+
+
 def model_terms(folder):
-    """The model bench's term_* figures by item, and its statement of the imbalance, where the run
-    holds them."""
+    """The model bench's figures by item, and its statement of the imbalance and of the dominant
+    term's numbering, where the run holds them."""
     bench = os.path.join(folder, "spec", "model")
     if not os.path.isdir(bench):
         return None, None
-    terms, stated = {}, None
+    terms, stated = {}, []
     for item in os.listdir(bench):
         log = os.path.join(bench, item, "command.log")
         if not os.path.exists(log):
             continue
         with open(log) as handle:
             for line in handle:
-                match = re.match(r"^(term_\w+) = (\S+)$", line.strip())
+                match = re.match(r"^(\w+) = (\S+)$", line.strip())
                 if match:
                     terms.setdefault(match.group(1), {})[item] = float(match.group(2))
-                elif line.startswith("imbalance:") and stated is None:
-                    stated = line.split(":", 1)[1].strip()
+                elif line.startswith(("imbalance:", "dominant_term:")):
+                    if line.strip() not in stated:
+                        stated.append(line.strip())
     return terms or None, stated
 
 
@@ -413,10 +425,11 @@ def model_table(folder):
     items = {item for by_item in terms.values() for item in by_item}
     order = [corner for corner in CORNERS if corner in items] + sorted(items - set(CORNERS))
     lines = []
-    if stated:
-        lines += [f"Stated imbalance: {stated}.", ""]
-    lines += ["| term | " + " | ".join(order) + " |", "|---" * (len(order) + 1) + "|"]
-    for name, by_item in sorted(terms.items()):
+    for statement in stated:
+        label, text = statement.split(":", 1)
+        lines += [f"{'Stated imbalance' if label == 'imbalance' else 'dominant_term'}: {text.strip()}.", ""]
+    lines += ["| figure | " + " | ".join(order) + " |", "|---" * (len(order) + 1) + "|"]
+    for name, by_item in sorted(terms.items(), key=lambda entry: model_order(entry[0])):
         cells = [f"{by_item[item]:.4g}" if item in by_item else "" for item in order]
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return lines

@@ -119,3 +119,21 @@ def test_plots_of_a_missing_run_fail(tmp_path):
     run = subprocess.run([sys.executable, "doc/plot_datasheet.py", str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 1
     assert "values.csv" in run.stderr
+
+
+def test_model_table_puts_the_comparison_first(tmp_path):
+    logs = {"tt": "term_gm_db = 63.4\ncmrr_err_db = 0.2\ngm_us = 178.5\n"
+                  "imbalance: INP side of m1, W +2 %\ndominant_term: 1 gm, 2 rds\n",
+            "fs_hot": "cmrr_err_db = 0.67\nterm_gm_db = 64.2\ngm_us = 169.9\n"}
+    for item, text in logs.items():
+        (tmp_path / "spec" / "model" / item).mkdir(parents=True)
+        (tmp_path / "spec" / "model" / item / "command.log").write_text(text)
+    lines = results_table.model_table(str(tmp_path))
+    assert lines[0] == "Stated imbalance: INP side of m1, W +2 %."
+    table = lines[lines.index("| figure | tt | fs_hot |"):]
+    assert [line.split(" | ")[0] for line in table[2:]] == ["| cmrr_err_db", "| gm_us", "| term_gm_db"]
+    assert table[2] == "| cmrr_err_db | 0.2 | 0.67 |"
+
+
+def test_model_table_without_the_bench(tmp_path):
+    assert results_table.model_table(str(tmp_path)) == ["The model bench's terms are not in this run."]

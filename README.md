@@ -29,7 +29,7 @@ trim pins.
 gm_in and gm_fb are simulated from their extracted layout (Magic, capacitance only, parallel fingers
 merged) in every row below. bias, summer, outstage, trim_dac and ctrl are simulated from their schematics
 with junction areas and estimated wire loads. The run is `signoff run signoff/abocfia.toml` inside
-`.ci/run` in a clean clone, in ngspice 45. The tt column is the nominal run, and the worst column is the
+`.ci/run` in a clean clone of commit 3bfbe7d, in ngspice 45. The tt column is the nominal run, and the worst column is the
 worst over the locked corners tt, ss_cold, sf_cold, fs_hot and ff_hot and, where the row asks for it,
 over 20 fixed-seed mismatch samples at each corner. signoff's own lines say "on the schematic" for every
 row, because five of the seven blocks are still schematics. Its note lists them, and its netlist folder
@@ -56,18 +56,20 @@ holds the extracted gm_in and gm_fb.
 | ssf_in_stable | at most 15 % | 0.2894 | 0.5553 (fs_hot) | met |
 | ssf_fb_stable | at most 15 % | 0.03747 | 0.1428 (ff_hot g40=0) | met |
 | startup | at most 100 µs | 13.37 | 15.22 (ss_cold) | met |
-| model_agree | at most 4 dB | | | not built, pending |
-| logic_bench | at most 0  | | | not built, pending |
-| logic_setup | at least 0 ns | | | not built, pending |
-| logic_hold | at least 0 ns | | | not built, pending |
-| logic_route | at most 0  | | | not built, pending |
+| model_agree | at most 4 dB | 0.2153 | 0.67 (fs_hot) | met |
+| logic_bench | at most 0  | 0 | 0 (tt) | met |
+| logic_setup | at least 0 ns | 7.05 | 7.05 (tt) | met |
+| logic_hold | at least 0 ns | 0.4776 | 0.4776 (tt) | met |
+| logic_route | at most 0  | 0 | 0 (tt) | met |
 
 The table is printed by `python3 -m abocfia.results_table` from the run's
-`build/signoff/abocfia/spec/values.csv`. Every binding row is met with both transconductors extracted.
-The narrowest margins are `pm_20db` at fs_hot (58.2 degrees against 50) and `gain_err_40db` and
-`gain_err_20db` (0.80 % against 1.5 %). The stretch rows for CMRR (85.1 dB against 90 dB) and noise
-(40.3 nV/rtHz against 30 nV/rtHz) are missed. The model and the logic's bench and flow are not built, so
-their rows stand in `signoff/pending`.
+`build/signoff/abocfia/spec/values.csv`. Every binding row is met with both transconductors extracted,
+and `signoff run` ends SIGNOFF PASS on all three configurations. The narrowest margins are `pm_20db` at
+fs_hot (58.2 degrees against 50) and `gain_err_40db` and `gain_err_20db` (0.80 % against 1.5 %). The
+stretch rows for CMRR (85.1 dB against 90 dB) and noise (40.3 nV/rtHz against 30 nV/rtHz) are missed,
+and `signoff/pending` is empty. `model_agree` compares the behavioural model with the transistors, and
+the logic rows come from the Icarus bench and the routed ctrl (the table's tt column holds their one
+run). `doc/datasheet.md` carries the same figures with the curves and the error budget.
 
 Between the schematic (without wire estimates in gm_in and gm_fb) and the extracted transconductors, `ac`
 at ff_hot without mismatch went from 128.2 kHz to 117.9 kHz of 40 dB bandwidth and `loop` at fs_hot from
@@ -265,11 +267,10 @@ The extracted run of `noise` at tt reads 35.3 nV/rtHz as well (the results table
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
-checks for ngspice, Yosys, Magic, Netgen, KLayout and signoff, runs `make test` and prints
-`signoff/pending`. In a clean clone with an empty HOME, `.ci/run` took 2167 s of wall time on 8 cores,
-1964 s of it in the `spec` check of `signoff/abocfia.toml`, while other simulations shared the machine.
-That is over the 30 minutes that CI aims at. Most of it is the operating points of the extracted
-transconductors at the cold corners, where ngspice falls back to gmin stepping at every point of a sweep.
+checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and signoff, runs
+`make test` and prints `signoff/pending`. In a clean clone with an empty HOME, `.ci/run` took 1316 s of
+wall time on 8 cores, 1135 s of it in the `spec` check of `signoff/abocfia.toml` and 47 s in its three
+faults. That clone had no `../shared` beside it, so its lock check read N/A.
 
 Every whole-circuit deck includes `benches/nodeset.sp`, which starts the operating point near the
 corner's solution. It cut the iterations of one operating point from about 1,700 to about 40 on the
