@@ -4,7 +4,6 @@ Usage: python3 doc/plot_datasheet.py [RUN_FOLDER] [--name NAME]
 The folder defaults to build/signoff/abocfia. The PNGs are written to doc/.
 """
 
-import csv
 import math
 import os
 import sys
@@ -31,36 +30,16 @@ class PlotError(RuntimeError):
     pass
 
 
-def read_values(folder):
-    path = os.path.join(folder, "spec", "values.csv")
-    values = {}
-    try:
-        with open(path) as handle:
-            for record in csv.DictReader(handle):
-                values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
-    except (OSError, KeyError, ValueError) as error:
-        raise PlotError(f"cannot read {path}: {error}") from error
-    return values
-
-
 def row_values(values, row):
     if row not in values:
         raise PlotError(f"values.csv holds no row {row}")
     return values[row]
 
 
-def where_parts(where):
-    """Corner, the at parameters and the sample of a values.csv 'where'."""
-    words = where.split()
-    sample = int(words[words.index("sample") + 1]) if "sample" in words else None
-    settings = [word for word in words[1:] if "=" in word]
-    return words[0], settings, sample
-
-
 def item_folder(folder, bench, where):
     """The folder of one item of a bench, named as signoff names it (tt_g40_1_sample_3)."""
-    corner, settings, sample = where_parts(where)
-    name = "_".join([corner] + [setting.replace("=", "_") for setting in settings])
+    corner, settings, sample = results_table.where_parts(where)
+    name = "_".join([corner] + [setting.replace("=", "_") for setting in settings.split()])
     if sample is not None:
         name += f"_sample_{sample}"
     path = os.path.join(folder, "spec", bench, name)
@@ -188,7 +167,7 @@ def plot_noise(folder, values, label, out):
 def by_corner(values, row):
     grouped = {corner: [] for corner in CORNERS}
     for where, value in row_values(values, row):
-        corner, _, sample = where_parts(where)
+        corner, _, sample = results_table.where_parts(where)
         if corner not in grouped or sample is None:
             raise PlotError(f"{row}: unexpected item '{where}'")
         grouped[corner].append((sample, value))
@@ -260,7 +239,7 @@ def main(argv):
             raise PlotError(f"{folder} is not a run folder")
         label = (f"{name or results_table.run_name(folder)}, {results_table.netlist_words(folder)}. "
                  "Drawn by doc/plot_datasheet.py")
-        values = read_values(folder)
+        values = results_table.load_values(os.path.join(folder, "spec", "values.csv"))
         plot_gain(folder, label, out)
         plot_cmrr(folder, values, label, out)
         plot_noise(folder, values, label, out)
