@@ -8,6 +8,7 @@ import sys
 
 from abocfia import measure
 from abocfia.netlist import joined_lines
+from abocfia.trim import SPICE_INIT
 
 # stated imbalance
 # One device of every pair on gm_in's signal path, always the INP side, is made 2 % wider and gets a
@@ -187,12 +188,6 @@ def netlist_with(text, replacement_body):
 
 
 # ngspice
-
-SPICE_INIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 FAILURE = re.compile(r"^error|singular matrix|iteration limit|timestep too small|no convergence"
                      r"|doanalyses: .*failed|simulation\(s\) aborted", re.I | re.M)
