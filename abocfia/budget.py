@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from abocfia import trim
-from abocfia.netlist import joined_lines
+from abocfia.netlist import NFET, PFET, NetlistError, cells, find_mos, joined_lines
 
 # kit matching constants, models_global.spice: threshold in V·um, sheet in um
 VT_MATCH = {"sky130_fd_pr__pfet_01v8": 5.856e-3,     # sw_mm_vth0_sky130_fd_pr__pfet_01v8
@@ -118,7 +118,6 @@ def cmrr_db(span_volts, swing):
 
 # sources: name, block, kind, and the devices of each side by their terminal nets. A MOS is
 # (model, gate, {drain, source}, body); an array is (model, nets that hold it, segments, units)
-PFET, NFET = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
 WIDE, NARROW = "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_0p35"
 
 
@@ -169,38 +168,6 @@ SOURCES = (
 )
 
 
-def split_cells(text):
-    """Netlist lines by cell, continuation lines joined."""
-    lines = joined_lines(text)
-    cells, current = {}, None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            cells[current] = []
-        elif words and words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            cells[current].append(number)
-    return lines, cells
-
-
-def find_mos(lines, numbers, wanted, label):
-    model, gate, channel, body = wanted
-    found = []
-    for number in numbers:
-        words = lines[number].split()
-        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != model:
-            continue
-        drain, node, source, bulk = (word.lower() for word in words[1:5])
-        if node == gate and bulk == body and {drain, source} == channel:
-            found.append(number)
-    if len(found) != 1:
-        raise BudgetError(f"{label}: {len(found)} devices match {model} gate {gate}, "
-                          f"channel {sorted(channel)}, body {body}; one expected")
-    return found[0]
-
-
 def find_array(lines, numbers, wanted, label):
     model, nets, segments, count = wanted
     found, units = [], []
@@ -231,18 +198,22 @@ def plan(text):
     A pair gets +x/2 on one side and -x/2 on the other (a gate source, or a length scale), an array
     its whole step, so x is always the imbalance whose kit sigma is given.
     """
-    lines, cells = split_cells(text)
+    lines = joined_lines(text)
+    bodies = cells(lines)
     entries = []
     for index, (name, block, kind, *sides) in enumerate(SOURCES):
         label = f"{block}.{name}"
-        if block not in cells:
+        if block not in bodies:
             raise BudgetError(f"{label}: the netlist holds no cell {block}")
-        numbers = cells[block]
+        numbers = bodies[block]
         knob = f"mm_{index}"
         if kind == "vt":
             areas = []
             for side, sign in zip(sides, (0.5, -0.5)):
-                number = find_mos(lines, numbers, side, label)
+                try:
+                    number = find_mos(lines, numbers, *side)
+                except NetlistError as error:
+                    raise BudgetError(f"{label}: {error}") from error
                 words = lines[number].split()
                 gate = words[2]
                 side_name = f"{index}{'p' if sign > 0 else 'n'}"

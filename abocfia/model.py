@@ -7,7 +7,8 @@ import subprocess
 import sys
 
 from abocfia import measure
-from abocfia.netlist import joined_lines
+from abocfia.netlist import (NFET, PFET, NetlistError, find_mos, join_device, joined_lines, split_device,
+                             subckt)
 from abocfia.trim import SPICE_INIT
 
 # stated imbalance
@@ -19,13 +20,13 @@ from abocfia.trim import SPICE_INIT
 WIDTH_STEP = 0.02
 THRESHOLD_STEP = 1e-3
 SIGNAL_PAIRS = (
-    ("m1", "pfet", ("INP", "cp", "sp"), ("INN", "cn", "sn")),
-    ("m1c", "pfet", ("VSS", "dp", "cp"), ("VSS", "dn", "cn")),
-    ("top", "pfet", ("IB", "xp", "VDD"), ("IB", "xn", "VDD")),
-    ("top_cascode", "pfet", ("kp", "xp", "sp"), ("kn", "xn", "sn")),
-    ("sink", "nfet", ("vn", "bp", "VSS"), ("vn", "bn", "VSS")),
-    ("sink_cascode", "nfet", ("vnc", "dp", "bp"), ("vnc", "dn", "bn")),
-    ("m2", "nfet", ("gp", "sp", "IOP"), ("gn", "sn", "ION")),
+    ("m1", PFET, ("INP", "cp", "sp"), ("INN", "cn", "sn")),
+    ("m1c", PFET, ("VSS", "dp", "cp"), ("VSS", "dn", "cn")),
+    ("top", PFET, ("IB", "xp", "VDD"), ("IB", "xn", "VDD")),
+    ("top_cascode", PFET, ("kp", "xp", "sp"), ("kn", "xn", "sn")),
+    ("sink", NFET, ("vn", "bp", "VSS"), ("vn", "bn", "VSS")),
+    ("sink_cascode", NFET, ("vnc", "dp", "bp"), ("vnc", "dn", "bn")),
+    ("m2", NFET, ("gp", "sp", "IOP"), ("gn", "sn", "ION")),
 )
 PROBED = ("m1", "m1c", "m2")
 SIDES = ("p", "n")
@@ -47,62 +48,12 @@ class ModelError(RuntimeError):
 
 # netlist copies
 
-def subckt(lines, name):
-    """Return the first and last line index of a subcircuit (the .subckt and the .ends line)."""
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        if start is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            start = index
-        elif start is not None and words[0].lower() == ".ends":
-            return start, index
-    raise ModelError(f"subcircuit {name} not found in the netlist")
-
-
-def split_device(line):
-    """Split an instance line into name, nets, model and parameters; None if it is no kit device."""
-    words = line.split()
-    if not words or words[0][0].lower() != "x":
-        return None
-    for position, word in enumerate(words[1:], 1):
-        if word.lower().startswith("sky130_fd_pr__"):
-            parameters = {}
-            for item in words[position + 1:]:
-                key, _, value = item.partition("=")
-                parameters[key.lower()] = value
-            return words[0], words[1:position], word, parameters
-    return None
-
-
-def join_device(name, nets, model, parameters):
-    return " ".join([name, *nets, model] + [f"{key}={value}" for key, value in parameters.items()])
-
-
-def find_mos(lines, span, kind, gate, channel):
-    """Index of the one MOS device of a kind with this gate and these two channel nets."""
-    wanted = {net.lower() for net in channel}
-    found = []
-    for index in range(span[0] + 1, span[1]):
-        device = split_device(lines[index])
-        if device is None or len(device[1]) != 4 or f"__{kind}_" not in device[2].lower():
-            continue
-        drain, gate_net, source, _ = (net.lower() for net in device[1])
-        if gate_net == gate.lower() and {drain, source} == wanted:
-            found.append(index)
-    if len(found) != 1:
-        raise ModelError(f"{len(found)} {kind} devices with gate {gate} and channel {'/'.join(channel)}"
-                         " (need exactly one)")
-    return found[0]
-
-
 def locate(lines, span):
     """Index of every device of SIGNAL_PAIRS by (name, side), found before any edit."""
     found = {}
     for name, kind, p_side, n_side in SIGNAL_PAIRS:
         for side, ends in zip(SIDES, (p_side, n_side)):
-            found[(name, side)] = find_mos(lines, span, kind, ends[0], ends[1:])
+            found[(name, side)] = find_mos(lines, range(span[0] + 1, span[1]), kind, ends[0], ends[1:])
     return found
 
 
@@ -117,7 +68,7 @@ def unbalance(lines, index, name, kind):
     original_gate = nets[1]
     nets[1] = shifted
     lines[index] = join_device(device_name, nets, model, parameters)
-    step = -THRESHOLD_STEP if kind == "pfet" else THRESHOLD_STEP
+    step = -THRESHOLD_STEP if kind == PFET else THRESHOLD_STEP
     return f"Vmodel_vt_{name} {shifted} {original_gate} {step:g}"
 
 
@@ -290,9 +241,9 @@ def transistors(folder, root, netlist, tag):
 
 
 FEEDBACK_PAIRS = (
-    ("m1", "pfet", ("SENSE", "cp", "ssp"), ("REF", "cn", "ssn")),
-    ("m1c", "pfet", ("VSS", "dp", "cp"), ("VSS", "dn", "cn")),
-    ("m2", "nfet", ("gp", "sp", "IOP"), ("gn", "sn", "ION")),
+    ("m1", PFET, ("SENSE", "cp", "ssp"), ("REF", "cn", "ssn")),
+    ("m1c", PFET, ("VSS", "dp", "cp"), ("VSS", "dn", "cn")),
+    ("m2", NFET, ("gp", "sp", "IOP"), ("gn", "sn", "ION")),
 )
 
 
@@ -302,7 +253,7 @@ def gm_fb_copy(text):
     span = subckt(lines, "gm_fb")
     for name, kind, p_side, n_side in FEEDBACK_PAIRS:
         for side, ends in zip(SIDES, (p_side, n_side)):
-            index = find_mos(lines, span, kind, ends[0], ends[1:])
+            index = find_mos(lines, range(span[0] + 1, span[1]), kind, ends[0], ends[1:])
             _, nets, model, parameters = split_device(lines[index])
             lines[index] = join_device(f"xmodel_{name}{side}", nets, model, parameters)
     header = lines[span[0]].split()
@@ -627,7 +578,7 @@ def main():
             results[tag] = terms(run_model(folder, root,
                                            model_cases(model_stage(sides[tag]), sigmas(sides[tag]), fb,
                                                        fold_gains)))
-    except (ModelError, measure.MeasureError, OSError) as error:
+    except (ModelError, NetlistError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

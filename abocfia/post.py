@@ -13,7 +13,6 @@ import numpy as np
 
 from abocfia import measure
 
-REF_VOLTS = 0.35
 SETTLE_TOLERANCE = 1.5e-3
 FULL_SCALE_OUT = 0.15
 
@@ -65,16 +64,6 @@ def ac(folder):
         shift = measure.gain_at(freq2, response2, 10.0) / measure.gain_at(freq, response, 10.0) - 1
         figures["servo_shift_pct"] = abs(shift) * 100.0
     return figures
-
-
-def cmrr(folder):
-    table = measure.read_table(os.path.join(folder, "cmrr.dat"))
-    excitation, offset = measure.vector(table, "v(vos)")
-    common_mode = excitation / 2.0
-    return {
-        "cmrr_db": measure.cmrr_db(common_mode, offset),
-        "vos_mv": float(np.interp(REF_VOLTS, common_mode, offset)) * 1e3,
-    }
 
 
 LOW_BAND = (0.1, 10.0)
@@ -251,7 +240,7 @@ def noise_devices(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "cmrr": cmrr, "noise": noise, "loop": loop, "startup": startup, "tran": tran,
+BENCHES = {"ac": ac, "noise": noise, "loop": loop, "startup": startup, "tran": tran,
            "ssf": ssf, "op": op, "noise_devices": noise_devices}
 
 

@@ -115,11 +115,15 @@ def figures(result, offsets, slopes, worst_slope):
     return lines
 
 
+FAILURE = re.compile(r"^error|fatal error|aborted|singular matrix|iteration limit|timestep too small", re.I)
+
+
 class Ngspice:
     """One ngspice process in pipe mode, kept for every operating point of a sample."""
 
     def __init__(self, deck, folder, log_name="trim.log"):
         self.points = 0
+        self.folder = folder
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
@@ -142,8 +146,8 @@ class Ngspice:
         self.command("reset")
         self.command(f"option temp={temp}")
         answer = self.command("op")
-        if any(re.search(r"^error|singular matrix|iteration limit|timestep too small", line, re.I)
-               for line in answer) or not any(line.startswith("No. of Data Rows") for line in answer):
+        if (any(FAILURE.search(line) for line in answer)
+                or not any(line.startswith("No. of Data Rows") for line in answer)):
             raise TrimError(f"operating point failed at code {code}, g40={g40}, {temp} C")
         self.points += 1
         for line in self.command("print v(vos)"):
@@ -183,9 +187,9 @@ def deck_head(folder, root, title, netlist):
             f".param vdd={os.environ['SIGNOFF_VDD']}\n")
 
 
-def write_deck(folder, root):
-    head = deck_head(folder, root, "abocfia trim sample", os.environ["SIGNOFF_NETLIST"])
-    deck = os.path.join(folder, "trim.sp")
+def write_deck(folder, root, netlist=None, name="trim.sp"):
+    head = deck_head(folder, root, "abocfia trim sample", netlist or os.environ["SIGNOFF_NETLIST"])
+    deck = os.path.join(folder, name)
     with open(deck, "w") as handle:
         handle.write(head)
         handle.write("Vsup vdd 0 {vdd}\n")
@@ -194,6 +198,14 @@ def write_deck(folder, root):
         handle.write("xdut vdd 0 inp inn out out ref ibias range trim4 trim3 trim2 trim1 trim0 abocfia\n")
         handle.write(".end\n")
     return deck
+
+
+def trim_sample(spice):
+    """Trim the sample that an Ngspice process holds, within the operating-point budget."""
+    result = trim(lambda code, g40: spice.offset(code, g40))
+    if spice.points > MAX_TRIM_POINTS:
+        raise TrimError(f"the trim took {spice.points} operating points")
+    return result
 
 
 def millivolts(value):
@@ -268,9 +280,7 @@ def main():
     root = os.getcwd()
     spice = Ngspice(write_deck(folder, root), folder)
     try:
-        result = trim(lambda code, g40: spice.offset(code, g40))
-        if spice.points > MAX_TRIM_POINTS:
-            raise TrimError(f"the trim took {spice.points} operating points")
+        result = trim_sample(spice)
         record = drift(spice.offset, result)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -99,9 +99,10 @@ def window_cmrr(common_mode, offset, window=0.1):
     return np.array(centres), np.array(figures)
 
 
-def cmrr_curve(path):
-    excitation, offset = read(path, "v(vos)")
-    return window_cmrr(excitation / 2, offset)
+def cmrr_curve(path, gain=100.0):
+    excitation, out = read(path, "v(out)")
+    _, ref = read(path, "v(ref)")
+    return window_cmrr(excitation / 2, (out - ref) / gain)
 
 
 def plot_cmrr(folder, values, label, out):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from abocfia import budget
+from abocfia import budget, netlist
 
 
 def test_poly_unit_matches_the_kit_formulas():
@@ -100,21 +100,24 @@ X3 cp INP sp VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1
 
 
 def test_find_mos_by_nets_in_either_order():
-    lines, cells = budget.split_cells(CELL)
-    pair = (budget.PFET, "inn", {"cn", "sn"}, "sn")
-    number = budget.find_mos(lines, cells["gm_in"], pair, "m1")
+    lines = netlist.joined_lines(CELL)
+    cells = netlist.cells(lines)
+    pair = (netlist.PFET, "inn", {"cn", "sn"}, "sn")
+    number = netlist.find_mos(lines, cells["gm_in"], *pair)
     assert lines[number].split()[0] == "X9"
     assert lines[number].endswith("nf=40")
 
 
 def test_find_mos_fails_unless_exactly_one():
-    lines, cells = budget.split_cells(CELL)
-    with pytest.raises(budget.BudgetError):
-        budget.find_mos(lines, cells["gm_in"], (budget.PFET, "inp", {"cp", "sp"}, "vss"), "none")
+    lines = netlist.joined_lines(CELL)
+    cells = netlist.cells(lines)
+    with pytest.raises(netlist.NetlistError):
+        netlist.find_mos(lines, cells["gm_in"], netlist.PFET, "inp", {"cp", "sp"}, "vss")
     doubled = CELL.replace("X3 cp INP sp VDD", "X3 cp INP sp sp")
-    lines, cells = budget.split_cells(doubled)
-    with pytest.raises(budget.BudgetError):
-        budget.find_mos(lines, cells["gm_in"], (budget.PFET, "inp", {"cp", "sp"}, "sp"), "two")
+    lines = netlist.joined_lines(doubled)
+    cells = netlist.cells(lines)
+    with pytest.raises(netlist.NetlistError):
+        netlist.find_mos(lines, cells["gm_in"], netlist.PFET, "inp", {"cp", "sp"}, "sp")
 
 
 def test_plan_without_the_cells_fails():
@@ -123,8 +126,9 @@ def test_plan_without_the_cells_fails():
 
 
 def test_plan_moves_one_gate_each_side():
-    lines, cells = budget.split_cells(CELL)
-    number = budget.find_mos(lines, cells["gm_in"], (budget.PFET, "inp", {"cp", "sp"}, "sp"), "m1")
+    lines = netlist.joined_lines(CELL)
+    cells = netlist.cells(lines)
+    number = netlist.find_mos(lines, cells["gm_in"], netlist.PFET, "inp", {"cp", "sp"}, "sp")
     assert lines[number].split()[2] == "INP"
 
 

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from abocfia import measure, model
+from abocfia import measure, model, netlist
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -176,10 +176,10 @@ def test_schematic_netlist_is_found_too():
 
 def test_missing_or_doubled_device_fails():
     text = read("model_gm_in_swapped.spice")
-    with pytest.raises(model.ModelError, match="exactly one"):
+    with pytest.raises(netlist.NetlistError, match="exactly one"):
         model.gm_in_copy(text.replace("X21 bp vn VSS", "X21 bp vnx VSS"), unbalanced=True, probed=False)
     doubled = text.replace(".ends", "X999 bp vn VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9\n.ends")
-    with pytest.raises(model.ModelError, match="exactly one"):
+    with pytest.raises(netlist.NetlistError, match="exactly one"):
         model.gm_in_copy(doubled, unbalanced=True, probed=False)
 
 
@@ -190,7 +190,7 @@ def test_missing_r_in_unit_fails():
 
 
 def test_missing_subckt_fails():
-    with pytest.raises(model.ModelError):
+    with pytest.raises(netlist.NetlistError):
         model.gm_in_copy(".subckt summer A B\n.ends\n", unbalanced=True, probed=False)
 
 
