@@ -4,9 +4,10 @@ Usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 
 Magic writes every finger of a multi-finger transistor as a device of its own, which makes a
 whole-circuit run five times slower. Fingers that share gate, body, model, width, length and the
-pair of source and drain nets become one device with w and nf scaled and the diffusion areas and
-perimeters added, as the schematic writes them. Every other line, the capacitances included, is
-copied as it stands.
+pair of source and drain nets become one device with w and nf scaled. Each finger's diffusion
+area and perimeter are added to the net that they sit on, since Magic writes some fingers with
+drain and source the other way round. Every other line, the capacitances included, is copied as
+it stands, and a transistor parameter that the merge does not know is refused.
 """
 
 import sys
@@ -14,6 +15,7 @@ import sys
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15}
 AREAS = ("ad", "as", "pd", "ps")
+KNOWN = {"w", "l", "nf", *AREAS}
 
 
 class MergeError(ValueError):
@@ -47,7 +49,11 @@ def transistor(fields):
         name, equals, value = field.partition("=")
         if not equals:
             raise MergeError(f"unparsed field '{field}' in: {' '.join(fields)}")
+        if name.lower() not in KNOWN:
+            raise MergeError(f"unknown parameter '{name}' in: {' '.join(fields)}")
         parameters[name.lower()] = number(value)
+    if parameters.get("nf", 1) != 1:
+        raise MergeError(f"a finger of more than one finger: {' '.join(fields)}")
     if "w" not in parameters or "l" not in parameters:
         raise MergeError(f"transistor without w or l: {' '.join(fields)}")
     return fields[1:5], fields[5], parameters
@@ -72,9 +78,12 @@ def merge(text):
         group = groups.setdefault(key, {"name": fields[0], "nets": (drain, gate, source, body),
                                         "model": model, "w": parameters["w"], "l": parameters["l"],
                                         "fingers": 0, **dict.fromkeys(AREAS, 0.0)})
-        group["fingers"] += int(parameters.get("nf", 1))
+        group["fingers"] += 1
+        # drain area and perimeter follow the drain net, whichever way round the finger is written
+        flipped = drain != group["nets"][0]
         for name in AREAS:
-            group[name] += parameters.get(name, 0.0)
+            target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if flipped else name
+            group[target] += parameters.get(name, 0.0)
     if groups:
         raise MergeError("transistors after the last .ends")
     return "\n".join(merged) + "\n"

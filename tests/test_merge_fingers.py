@@ -26,7 +26,21 @@ def test_fingers_of_either_orientation_merge():
     merged = devices(merge_fingers.merge(FINGERS))
     first = next(fields for fields in merged if fields[0] == "X0")
     assert "w=75" in first and "nf=3" in first
-    assert "ad=3" in first and "as=9" in first and "pd=6" in first and "ps=12" in first
+    # X1 is written the other way round, so its as and ps sit on A, the group's drain
+    assert "ad=5" in first and "as=7" in first and "pd=8" in first and "ps=10" in first
+
+
+def test_areas_follow_the_nets_whichever_finger_comes_first():
+    flipped_first = FINGERS.replace("X0 A G VDD VDD", "X0 VDD G A VDD").replace("X1 VDD G A VDD", "X1 A G VDD VDD")
+    first = next(fields for fields in devices(merge_fingers.merge(flipped_first)) if fields[0] == "X0")
+    assert first[1] == "VDD" and first[3] == "A"
+    assert "ad=7" in first and "as=5" in first and "pd=10" in first and "ps=8" in first
+
+
+def test_unknown_parameter_fails():
+    for extra in (" m=2", " sa=0.3", " nrd=0.1", " nf=2"):
+        with pytest.raises(merge_fingers.MergeError):
+            merge_fingers.merge(FINGERS.replace(" w=25 l=0.35\nX1", " w=25 l=0.35" + extra + "\nX1"))
 
 
 def test_other_nets_and_lines_stay():
