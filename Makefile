@@ -92,6 +92,24 @@ crossings: build
 	done; \
 	exit $$status
 
+# gain with the transconductors' wire resistance: their rc extraction, fingers unmerged, ac at tt
+# and at the worst gain corner; one such run takes over an hour, past the bench's default limit
+RC_CORNERS := tt ff_hot
+
+.PHONY: gain-rc
+gain-rc: build
+	@mkdir -p build/rc
+	sed -e 's|^extracted = "build/extracted/\(gm_[a-z]*\)_merged.spice"|parasitics = "rc"|' \
+	    -e 's|^post = "python3 -m abocfia.post ac"|&\nminutes = 240|' signoff/abocfia.toml >build/rc/abocfia_rc.toml
+	@grep -c '^parasitics = "rc"' build/rc/abocfia_rc.toml | grep -qx 2 || { echo "rc copy lacks a block"; exit 1; }
+	@status=0; for corner in $(RC_CORNERS); do \
+	  for g40 in 0 1; do \
+	    signoff sim build/rc/abocfia_rc.toml ac --corner $$corner --samples 0 --at g40=$$g40 \
+	      >build/rc/ac.$$corner.$$g40.log 2>&1 || status=1; \
+	    grep -E "^(ac|row) " build/rc/ac.$$corner.$$g40.log || { echo "ac at $$corner printed nothing"; status=1; }; \
+	  done; \
+	done; exit $$status
+
 .PHONY: logic flow
 logic:
 	signoff sim signoff/abocfia.toml logic
