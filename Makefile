@@ -86,7 +86,8 @@ crossings: build
 	for corner in $(CROSSINGS); do \
 	  for bench in $(SHORT_BENCHES); do \
 	    log=build/crossings/$$corner.$$bench.log; \
-	    signoff sim crossings/abocfia.toml $$bench --corner $$corner --samples 0 >$$log 2>&1 || status=1; \
+	    at=; [ $$bench = cmrr ] && at="--at g40=1"; \
+	    signoff sim crossings/abocfia.toml $$bench --corner $$corner --samples 0 $$at >$$log 2>&1 || status=1; \
 	    grep -E "^($$bench|row) " $$log || { echo "$$bench at $$corner printed nothing"; status=1; }; \
 	  done; \
 	done; \
@@ -109,6 +110,17 @@ gain-rc: build
 	    grep -E "^(ac|row) " build/rc/ac.$$corner.$$g40.log || { echo "ac at $$corner printed nothing"; status=1; }; \
 	  done; \
 	done; exit $$status
+
+# the gain rows over 20 mismatch samples at the same crossings
+.PHONY: crossings-gain
+crossings-gain: build
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	  log=build/crossings/$$corner.ac.samples.log; \
+	  signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=0,1 >$$log 2>&1 || status=1; \
+	  grep -E "^row " $$log || { echo "ac at $$corner printed no row"; status=1; }; \
+	done; \
+	exit $$status
 
 .PHONY: logic flow
 logic:

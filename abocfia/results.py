@@ -7,13 +7,15 @@ import sys
 CONFIG = "signoff/abocfia.toml"
 ROW = re.compile(r"^row (\S+), (.*)$")
 FIGURES = re.compile(r"^(\S+) (tt[^:]*): (.*)$")
+# command benches that take their range from the row
+EXTRA = {"cmrr": ["--at", "g40=1"]}
 
 
 def main(benches):
     rows, figures, failed = [], [], []
     for bench in benches:
-        run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
-                             capture_output=True, text=True)
+        run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0",
+                              *EXTRA.get(bench, [])], capture_output=True, text=True)
         lines = run.stdout.splitlines()
         found = [match for match in map(FIGURES.match, lines) if match and match.group(1) == bench]
         # a run that printed no figure, or an error instead of figures, did not run
