@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac cmrr noise loop ssf startup tran trim
 
-.PHONY: all build layout merged results test pytest trim vgs crossings clean
+.PHONY: all build layout merged results test pytest trim vgs crossings balance clean
 
 all: results
 
@@ -31,6 +31,10 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# capacitance of every p net against its n net in each drawn block's extraction
+balance: merged
+	$(PYTHON) -m abocfia.balance $(LAYOUTS)
 
 # each script runs in a folder of its own and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl

@@ -1,515 +1,754 @@
-# sizes are in um, coordinates inside the procs in internal units of 5 nm
+# sizes of one drawn part: finger width, length, fingers
+# every finger is the schematic's: even devices are two equal parts, one-finger devices one part,
+# the nine-finger sinks nine parts a side and the sink cascodes three
+set top_source     {20.5 2 8}
+set top_cascode    {20 1 8}
+set booster        {20 1 1}
+set booster_load   {10 4 1}
+set booster_mirror {1 20 1}
+set follower       {25 0.35 20}
+set sink_cascode   {4 1 3}
+set sink           {4 20 1}
+set shift_source   {20 2 2}
+set output         {10 0.5 5}
+set bias_diode     {20 2 4}
+set bias_feed      {20 2 1}
+set booster_ref    {3 1 1}
+set bias_sink      {4 20 1}
+set force_switch   {10 0.15 5}
+set sense_switch   {10 0.15 10}
 
-# device sizes: finger width, length, fingers per part
-set m1_w 25;      set m1_l 0.35;  set m1_nf 20       ;# xm1p, xm1n in two parts each
-set m1c_w 25;     set m1c_l 0.35; set m1c_nf 20      ;# xm1cp, xm1cn in two parts each
-set dummy_nf 2                                       ;# edge dummies of the m1 and m1c rows
-set top_w 20.5;   set top_l 2;    set top_nf 8       ;# xtp1 in two parts
-set tcas_w 20;    set tcas_l 1;   set tcas_nf 8      ;# xtp2 in two parts
-set boost_w 20;   set boost_l 1                      ;# xtp3
-set bload_w 10;   set bload_l 4                      ;# xtp4
-set bmirror_w 1;  set bmirror_l 20                   ;# xtp5, xtp6
-set sink_w 4;     set sink_l 20;  set sink_nf 3      ;# xsp in three parts
-set scas_w 4;     set scas_l 1;   set scas_nf 3      ;# xscp in three parts
-set m2_w 10;      set m2_l 0.5;   set m2_nf 5        ;# xm2p in two parts
-set shift_w 20;   set shift_l 2;  set shift_nf 4     ;# xlp
-set shift_r 41.28                                    ;# xrdp, xrlp1..7, res_high_po_0p35
-set force_w 10;   set force_nf 5                     ;# xfp40, xfp20
-set sense_w 10;   set sense_nf 10                    ;# xkp40, xkp20
-set switch_l 0.15                                    ;# every range switch
-set rfb_r 42.64                                      ;# one r_fb unit, res_high_po_2p85
-set mim_w 22;     set mim_l 22                       ;# xclp, xcdp1, xcdp2
-set b0_w 20;      set b0_l 2;     set b0_nf 4        ;# xb0
-set b1_w 20;      set b1_l 2                         ;# xb1
-set b2_w 4;       set b2_l 20                        ;# xb2
-set b3_w 3;       set b3_l 1                         ;# xb3
-set b4_w 4;       set b4_l 20                        ;# xb4
-set rb_r 49.52                                       ;# xrb1, xrb2
+# resistor and capacitor units
+set rfb_length     42.64
+set shift_length   41.28
+set bias_r_length  49.52
+set cap_side       22
 
-# spacing
-set row_gap 5
-set pitch 160      ;# stub columns, 0.8 um
-set track_pitch 200
+# spacing: between cell boxes, channel tracks, spines
+set gap 1.6
+set pitch 0.9
+set spine_pitch 1.0
+set inner_spine 88.0
 
-# nets on the bus, top to bottom
-set nets {VDD IB xp xn kp kn ap an vx vnc vn gp gn slp sln IOP ION G40 G40B sp sn ep en tp tn
-          ssp ssn SENSE REF cp cn dp dn bp bn VSS}
+set pending {}
+set serial 0
+set channels 0
+set ycur 0
+
+# p and n nets of the two halves
+set mirror_pairs {xp xn kp kn ap an sp sn ssp ssn cp cn dp dn bp bn gp gn slp sln
+                  SENSE REF IOP ION lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6}
+foreach {p n} $mirror_pairs {
+    set side($p) P
+    set side($n) N
+    set partner($p) $n
+    set partner($n) $p
+}
 set ports {VDD VSS SENSE REF IOP ION G40 G40B IB}
 
-proc internal {x} { expr {int(round($x * 200))} }
+load gm_fb
+
+# drawing
+proc snapped {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    box [snapped [expr {min($x1, $x2)}]]um [snapped [expr {min($y1, $y2)}]]um \
+        [snapped [expr {max($x1, $x2)}]]um [snapped [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc via {level x y} {
+    lassign [dict get {1 {m1 m2 via1 0.13 0.19} 2 {m2 m3 via2 0.14 0.2} 3 {m3 m4 via3 0.16 0.22}} $level] \
+        lower upper cut half metal
+    rect $lower [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
+    rect $upper [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via1 {x y} { square metal2 $x $y 50; square via1 $x $y 26 }
-proc via2 {x y} { square metal2 $x $y 50; square metal3 $x $y 46; square via2 $x $y 28 }
-proc via3 {x y} { square metal3 $x $y 46; square metal4 $x $y 60; square via3 $x $y 32 }
-
-# placement
-
-# one row of devices centred on x = 0; an item is {name device key value ...} or {- width}
-proc row {y align items {gap 4}} {
-    global serial
-    set widths {}
-    set height 0
-    foreach item $items {
-        lassign $item name device
-        if {$name eq "-"} { lappend widths [internal $device]; continue }
-        # a fresh spot each time, since an equal device cannot be placed on its twin
-        incr serial
-        box values [expr {$serial * 200000}] -2000000 [expr {$serial * 200000}] -2000000
-        magic::gencell sky130::$device $name {*}[lrange $item 2 end]
-        select clear
-        lassign [instance list abutment $name] x1 y1 x2 y2
-        lappend widths [expr {$x2 - $x1}]
-        set height [expr {max($height, $y2 - $y1)}]
+# a via of many cuts: Magic fills the cut area with an array
+proc wide_via {level x y halfx halfy} {
+    lassign [dict get {1 {m1 m2 via1} 2 {m2 m3 via2}} $level] lower upper cut
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $halfx - 0.1}] [expr {$y - $halfy - 0.1}] [expr {$x + $halfx + 0.1}] [expr {$y + $halfy + 0.1}]
     }
-    set x [expr {-([tcl::mathop::+ {*}$widths] + [internal $gap] * ([llength $items] - 1)) / 2}]
-    if {$align eq "top"} { set y [expr {$y - $height}] }
-    foreach item $items width $widths {
-        set name [lindex $item 0]
-        if {$name ne "-"} {
-            select cell $name
-            lassign [box values] bx1 by1
-            lassign [instance list abutment $name] ax1 ay1
-            move to [expr {$bx1 + $x - $ax1}] [expr {$by1 + $y - $ay1}]
-            select clear
+    rect $cut [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
+}
+
+proc strap {x1 x2 y} {
+    rect m2 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+}
+
+proc tag {net layer x y} {
+    box [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
+    label $net center $layer
+    set index [lsearch $::ports $net]
+    if {$index >= 0 && ![info exists ::ported($net)]} {
+        port make [expr {$index + 1}]
+        set ::ported($net) 1
+    }
+}
+
+proc terminal {net x y {layer m2}} {
+    lappend ::pending [list $net $x $y $layer]
+}
+
+# part frame: offsets are measured from the cell's left edge as generated; a flipped part
+# (every part right of the centre line) takes them from its right edge
+proc frame {x1 x2 y flip} {
+    set ::fx1 $x1
+    set ::fx2 $x2
+    set ::fy $y
+    set ::flip $flip
+}
+proc px {offset} { expr {$::flip ? $::fx2 - $offset : $::fx1 + $offset} }
+proc prect {layer o1 y1 o2 y2} { rect $layer [px $o1] $y1 [px $o2] $y2 }
+proc pstrap {o1 o2 y} { strap [px $o1] [px $o2] $y }
+
+# placement from the cell's own boxes
+# a cell is generated away from the layout, measured, then moved, so that its bounding box and
+# not a width formula sets the spacing
+proc generate {name device args} {
+    incr ::serial
+    box [expr {4000 + $::serial * 400}]um 4000um [expr {4000 + $::serial * 400}]um 4000um
+    magic::gencell sky130::$device $name {*}$args
+    select clear
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
+    select clear
+    # width, height, left and bottom margins of the box round the abutment box, abutment width
+    return [lmap value [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] [expr {$ax1 - $bx1}] \
+                            [expr {$ay1 - $by1}] [expr {$ax2 - $ax1}] [expr {$ay2 - $ay1}]] \
+                {expr {$value / 200.0}}]
+}
+
+# move a cell so that its abutment box starts at x y
+proc put {name x y flip} {
+    select cell $name
+    if {$flip} { sideways }
+    lassign [box values] bx1 by1
+    lassign [instance list abutment $name] ax1 ay1
+    move to [snapped [expr {$x - ($ax1 - $bx1) / 200.0}]]um [snapped [expr {$y - ($ay1 - $by1) / 200.0}]]um
+    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
+    select clear
+    return [list [expr {$ax1 / 200.0}] [expr {$ay1 / 200.0}] [expr {$ax2 / 200.0}] [expr {$ay2 / 200.0}]]
+}
+
+# mos parts
+# the generator puts fingers at l + 0.29 um, the first column 0.57 um inside the ring and the gate
+# contacts about 0.64 um above the diffusion
+# with dummies, the outer finger at each end has its gate, source and drain on the part's source,
+# which is also its well, so the matched fingers see the same poly and diffusion on both sides
+proc mos {type size d g s b dummies} {
+    lassign $size w l nf
+    set p [expr {$l + 0.29}]
+    set drawn [expr {$nf + 2 * $dummies}]
+    set y $::fy
+    set width [expr {$::fx2 - $::fx1}]
+    # a one-finger part is narrower than its four terminal columns, so its straps reach further
+    set reach [expr {max($width, 3.4)}]
+    set top [expr {$y + $w + ($type eq "pfet" ? 1.31 : 1.26)}]
+    set gy [expr {$top + 0.72}]
+    set sy [expr {$y - 0.9}]
+    set dy [expr {$y - 1.6}]
+    set by [expr {$b eq $s ? $sy : $y - 2.3}]
+
+    # gate
+    set first [expr {0.735 + $dummies * $p}]
+    prect m1 $first [expr {$y + $w + 0.635}] [expr {0.695 + ($drawn - 1 - $dummies) * $p + $l}] [expr {$y + $w + 0.91}]
+    prect m1 $first [expr {$y + $w + 0.7}] [expr {$first + 0.38}] $gy
+    via 1 [px [expr {$first + 0.19}]] $gy
+    pstrap -0.4 $reach $gy
+    terminal $g [px 0.6] $gy
+
+    # source and drain columns
+    for {set k 0} {$k <= $drawn} {incr k} {
+        set cx [expr {0.57 + $k * $p}]
+        if {$dummies} {
+            set source [expr {$k == 0 || $k == $drawn || $k % 2}]
+        } else {
+            set source [expr {$k % 2 == 0}]
         }
-        set x [expr {$x + $width + [internal $gap]}]
+        set level [expr {$source ? $sy : $dy}]
+        prect m1 [expr {$cx - 0.115}] [expr {$y + 0.5}] [expr {$cx + 0.115}] $level
+        via 1 [px $cx] $level
     }
-    return [list $y [expr {$y + $height}]]
+    if {$dummies} {
+        set centre [expr {0.57 + $drawn * $p / 2.0}]
+        prect m1 0.455 [expr {$y + $w + 0.415}] 0.8 [expr {$y + $w + 0.91}]
+        prect m1 [expr {2 * $centre - 0.8}] [expr {$y + $w + 0.415}] [expr {2 * $centre - 0.455}] [expr {$y + $w + 0.91}]
+    }
+    pstrap -0.4 $reach $sy
+    pstrap -0.4 $reach $dy
+    terminal $s [px 1.4] $sy
+    if {$d ne ""} { terminal $d [px 2.2] $dy }
+
+    # body through the ring's metal side
+    prect m1 -0.115 [expr {$y + 0.1}] 0.115 $by
+    via 1 [px 0] $by
+    if {$b ne $s} {
+        pstrap -0.4 $reach $by
+        terminal $b [px 3.0] $by
+    }
+    return [list [px [expr {$width - 0.75}]] $dy]
 }
 
-# shapes of a placed device by layer, read from its generated cell
-proc shapes {name} {
-    set cell [instance list celldef $name]
-    writeall force $cell
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set layer ""
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend result $layer [list $x1 $y1 $x2 $y2]
+# range switch: at l = 0.15 um the generator puts the gate contacts of alternate fingers above and
+# below the diffusion, so source and drain leave on metal2 bars across the fingers, and the two
+# gate bars meet outside the part's right side
+proc switch_mos {size g s} {
+    lassign $size w l nf
+    set p 0.48
+    set y $::fy
+    set width [expr {$::fx2 - $::fx1}]
+    set gy [expr {$y + $w + 1.66 + 0.72}]
+    set sy [expr {$y + 0.3 * $w}]
+    set dy [expr {$y + 0.7 * $w}]
+    set last [expr {0.57 + $nf * $p}]
+
+    # gate
+    set side [expr {$width + 0.35}]
+    prect m1 0.665 [expr {$y + 0.395}] [expr {$side + 0.3}] [expr {$y + 0.625}]
+    prect m1 1.145 [expr {$y + $w + 1.035}] [expr {$side + 0.3}] [expr {$y + $w + 1.265}]
+    prect m1 $side [expr {$y + 0.395}] [expr {$side + 0.3}] [expr {$y + $w + 1.265}]
+    prect m1 1.145 [expr {$y + $w + 1.035}] 1.525 $gy
+    via 1 [px 1.335] $gy
+    pstrap -0.4 $width $gy
+    terminal $g [px 0.6] $gy
+
+    # source and drain bars
+    for {set k 0} {$k <= $nf} {incr k} {
+        via 1 [px [expr {0.57 + $k * $p}]] [expr {$k % 2 ? $dy : $sy}]
+    }
+    pstrap -0.4 $width $sy
+    pstrap 0.3 $width $dy
+    via 1 [px 0] $sy
+    terminal $s [px 1.4] $sy
+    return [list [px [expr {$width - 0.75}]] $dy]
+}
+
+# a row of parts {name type size drain gate source body ?dummies?} centred on x = 0, abutment
+# boxes aligned at the bottom; parts right of the centre are flipped, so the row is a mirror image
+proc row {parts} {
+    set boxes {}
+    set total [expr {-$::gap}]
+    set above 0
+    foreach part $parts {
+        lassign $part name type sizename
+        lassign [set ::$sizename] w l nf
+        set dummies [expr {[llength $part] > 7 ? [lindex $part 7] : 0}]
+        set cell [generate $name sky130_fd_pr__${type}_01v8 w $w l $l nf [expr {$nf + 2 * $dummies}] botc 0 viagl 100]
+        lappend boxes $cell
+        lassign $cell bw bh left bottom aw ah
+        set total [expr {$total + $bw + $::gap}]
+        set above [expr {max($above, $bh - $bottom, $ah + 1.0)}]
+    }
+    set y [expr {$::ycur - $above}]
+    set x [expr {-$total / 2.0}]
+    foreach part $parts cell $boxes {
+        lassign $part name type sizename d g s b
+        set dummies [expr {[llength $part] > 7 ? [lindex $part 7] : 0}]
+        lassign $cell bw bh left bottom aw ah
+        set flip [expr {$x + $bw / 2.0 > 0.01}]
+        set margin [expr {$flip ? $bw - $left - $aw : $left}]
+        lassign [put $name [expr {$x + $margin}] $y $flip] ax1 ay1 ax2 ay2
+        frame $ax1 $ax2 $ay1 $flip
+        mos $type [set ::$sizename] $d $g $s $b $dummies
+        set x [expr {$x + $bw + $::gap}]
+    }
+    set ::half [expr {$total / 2.0}]
+    if {$::half > $::inner_spine - 2.0} { error "row [lindex $parts 0 0] reaches the spines" }
+    return $y
+}
+
+# a row's channel below its straps, then room for the next row
+proc below {y} {
+    set ::ycur [expr {[channel [expr {$y - 2.9}] -1] - 1.2}]
+}
+
+# channel tracks
+# a p net's track spans its own terminals and the mirror image of its n partner's, and the
+# n track is the mirror image of that, so both see the same lengths and neighbours; pairs nest
+# about the channel's middle (p2 p1 n1 n2), and a pair that stays on its own halves shares one
+# track height
+proc extent {net} {
+    set xs {}
+    foreach t $::pending {
+        if {[lindex $t 0] eq $net} { lappend xs [lindex $t 1] }
+    }
+    if {[info exists ::spines($net)]} { lappend xs {*}$::spines($net) }
+    if {$net in $::ports} {
+        lappend xs [expr {[info exists ::side($net)] && $::side($net) eq "N" ? $::edge : -$::edge}]
+    }
+    return $xs
+}
+
+proc channel {y step} {
+    set nets {}
+    foreach t $::pending {
+        set net [lindex $t 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+
+    set outer {}
+    set middle {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} continue
+        if {[info exists ::side($net)]} {
+            set p [expr {$::side($net) eq "P" ? $net : $::partner($net)}]
+            set n $::partner($p)
+            lappend done $p $n
+            set xs [extent $p]
+            foreach x [extent $n] { lappend xs [expr {-$x}] }
+            set lo [tcl::mathfunc::min {*}$xs]
+            set hi [tcl::mathfunc::max {*}$xs]
+            set span($p) [list $lo $hi]
+            set span($n) [list [expr {-$hi}] [expr {-$lo}]]
+            if {$hi < -1.0} { lappend middle [list $p $n] } else { lappend outer [list $p $n] }
+        } else {
+            lappend done $net
+            set xs [extent $net]
+            set reach [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+            set span($net) [list [expr {-$reach}] $reach]
+            lappend middle [list $net]
         }
-        regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> fx fy
     }
-    set abut [instance list abutment $name]
-    set dx [expr {[lindex $abut 0] - $fx}]
-    set dy [expr {[lindex $abut 1] - $fy}]
-    set moved [dict create abut $abut]
-    dict for {layer rects} $result {
-        foreach r $rects {
-            lassign $r x1 y1 x2 y2
-            dict lappend moved $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    # the rest is read the same from both ends: slots whose nets all have spines are repeated
+    # on both sides of the pairs, and the spines join the copies; others go to the ends
+    set joined {}
+    set single {}
+    foreach slot $middle {
+        set spined 1
+        foreach net $slot { if {![info exists ::spines($net)]} { set spined 0 } }
+        if {$spined} { lappend joined $slot } else { lappend single $slot }
+    }
+    set centre {}
+    if {[llength $outer] == 0 && [llength $joined] > 0} {
+        set centre [list [lindex $joined end]]
+        set joined [lrange $joined 0 end-1]
+    }
+    set split [expr {([llength $single] + 1) / 2}]
+
+    # drops reach the far half's tracks across the near half's, so the halves take turns
+    # from channel to channel
+    set near 0
+    set far 1
+    if {[incr ::channels] % 2} {
+        set near 1
+        set far 0
+    }
+    set slots [lrange $single 0 [expr {$split - 1}]]
+    lappend slots {*}$joined
+    foreach pair [lreverse $outer] { lappend slots [list [lindex $pair $near]] }
+    lappend slots {*}$centre
+    foreach pair $outer { lappend slots [list [lindex $pair $far]] }
+    lappend slots {*}[lreverse $joined] {*}[lrange $single $split end]
+
+    set i 0
+    set copies {}
+    foreach slot $slots {
+        foreach net $slot {
+            set height [expr {$y + $step * (0.22 + $i * $::pitch)}]
+            if {[info exists ty($net)]} { lappend copies $net $height } else { set ty($net) $height }
+        }
+        incr i
+    }
+    foreach {net height} $copies {
+        lassign $span($net) x1 x2
+        strap [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $height
+        lappend ::tracks($net) [list $height [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
+    }
+    foreach t $::pending {
+        lassign $t net x yt layer
+        if {[info exists ty($net)]} {
+            rect m3 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] $ty($net)
+            if {$layer eq "m2"} { via 2 $x $yt }
+            via 2 $x $ty($net)
         }
     }
-    return $moved
-}
-
-proc layer {shapes args} {
-    set result {}
-    foreach name $args {
-        if {[dict exists $shapes $name]} { lappend result {*}[dict get $shapes $name] }
+    foreach net [array names ty] {
+        if {![info exists span($net)]} continue
+        lassign $span($net) x1 x2
+        set x1 [expr {$x1 - 0.3}]
+        set x2 [expr {$x2 + 0.3}]
+        strap $x1 $x2 $ty($net)
+        lappend ::tracks($net) [list $ty($net) $x1 $x2]
+        if {$net in $::ports && ![info exists ::spines($net)]} {
+            set x [expr {[info exists ::side($net)] && $::side($net) eq "N" ? $x2 - 0.3 : $x1 + 0.3}]
+            tag $net m2 $x $ty($net)
+        } elseif {![info exists ::tagged($net)]} {
+            tag $net m2 [expr {($x1 + $x2) / 2.0}] $ty($net)
+            set ::tagged($net) 1
+        }
     }
-    return $result
+    set ::pending {}
+    return [expr {$y + $step * ([llength $slots] * $::pitch + 0.2)}]
 }
 
-# pins: each becomes a via stack and a metal3 stub to its net's metal4 track
-set requests {}
-proc pin {net kind x1 x2 y {anchor 0}} {
-    global requests
-    lappend requests [list $net $kind $x1 $x2 $y $anchor]
+proc slot_count {extra} {
+    set nets $extra
+    foreach t $::pending {
+        set net [lindex $t 0]
+        if {[info exists ::side($net)] && $::side($net) eq "N"} { set net $::partner($net) }
+        if {$net ni $nets} { lappend nets $net }
+    }
+    return [expr {2 * [llength $nets]}]
 }
 
-# bottom and top of a tap ring
-proc ring {shapes} {
-    set rings [layer $shapes nsubdiffcont psubdiffcont]
-    set bottom [lindex [lsort -integer -index 1 $rings] 0]
-    set top [lindex [lsort -integer -index 3 $rings] end]
-    list [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2}] [expr {([lindex $top 1] + [lindex $top 3]) / 2}]
+# vertical metal4 joining one net's tracks
+proc spine {net sx} {
+    set ys {}
+    foreach track $::tracks($net) {
+        lassign $track ty x1 x2
+        via 2 $sx $ty
+        via 3 $sx $ty
+        rect m3 [expr {$sx - 0.3}] [expr {$ty - 0.3}] [expr {$sx + 0.3}] [expr {$ty + 0.3}]
+        lappend ys $ty
+    }
+    rect m4 [expr {$sx - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
+        [expr {$sx + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
+    tag $net m4 $sx [lindex $ys 0]
 }
 
-# body strip under the tap ring
-proc body {shapes net {reach 1.2}} {
-    lassign [dict get $shapes abut] ax1 ay1 ax2 ay2
-    set y [lindex [ring $shapes] 0]
-    set reach [internal $reach]
-    rect metal1 [expr {$ax1 + 60}] $y [expr {$ax2 - 60}] [expr {$y - 190}]
-    rect metal1 [expr {$ax1 - $reach}] [expr {$y - 90}] [expr {$ax2 + $reach}] [expr {$y - 190}]
-    if {$net ne ""} { pin $net m1 [expr {$ax1 - $reach + 60}] [expr {$ax2 + $reach - 60}] [expr {$y - 140}] }
-    return [expr {$y - 140}]
+# substrate ring: tap, contacts, local interconnect and metal1 on a centre line
+proc ring {x1 y1 x2 y2} {
+    foreach {ax ay bx by} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        set horizontal [expr {$ay == $by}]
+        set inset [expr {$horizontal ? 0.4 : 0.0}]
+        set ax1 [expr {$horizontal ? $ax + $inset : $ax - 0.085}]
+        set ax2 [expr {$horizontal ? $bx - $inset : $ax + 0.085}]
+        set ay1 [expr {$horizontal ? $ay - 0.085 : $ay + 0.4}]
+        set ay2 [expr {$horizontal ? $ay + 0.085 : $by - 0.4}]
+        rect psubdiff [expr {min($ax, $bx) - 0.085}] [expr {min($ay, $by) - 0.085}] [expr {max($ax, $bx) + 0.085}] [expr {max($ay, $by) + 0.085}]
+        rect li [expr {min($ax, $bx) - 0.085}] [expr {min($ay, $by) - 0.085}] [expr {max($ax, $bx) + 0.085}] [expr {max($ay, $by) + 0.085}]
+        rect psubdiffcont $ax1 $ay1 $ax2 $ay2
+        rect viali $ax1 $ay1 $ax2 $ay2
+        rect m1 [expr {min($ax, $bx) - 0.115}] [expr {min($ay, $by) - 0.115}] [expr {max($ax, $bx) + 0.115}] [expr {max($ay, $by) + 0.115}]
+    }
 }
 
-# a mos part: metal2 bars over source and drain stripes, metal1 bars over the gate contacts
-proc mos {name s d g b} {
-    set shapes [shapes $name]
-    lassign [dict get $shapes abut] ax1 ay1 ax2 ay2
-    set stripes [lsort -integer -index 0 [layer $shapes pdiffc ndiffc]]
-    set y1 [lindex [lindex $stripes 0] 1]
-    set y2 [lindex [lindex $stripes 0] 3]
-    set yc [expr {($y1 + $y2) / 2}]
-    set split [expr {[llength $stripes] == 2 && $y2 - $y1 < 600}]
-    set xs [lmap r $stripes {expr {([lindex $r 0] + [lindex $r 2]) / 2}}]
+# resistor arrays: units numbered from 0 at the left, the end units are dummies on the ring
+# the generator's units are l + 5.29 um tall, its pads 0.6 to 2.7 um in from either end
+proc res_array {name type length units x top} {
+    lassign [dict get {0p35 {0.83 0.74} 2p85 {3.33 1.99}} $type] p padx
+    set h [expr {$length + 5.29}]
+    set y [expr {$top - $h}]
+    generate $name sky130_fd_pr__res_high_po_$type l $length nx $units viagl 100 viagr 100
+    put $name $x $y 0
+    set right [expr {$x + $units * $p + 0.65}]
+    foreach end {bottom top} level [list [expr {$y + 1.0}] [expr {$top - 1.0}]] {
+        rect m1 $x [expr {$level - 0.2}] [expr {$x + $padx}] [expr {$level + 0.2}]
+        rect m1 [expr {$right - ($p - $padx) - 0.65}] [expr {$level - 0.2}] $right [expr {$level + 0.2}]
+    }
+    foreach side [list $x $right] {
+        rect m1 [expr {$side - 0.115}] [expr {$top - 0.1}] [expr {$side + 0.115}] [expr {$top + 0.7}]
+        via 1 $side [expr {$top + 0.7}]
+        rect m2 [expr {$side - 0.19}] [expr {$top + 0.7}] [expr {$side + 0.19}] [expr {$top + 1.3}]
+        terminal VSS $side [expr {$top + 1.3}]
+    }
+    return [list $x $y $top $p $padx]
+}
 
-    # source on even stripes below, drain on odd stripes above
-    if {$split} {
-        set mid [expr {([lindex $xs 0] + [lindex $xs 1]) / 2}]
-        set bars [list $s $yc [expr {$ax1 - 240}] [expr {$mid - 60}] $d $yc [expr {$mid + 60}] [expr {$ax2 + 240}]]
+proc unit_x {array unit} {
+    lassign $array x y top p padx
+    return [expr {$x + $unit * $p + $padx}]
+}
+
+proc unit_level {array end lane} {
+    lassign $array x y top
+    set offset [expr {$lane eq "m1" ? 0.9 : 1.8}]
+    return [expr {$end eq "top" ? $top - $offset : $y + $offset}]
+}
+
+# join two units at one end: neighbours on metal1, farther units on metal2
+proc link {array end a b {net ""}} {
+    set xa [unit_x $array $a]
+    set xb [unit_x $array $b]
+    if {abs($b - $a) == 1} {
+        set level [unit_level $array $end m1]
+        rect m1 $xa [expr {$level - 0.2}] $xb [expr {$level + 0.2}]
+        set layer m1
     } else {
-        set quarter [expr {($y2 - $y1) / 4}]
-        set bars [list $s [expr {$yc - $quarter}] [expr {$ax1 - 240}] [expr {$ax2 + 240}] \
-                       $d [expr {$yc + $quarter}] [expr {$ax1 - 240}] [expr {$ax2 + 240}]]
+        set level [unit_level $array $end m2]
+        via 1 $xa $level
+        via 1 $xb $level
+        strap $xa $xb $level
+        set layer m2
     }
-    set index 0
-    foreach {net y bx1 bx2} $bars {
-        rect metal2 $bx1 [expr {$y - 50}] $bx2 [expr {$y + 50}]
-        for {set k $index} {$k < [llength $xs]} {incr k 2} {
-            set x [lindex $xs $k]
-            rect metal1 [expr {$x - 32}] [expr {$y - 40}] [expr {$x + 32}] [expr {$y + 40}]
-            via1 $x $y
-        }
-        if {$index == 0 || $net ne $s} { pin $net m2 [expr {$bx1 + 60}] [expr {$bx2 - 60}] $y }
-        incr index
-    }
+    if {$net ne ""} { tag $net $layer [expr {($xa + $xb) / 2.0}] $level }
+}
 
-    # gate contacts above and below the stripes
-    set above {}
-    set below {}
-    foreach r [layer $shapes polycont] {
-        if {[lindex $r 1] > $yc} { lappend above $r } else { lappend below $r }
-    }
-    if {[llength $below]} {
-        set low [expr {[tcl::mathfunc::max {*}[lmap r $below {lindex $r 3}]] + 6}]
-        rect metal1 [expr {$ax1 - 200}] $low [expr {$ax2 + 200}] [expr {$low - 66}]
-    }
-    if {[llength $above]} {
-        set y [expr {[tcl::mathfunc::min {*}[lmap r $above {lindex $r 1}]] - 6}]
-        set top $y
-        rect metal1 [expr {$ax1 - 200}] $y [expr {$ax2 + 200}] [expr {$y + 66}]
-        if {$g ne $s || $d ne $s} { pin $g m1 $ax1 $ax2 [expr {$y + 33}] }
-        # short fingers have contacts on both sides, joined right of the part
-        if {[llength $below]} { rect metal1 [expr {$ax2 + 100}] [expr {$low - 66}] [expr {$ax2 + 180}] [expr {$y + 66}] }
+proc exit_top {array unit net} {
+    set top [lindex $array 2]
+    set ux [unit_x $array $unit]
+    rect m1 [expr {$ux - 0.115}] [expr {$top - 1.0}] [expr {$ux + 0.115}] [expr {$top + 0.7}]
+    via 1 $ux [expr {$top + 0.7}]
+    rect m2 [expr {$ux - 0.19}] [expr {$top + 0.7}] [expr {$ux + 0.19}] [expr {$top + 1.3}]
+    terminal $net $ux [expr {$top + 1.3}]
+}
+
+# a bottom end leaves on metal2 past the end of the array and rises on metal3 at column,
+# clear of any top exit in the unit's own column
+proc exit_bottom {array unit net lane column} {
+    set ux [unit_x $array $unit]
+    set level [unit_level $array bottom $lane]
+    via 1 $ux $level
+    strap $ux $column $level
+    terminal $net $column $level
+}
+
+# mim capacitor: top plate and bottom plate leave downwards
+# the top plate's via to metal3 sits 2 um below the cap, outside the plate spacing rules
+proc cap {name x y flip top bottom} {
+    lassign [generate $name sky130_fd_pr__cap_mim_m3_1 w $::cap_side l $::cap_side] bw bh left bottom_margin aw
+    lassign [put $name [expr {$flip ? $x + $bw - $left - $aw : $x + $left}] $y $flip] ax1 ay1 ax2
+    frame $ax1 $ax2 $ay1 $flip
+    set tx [px 2.2]
+    rect m4 [expr {$tx - 0.22}] [expr {$y - 2.2}] [expr {$tx + 0.22}] [expr {$y + 1.0}]
+    via 3 $tx [expr {$y - 2.0}]
+    rect m3 [expr {$tx - 0.2}] [expr {$y - 2.6}] [expr {$tx + 0.2}] [expr {$y - 2.0}]
+    terminal $top $tx [expr {$y - 2.6}] m3
+    set bx [px [expr {$::cap_side - 2.0}]]
+    rect m3 [expr {$bx - 0.2}] [expr {$y - 2.6}] [expr {$bx + 0.2}] [expr {$y + 1.0}]
+    terminal $bottom $bx [expr {$y - 2.6}] m3
+    return $bw
+}
+
+# kelvin lead: from a switch's drain strap down on metal3 to the lead level above r_fb, along it
+# on metal2 and down onto one resistor pad, with cuts of its own at every level
+proc lead {from to pad_y half} {
+    lassign $from x y
+    wide_via 2 $x $y 0.35 0.2
+    rect m3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $::lead_y
+    wide_via 2 $x $::lead_y 0.4 0.4
+    rect m2 $x [expr {$::lead_y - 0.5}] $to [expr {$::lead_y + 0.5}]
+    rect m2 [expr {$to - $half}] $::lead_y [expr {$to + $half}] $pad_y
+    wide_via 1 $to $pad_y [expr {$half - 0.1}] 0.35
+}
+
+# r_fb decides the block's width: 100 units and a dummy at each end
+set rfb_units 102
+set rfb_width [expr {$rfb_units * 3.33 + 0.65}]
+set edge [expr {$rfb_width / 2.0 + 1.7}]
+
+# spines: nets of both halves on both sides, p nets on the left and n nets on the right;
+# supplies and bias at the block's edge
+set index 0
+foreach net {vnc vn vx xp kp ap sp ssp cp dp bp gp slp} {
+    set x [expr {$inner_spine + $index * $spine_pitch}]
+    if {[info exists side($net)]} {
+        set spines($net) [list [expr {-$x}]]
+        set spines($partner($net)) [list $x]
     } else {
-        pin $g m1 $ax1 $ax2 [expr {$low - 33}]
+        set spines($net) [list [expr {-$x}] $x]
     }
+    incr index
+}
+foreach net {VDD VSS IB} offset {0 1 2} {
+    set x [expr {$edge + $offset * $spine_pitch}]
+    set spines($net) [list [expr {-$x}] $x]
+}
 
-    # body: tied to the source beside the part when they share a net; a dummy ties all four there
-    if {$b eq $s} {
-        set y [body $shapes ""]
-        set x [expr {$ax1 - 120}]
-        via1 $x $y
-        set dummy [expr {$d eq $s && $g eq $s}]
-        rect metal2 [expr {$x - 30}] $y [expr {$x + 30}] [lindex $bars [expr {$dummy ? 5 : 1}]]
-        if {$dummy} { rect metal1 [expr {$ax2 + 100}] [expr {$y - 50}] [expr {$ax2 + 180}] [expr {$top + 66}] }
-    } else {
-        body $shapes $b
+# top sources abba about the bias diode
+below [row {
+    {XB1 pfet bias_feed vnc IB VDD VDD}
+    {XTP1a pfet top_source xp IB VDD VDD}
+    {XTN1a pfet top_source xn IB VDD VDD}
+    {XB0 pfet bias_diode IB IB VDD VDD}
+    {XTN1b pfet top_source xn IB VDD VDD}
+    {XTP1b pfet top_source xp IB VDD VDD}
+    {XB3 pfet booster_ref vx vx VDD VDD}
+}]
+
+# top cascodes abba, boosters mirrored about the centre
+below [row {
+    {XTP4 pfet booster_load kp IB VDD VDD}
+    {XTP3 pfet booster ap vx xp VDD}
+    {XTP2a pfet top_cascode sp kp xp VDD}
+    {XTN2a pfet top_cascode sn kn xn VDD}
+    {XTN2b pfet top_cascode sn kn xn VDD}
+    {XTP2b pfet top_cascode sp kp xp VDD}
+    {XTN3 pfet booster an vx xn VDD}
+    {XTN4 pfet booster_load kn IB VDD VDD}
+}]
+
+# followers and their cascodes: each part in its own well, abba, a dummy finger at each end
+# of every part; a substrate ring round both rows
+set ring_top [expr {$ycur - 0.2}]
+set ycur [expr {$ring_top - 1.0}]
+set y [row {
+    {XM1Pa pfet follower cp SENSE ssp ssp 1}
+    {XM1Na pfet follower cn REF ssn ssn 1}
+    {XM1Nb pfet follower cn REF ssn ssn 1}
+    {XM1Pb pfet follower cp SENSE ssp ssp 1}
+}]
+set ring_x [expr {$half + 1.8}]
+below $y
+set y [row {
+    {XM1CPa pfet follower dp VSS cp cp 1}
+    {XM1CNa pfet follower dn VSS cn cn 1}
+    {XM1CNb pfet follower dn VSS cn cn 1}
+    {XM1CPb pfet follower dp VSS cp cp 1}
+}]
+set ring_bottom [expr {$y - 2.5}]
+ring [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
+foreach x [list [expr {-$ring_x}] $ring_x] {
+    via 1 $x $ring_bottom
+    terminal VSS $x $ring_bottom
+}
+set ycur [expr {[channel [expr {$ring_bottom - 0.6}] -1] - 1.2}]
+
+# d path: level-shift sources abba outside, sink cascodes three parts a side, mirrored, which
+# puts XSCP's centroid a third of a part pitch left of the centre and XSCN's as far right
+below [row {
+    {XLPa pfet shift_source gp IB slp VDD}
+    {XLNa pfet shift_source gn IB sln VDD}
+    {XSCP1 nfet sink_cascode dp vnc bp VSS}
+    {XSCN1 nfet sink_cascode dn vnc bn VSS}
+    {XSCN2 nfet sink_cascode dn vnc bn VSS}
+    {XSCP2 nfet sink_cascode dp vnc bp VSS}
+    {XSCP3 nfet sink_cascode dp vnc bp VSS}
+    {XSCN3 nfet sink_cascode dn vnc bn VSS}
+    {XLNb pfet shift_source gn IB sln VDD}
+    {XLPb pfet shift_source gp IB slp VDD}
+}]
+
+# d sinks: nine one-finger parts a side, three of each in every row, every row mirrored
+set count(P) 0
+set count(N) 0
+foreach pattern {{P N N P P N} {N P P N N P} {P N N P P N}} {
+    set parts {}
+    foreach half $pattern {
+        incr count($half)
+        lappend parts [list XS$half$count($half) nfet sink b[string tolower $half] vn VSS VSS]
     }
+    below [row $parts]
 }
 
-# resistor units: {x top_y bottom_y} left to right, contacts at both ends
-proc units {shapes} {
-    set ends [layer $shapes xpolycontact]
-    set result {}
-    foreach r [lsort -integer -index 0 $ends] {
-        lassign $r x1 y1 x2 y2
-        dict lappend result [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-    }
-    set list {}
-    dict for {x ys} $result { lappend list [list $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]] }
-    return $list
+# output devices abba between the booster mirrors and bias sinks
+below [row {
+    {XB2 nfet bias_sink vn vn VSS VSS}
+    {XTP6 nfet booster_mirror kp ap VSS VSS}
+    {XTP5 nfet booster_mirror ap ap VSS VSS}
+    {XM2Pa nfet output sp gp IOP VSS}
+    {XM2Na nfet output sn gn ION VSS}
+    {XM2Nb nfet output sn gn ION VSS}
+    {XM2Pb nfet output sp gp IOP VSS}
+    {XTN5 nfet booster_mirror an an VSS VSS}
+    {XTN6 nfet booster_mirror kn an VSS VSS}
+    {XB4 nfet bias_sink vx vn VSS VSS}
+}]
+
+# level shift and bias divider, tracks above the arrays
+set top [expr {$ycur - 16 * $pitch - 1.9}]
+
+# level shift: degeneration on units 1 (p) and 2 (n), the p chain on units 4 5 8 9 12 13 16,
+# the n chain on the others; the chains' centroids lie 1/7 of a unit (0.12 um) apart
+set shift_width [expr {18 * 0.83 + 0.65}]
+set shift_left [expr {-$shift_width / 2.0}]
+set shift_right [expr {$shift_left + $shift_width}]
+set shift [res_array RL 0p35 $shift_length 18 $shift_left $top]
+exit_top $shift 1 VDD
+exit_top $shift 2 VDD
+exit_bottom $shift 1 slp m1 [expr {$shift_left - 0.8}]
+exit_bottom $shift 2 sln m2 [expr {$shift_left - 1.6}]
+exit_top $shift 3 gn
+exit_top $shift 4 gp
+exit_bottom $shift 16 dp m1 [expr {$shift_right + 0.8}]
+exit_bottom $shift 15 dn m2 [expr {$shift_right + 1.6}]
+foreach group {4 8 12} {
+    set k [expr {$group / 2 - 1}]
+    link $shift bottom $group [expr {$group + 1}] lp$k
+    link $shift top [expr {$group + 1}] [expr {$group + 4}] lp[expr {$k + 1}]
+    link $shift bottom [expr {$group - 1}] [expr {$group + 2}] ln$k
+    link $shift top [expr {$group + 2}] [expr {$group + 3}] ln[expr {$k + 1}]
 }
 
-proc label_at {net layer x y} {
-    box values $x $y $x $y
-    label $net c $layer
+set bias_r [res_array RB 0p35 $bias_r_length 4 [expr {$shift_right + 4.0}] $top]
+exit_top $bias_r 1 vnc
+link $bias_r bottom 1 2 vnm
+exit_top $bias_r 2 vn
+
+if {[channel [expr {$top + 1.7}] 1] > $ycur} {
+    error "resistor tracks run into the row above"
+}
+set ycur [expr {$top - max($shift_length, $bias_r_length) - 5.29 - 2.0}]
+
+# capacitors, p side on the left
+set cap_box [expr {$cap_side + 1.86}]
+set x [expr {-(6 * $cap_box + 5 * $gap) / 2.0}]
+set y [expr {$ycur - $cap_side - 0.4}]
+foreach {name top bottom} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {
+    set bw [cap $name $x $y [expr {$x > 0}] $top $bottom]
+    set x [expr {$x + $bw + $gap}]
+}
+set ycur [expr {[channel [expr {$y - 3.2}] -1] - 1.2}]
+
+# range switches above their r_fb terminals, mirrored: the force switch of each terminal lies
+# on the outer side of its sense switch at ep and en and on the inner side at the taps, so
+# no two leads cross
+set rfb_left [expr {-$rfb_width / 2.0}]
+proc rfb_x {unit} { expr {$::rfb_left + $unit * 3.33 + 1.99} }
+set switches {
+    XFP40 force_switch G40B sp 0     XKP40 sense_switch G40B ssp 3
+    XKP20 sense_switch G40 ssp 43    XFP20 force_switch G40 sp 48
+    XFN20 force_switch G40 sn 53     XKN20 sense_switch G40 ssn 58
+    XKN40 sense_switch G40B ssn 98   XFN40 force_switch G40B sn 101
+}
+set above 0
+foreach {name size gate source unit} $switches {
+    lassign [set $size] w l nf
+    set cells($name) [generate $name sky130_fd_pr__pfet_01v8 w $w l $l nf $nf botc 0 viagl 100]
+    lassign $cells($name) bw bh left bottom aw ah
+    set above [expr {max($above, $bh - $bottom, $ah + 1.0)}]
+}
+set y [expr {$ycur - $above}]
+foreach {name size gate source unit} $switches {
+    lassign $cells($name) bw bh left bottom aw ah
+    set flip [expr {$unit > 50}]
+    lassign [put $name [snapped [expr {[rfb_x $unit] - $aw / 2.0}]] $y $flip] ax1 ay1 ax2 ay2
+    frame $ax1 $ax2 $ay1 $flip
+    set drain($name) [switch_mos [set $size] $gate $source]
 }
 
-proc unit_end {unit side} { expr {$side eq "top" ? [lindex $unit 1] : [lindex $unit 2]} }
-
-# metal1 between neighbouring unit ends
-proc join_ends {unit other side} {
-    set y [unit_end $unit $side]
-    rect metal1 [expr {[lindex $unit 0] - 35}] [expr {$y - 100}] [expr {[lindex $other 0] + 35}] [expr {$y + 100}]
-    list [lindex $unit 0] $y
-}
-
-# metal2 jumper over the units between two ends
-proc jump_ends {unit other side} {
-    set y [expr {[unit_end $unit $side] + 150}]
-    foreach x [list [lindex $unit 0] [lindex $other 0]] {
-        rect metal1 [expr {$x - 32}] [expr {$y - 50}] [expr {$x + 32}] [expr {$y + 50}]
-        via1 $x $y
-    }
-    rect metal2 [lindex $unit 0] [expr {$y - 50}] [lindex $other 0] [expr {$y + 50}]
-    list [lindex $unit 0] $y
-}
-
-# a dummy unit has both ends on the tap ring
-proc dummy_unit {shapes unit} {
-    lassign [ring $shapes] bottom top
-    set x [lindex $unit 0]
-    rect metal1 [expr {$x - 25}] [lindex $unit 1] [expr {$x + 25}] $top
-    rect metal1 [expr {$x - 25}] [lindex $unit 2] [expr {$x + 25}] $bottom
-}
-
-proc unit_pin {net unit side halfwidth} {
-    set x [lindex $unit 0]
-    set y [expr {[unit_end $unit $side] - 150}]
-    rect metal1 [expr {$x - 32}] [expr {$y - 50}] [expr {$x + 32}] [expr {$y + 50}]
-    pin $net m1 [expr {$x - $halfwidth}] [expr {$x + $halfwidth}] $y
-}
-
-# series chain through units in the given order, entering the first at its bottom end
-proc chain {units order first joints last {halfwidth 0}} {
-    unit_pin $first [lindex $units [lindex $order 0]] bottom $halfwidth
-    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] net $joints {
-        set side [expr {[lsearch $order $a] % 2 ? "bottom" : "top"}]
-        set unit [lindex $units [expr {min($a, $b)}]]
-        set other [lindex $units [expr {max($a, $b)}]]
-        if {abs($b - $a) == 1} { set point [join_ends $unit $other $side] } else { set point [jump_ends $unit $other $side] }
-        label_at $net metal1 {*}$point
-    }
-    set side [expr {[llength $order] % 2 ? "top" : "bottom"}]
-    unit_pin $last [lindex $units [lindex $order end]] $side $halfwidth
-}
-
-# mim: top plate brought down on metal4, bottom plate on metal3; both pins sit 2 um below
-# the plate, since other metal3 must keep 1.34 um from the mim and 1.2 um from its plate
-proc mim {name top bottom} {
-    set shapes [shapes $name]
-    lassign [lindex [layer $shapes mimcapcontact] 0] cx1 cy1 cx2 cy2
-    set plate [layer $shapes metal3]
-    set py1 [tcl::mathfunc::min {*}[lmap r $plate {lindex $r 1}]]
-    set px2 [tcl::mathfunc::max {*}[lmap r $plate {lindex $r 2}]]
-    set y [expr {$py1 - 400}]
-    pin $top m4 [expr {$cx1 + 200}] [expr {($cx1 + $cx2) / 2}] $y [expr {$cy1 + 100}]
-    pin $bottom m3 [expr {($cx1 + $cx2) / 2 + 200}] [expr {$px2 - 300}] $y [expr {$py1 + 100}]
-}
-
-# layout
-
-load gm_fb
-units internal
-snap internal
-set serial 0
-drc off
-
-set pfet sky130_fd_pr__pfet_01v8
-set nfet sky130_fd_pr__nfet_01v8
-set mos_keys {topc 1 botc 0 viagb 100}
-proc pmos {name w l nf} { global pfet mos_keys; list $name $pfet w $w l $l nf $nf {*}$mos_keys }
-proc nmos {name w l nf} { global nfet mos_keys; list $name $nfet w $w l $l nf $nf {*}$mos_keys }
-
-set bus_top [internal 20]
-set bus_bottom [expr {$bus_top - [llength $nets] * $track_pitch}]
-set y [expr {$bus_top + [internal $row_gap]}]
-
-# switches between the halves of m2, p side left and n side right, mirrored
-lassign [row $y bottom [list \
-    [nmos m2p_a $m2_w $m2_l $m2_nf] [nmos m2n_a $m2_w $m2_l $m2_nf] \
-    [pmos kp40 $sense_w $switch_l $sense_nf] [pmos fp40 $force_w $switch_l $force_nf] \
-    [pmos fp20 $force_w $switch_l $force_nf] [pmos kp20 $sense_w $switch_l $sense_nf] \
-    [pmos kn20 $sense_w $switch_l $sense_nf] [pmos fn20 $force_w $switch_l $force_nf] \
-    [pmos fn40 $force_w $switch_l $force_nf] [pmos kn40 $sense_w $switch_l $sense_nf] \
-    [nmos m2n_b $m2_w $m2_l $m2_nf] [nmos m2p_b $m2_w $m2_l $m2_nf]] 7] - y
-set y [expr {$y + [internal $row_gap]}]
-
-# top sources abba inside, their cascodes abba outside
-lassign [row $y bottom [list \
-    [pmos tcasp_a $tcas_w $tcas_l $tcas_nf] [pmos tcasn_a $tcas_w $tcas_l $tcas_nf] \
-    [pmos topp_a $top_w $top_l $top_nf] [pmos topn_a $top_w $top_l $top_nf] \
-    [pmos topn_b $top_w $top_l $top_nf] [pmos topp_b $top_w $top_l $top_nf] \
-    [pmos tcasn_b $tcas_w $tcas_l $tcas_nf] [pmos tcasp_b $tcas_w $tcas_l $tcas_nf]]] - y
-set y [expr {$y + [internal $row_gap]}]
-
-# boosters mirrored about the local bias
-lassign [row $y bottom [list \
-    [nmos tp6 $bmirror_w $bmirror_l 1] [nmos tp5 $bmirror_w $bmirror_l 1] \
-    [pmos tp4 $bload_w $bload_l 1] [pmos tp3 $boost_w $boost_l 1] \
-    [nmos b2 $b2_w $b2_l 1] [pmos b0 $b0_w $b0_l $b0_nf] [pmos b1 $b1_w $b1_l 1] \
-    [list rb sky130_fd_pr__res_high_po_0p35 l $rb_r nx 2 viagb 100 viagt 100] \
-    [pmos b3 $b3_w $b3_l 1] [nmos b4 $b4_w $b4_l 1] \
-    [pmos tn3 $boost_w $boost_l 1] [pmos tn4 $bload_w $bload_l 1] \
-    [nmos tn5 $bmirror_w $bmirror_l 1] [nmos tn6 $bmirror_w $bmirror_l 1]] 6] - y
-set y [expr {$y + [internal $row_gap]}]
-
-# level shift units interleaved abba, a dummy unit at each end, sources mirrored, plates outside
-set mim_keys [list w $mim_w l $mim_l]
-set shift_keys [list l $shift_r nx 18 viagb 100 viagt 100]
-row $y bottom [list \
-    [list cdp1 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] [list clp sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] \
-    [list cdp2 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] {- 6} [pmos lp $shift_w $shift_l $shift_nf] {- 6} \
-    [list shift sky130_fd_pr__res_high_po_0p35 {*}$shift_keys] \
-    {- 6} [pmos ln $shift_w $shift_l $shift_nf] {- 6} [list cdn2 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] \
-    [list cln sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys] [list cdn1 sky130_fd_pr__cap_mim_m3_1 {*}$mim_keys]]
-
-# m1 and m1c: abba of own wells, a dummy at each end
-set y [expr {$bus_bottom - [internal $row_gap]}]
-lassign [row $y top [list \
-    [pmos m1dl $m1_w $m1_l $dummy_nf] [pmos m1p_a $m1_w $m1_l $m1_nf] [pmos m1n_a $m1_w $m1_l $m1_nf] \
-    [pmos m1n_b $m1_w $m1_l $m1_nf] [pmos m1p_b $m1_w $m1_l $m1_nf] [pmos m1dr $m1_w $m1_l $dummy_nf]]] y
-set y [expr {$y - [internal $row_gap]}]
-lassign [row $y top [list \
-    [pmos m1cdl $m1c_w $m1c_l $dummy_nf] [pmos m1cp_a $m1c_w $m1c_l $m1c_nf] [pmos m1cn_a $m1c_w $m1c_l $m1c_nf] \
-    [pmos m1cn_b $m1c_w $m1c_l $m1c_nf] [pmos m1cp_b $m1c_w $m1c_l $m1c_nf] [pmos m1cdr $m1c_w $m1c_l $dummy_nf]]] y
-set y [expr {$y - [internal $row_gap]}]
-
-# d sinks and their cascodes in checkerboards of two rows
-lassign [row $y top [list \
-    [nmos sinkp_a $sink_w $sink_l $sink_nf] [nmos sinkn_a $sink_w $sink_l $sink_nf] [nmos sinkp_b $sink_w $sink_l $sink_nf]]] y
-set y [expr {$y - [internal $row_gap]}]
-lassign [row $y top [list \
-    [nmos sinkn_b $sink_w $sink_l $sink_nf] [nmos sinkp_c $sink_w $sink_l $sink_nf] [nmos sinkn_c $sink_w $sink_l $sink_nf]]] y
-set y [expr {$y - [internal $row_gap]}]
-lassign [row $y top [list \
-    [nmos scasp_a $scas_w $scas_l $scas_nf] {- 10} [nmos scasn_a $scas_w $scas_l $scas_nf] {- 10} \
-    [nmos scasp_b $scas_w $scas_l $scas_nf]]] y
-set y [expr {$y - [internal $row_gap]}]
-lassign [row $y top [list \
-    [nmos scasn_b $scas_w $scas_l $scas_nf] {- 10} [nmos scasp_c $scas_w $scas_l $scas_nf] {- 10} \
-    [nmos scasn_c $scas_w $scas_l $scas_nf]]] y
-set y [expr {$y - [internal $row_gap]}]
-
-# r_fb: 100 units in one row with a dummy at each end; the ten units between the taps sit in the middle
-row $y top [list [list rfb sky130_fd_pr__res_high_po_2p85 l $rfb_r nx 102 viagb 100 viagt 100]]
-
-# wiring of the parts
-foreach {name s d g b} {
-    m2p_a IOP sp gp VSS   m2p_b IOP sp gp VSS   m2n_a ION sn gn VSS   m2n_b ION sn gn VSS
-    fp40 sp ep G40B sp    fp20 sp tp G40 sp     kp40 ssp ep G40B ssp  kp20 ssp tp G40 ssp
-    fn40 sn en G40B sn    fn20 sn tn G40 sn     kn40 ssn en G40B ssn  kn20 ssn tn G40 ssn
-    topp_a VDD xp IB VDD  topp_b VDD xp IB VDD  topn_a VDD xn IB VDD  topn_b VDD xn IB VDD
-    tcasp_a xp sp kp VDD  tcasp_b xp sp kp VDD  tcasn_a xn sn kn VDD  tcasn_b xn sn kn VDD
-    tp3 xp ap vx VDD      tp4 VDD kp IB VDD     tp5 VSS ap ap VSS     tp6 VSS kp ap VSS
-    tn3 xn an vx VDD      tn4 VDD kn IB VDD     tn5 VSS an an VSS     tn6 VSS kn an VSS
-    b0 VDD IB IB VDD      b1 VDD vnc IB VDD     b2 VSS vn vn VSS      b3 VDD vx vx VDD
-    b4 VSS vx vn VSS      lp slp gp IB VDD      ln sln gn IB VDD
-    m1p_a ssp cp SENSE ssp  m1p_b ssp cp SENSE ssp  m1n_a ssn cn REF ssn  m1n_b ssn cn REF ssn
-    m1cp_a cp dp VSS cp   m1cp_b cp dp VSS cp   m1cn_a cn dn VSS cn   m1cn_b cn dn VSS cn
-    m1dl VDD VDD VDD VDD  m1dr VDD VDD VDD VDD  m1cdl VDD VDD VDD VDD m1cdr VDD VDD VDD VDD
-    sinkp_a VSS bp vn VSS sinkp_b VSS bp vn VSS sinkp_c VSS bp vn VSS
-    sinkn_a VSS bn vn VSS sinkn_b VSS bn vn VSS sinkn_c VSS bn vn VSS
-    scasp_a bp dp vnc VSS scasp_b bp dp vnc VSS scasp_c bp dp vnc VSS
-    scasn_a bn dn vnc VSS scasn_b bn dn vnc VSS scasn_c bn dn vnc VSS
-} {
-    mos $name $s $d $g $b
-}
-
-foreach {name top bottom} {cdp1 dp VSS  cdp2 dp VSS  clp gp dp  cdn1 dn VSS  cdn2 dn VSS  cln gn dn} {
-    mim $name $top $bottom
-}
-
-# bias divider: vnc in, vnm at the joint, vn out
-set shapes [shapes rb]
-set units [units $shapes]
-body $shapes VSS
-chain $units {0 1} vnc vnm vn
-
-# level shift: units 1..16 as p n n p ..., the degeneration pair on 1 and 2, dummies at 0 and 17
-set shapes [shapes shift]
-set units [units $shapes]
-body $shapes VSS 6
-dummy_unit $shapes [lindex $units 0]
-dummy_unit $shapes [lindex $units end]
-chain $units {4 5 8 9 12 13 16} gp {lp1 lp2 lp3 lp4 lp5 lp6} dp
-chain $units {3 6 7 10 11 14 15} gn {ln1 ln2 ln3 ln4 ln5 ln6} dn
-unit_pin slp [lindex $units 1] top 0
-unit_pin sln [lindex $units 2] top 0
-
-# the slp and sln stubs hold the columns of units 1 and 2, so their joined vdd ends leave on
-# metal2 to a column left of the array
-lassign [join_ends [lindex $units 1] [lindex $units 2] bottom] x y
-set y [expr {$y - 150}]
-rect metal1 [expr {$x - 32}] [expr {$y - 50}] [expr {$x + 32}] [expr {$y + 50}]
-via1 $x $y
-set left [lindex [dict get $shapes abut] 0]
-rect metal2 $left [expr {$y - 50}] $x [expr {$y + 50}]
-pin VDD m2 [expr {$left + 60}] [expr {$x - $pitch}] $y
-
-# r_fb: ep at unit 1, tp after unit 45, tn after unit 55, en after unit 100
-set shapes [shapes rfb]
-set units [units $shapes]
-body $shapes VSS
-dummy_unit $shapes [lindex $units 0]
-dummy_unit $shapes [lindex $units end]
+# r_fb: 100 units in one row with a dummy at each end, the ten units between the taps at its
+# centre and the two arms mirrored
+set channel_y [expr {$y - 2.9}]
+set rfb_top [expr {$channel_y - 8 * $pitch - 0.2 - 2.2}]
+set lead_y [expr {$rfb_top + 1.4}]
+set rfb [res_array RFB 2p85 $rfb_length $rfb_units $rfb_left $rfb_top]
 for {set k 1} {$k < 100} {incr k} {
-    set point [join_ends [lindex $units $k] [lindex $units [expr {$k + 1}]] [expr {$k % 2 ? "top" : "bottom"}]]
     set net [expr {$k < 45 ? "r$k" : $k == 45 ? "tp" : $k < 55 ? "r[expr {$k - 1}]" : $k == 55 ? "tn" : "r[expr {$k - 2}]"}]
-    label_at $net metal1 {*}$point
+    link $rfb [expr {$k % 2 ? "top" : "bottom"}] $k [expr {$k + 1}] $net
 }
-foreach {net k side} {ep 1 bottom tp 45 top tn 55 top en 100 bottom} {
-    set unit [lindex $units $k]
-    set x [expr {[lindex $unit 0] + ($side eq "top" ? 333 : 0)}]
-    pin $net m1 [expr {$x - 200}] [expr {$x + 200}] [unit_end $unit $side]
+if {[channel $channel_y -1] < $lead_y + 0.8} {
+    error "switch tracks run into the kelvin leads"
 }
 
-# bus tracks
-set track_y [dict create]
-foreach net $nets {
-    dict set track_y $net [expr {$bus_top - $track_pitch / 2 - [lsearch $nets $net] * $track_pitch}]
-}
+# kelvin leads: the force lead lands on the pad of the unit that carries the signal current,
+# the sense lead on its own pad or its neighbour's, so only the follower's constant current
+# flows between the two landings
+set bottom_pad [expr {[lindex $rfb 1] + 1.65}]
+set top_pad [expr {$rfb_top - 1.65}]
+lead $drain(XFP40) [expr {[rfb_x 1] - 0.7}] $bottom_pad 0.3
+lead $drain(XKP40) [expr {[rfb_x 1] + 0.7}] $bottom_pad 0.3
+lead $drain(XKP20) [rfb_x 45] $top_pad 0.45
+lead $drain(XFP20) [rfb_x 46] $top_pad 0.45
+lead $drain(XFN20) [rfb_x 55] $top_pad 0.45
+lead $drain(XKN20) [rfb_x 56] $top_pad 0.45
+lead $drain(XKN40) [expr {[rfb_x 100] - 0.7}] $bottom_pad 0.3
+lead $drain(XFN40) [expr {[rfb_x 100] + 0.7}] $bottom_pad 0.3
+tag ep m2 [expr {[rfb_x 1] - 0.7}] $lead_y
+tag en m2 [expr {[rfb_x 100] + 0.7}] $lead_y
 
-# stub columns, narrowest ranges first; two stubs may share a column where they do not meet in y
-set taken {}
-proc free {x low high} {
-    global taken pitch
-    foreach column $taken {
-        lassign $column cx clow chigh
-        if {abs($cx - $x) < $pitch && $low < $chigh + 60 && $clow < $high + 60} { return 0 }
-    }
-    return 1
+# spines
+foreach net [lsort [array names spines]] {
+    if {![info exists tracks($net)]} continue
+    foreach x $spines($net) { spine $net $x }
 }
-proc by_range {a b} { expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])} }
-
-set columns [dict create]
-set failed {}
-foreach request [lsort -command by_range $requests] {
-    lassign $request net kind x1 x2 y anchor
-    set ty [dict get $track_y $net]
-    set low [expr {min($y, $ty) - 60}]
-    set high [expr {max($y, $ty) + 60}]
-    if {$kind eq "m3"} { set high [expr {max($high, $anchor)}] }
-    set centre [expr {($x1 + $x2) / 2}]
-    set found ""
-    for {set step 0} {$step <= $x2 - $centre + 10 && $found eq ""} {incr step 10} {
-        foreach x [list [expr {$centre - $step}] [expr {$centre + $step}]] {
-            if {$x >= $x1 && $x <= $x2 && [free $x $low $high]} { set found $x; break }
-        }
-    }
-    if {$found eq ""} { lappend failed "$net $x1..$x2 at $y"; continue }
-    set x $found
-    lappend taken [list $x $low $high]
-    dict lappend columns $net $x
-
-    switch $kind {
-        m1 { via1 $x $y; via2 $x $y }
-        m2 { via2 $x $y }
-        m3 { rect metal3 [expr {$x - 40}] $anchor [expr {$x + 40}] $y }
-        m4 { rect metal4 [expr {$x - 60}] $anchor [expr {$x + 60}] $y; via3 $x $y }
-    }
-    rect metal3 [expr {$x - 40}] $y [expr {$x + 40}] $ty
-    via3 $x $ty
-}
-
-# tracks and labels; ports in the schematic's order
-dict for {net xs} $columns {
-    set ty [dict get $track_y $net]
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 100}]
-    rect metal4 $left [expr {$ty - 60}] [expr {[tcl::mathfunc::max {*}$xs] + 100}] [expr {$ty + 60}]
-    label_at $net metal4 [expr {$left + 40}] $ty
-    set index [lsearch $ports $net]
-    if {$index >= 0} { port make [expr {$index + 1}] }
-}
-if {[llength $failed]} { error "no column for [llength $failed] of [llength $requests] pins: [join $failed {, }]" }
 
 gds write gm_fb.gds
 quit -noprompt
