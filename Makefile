@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac cmrr noise loop ssf startup tran trim
 
-.PHONY: all build layout merged results test pytest trim vgs crossings balance clean
+.PHONY: all build layout merged results test pytest trim vgs crossings balance kelvin clean
 
 all: results
 
@@ -35,6 +35,18 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 # capacitance of every p net against its n net in each drawn block's extraction
 balance: merged
 	$(PYTHON) -m abocfia.balance $(LAYOUTS)
+
+# wire resistance at r_fb's terminals; the resistance extraction runs in a folder of its own,
+# so the capacitance-only one that the benches simulate stays as it is
+kelvin: build/layout/gm_fb.gds layout/kelvin.py
+	rm -rf build/kelvin
+	mkdir -p build/kelvin/signoff build/kelvin/build/layout
+	ln -s ../../ip build/kelvin/ip
+	cp build/layout/gm_fb.gds build/kelvin/build/layout/
+	sed 's/^schematic = .*/&\n\n[[cell]]\nname = "gm_fb"\nparasitics = "rc"/' signoff/gm_fb.toml \
+	  > build/kelvin/signoff/gm_fb.toml
+	cd build/kelvin && signoff extract signoff/gm_fb.toml gm_fb
+	$(PYTHON) layout/kelvin.py build/kelvin/build/extracted/gm_fb.spice
 
 # each script runs in a folder of its own and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl

@@ -26,9 +26,9 @@ set cap_side       22
 
 # spacing: between cell boxes, channel tracks, spines
 set gap 1.6
-set pitch 0.9
+set pitch 0.8
 set spine_pitch 1.0
-set inner_spine 88.0
+set inner_spine 96.0
 
 set pending {}
 set serial 0
@@ -410,7 +410,14 @@ proc spine {net sx} {
     }
     rect m4 [expr {$sx - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
         [expr {$sx + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
-    tag $net m4 $sx [lindex $ys 0]
+
+    # the label goes between two vias, or Magic moves it onto the via
+    set ys [lsort -real $ys]
+    set label [lindex $ys 0]
+    foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+        if {$high - $low > 1.0} { set label [expr {($low + $high) / 2.0}]; break }
+    }
+    tag $net m4 $sx $label
 }
 
 # substrate ring: tap, contacts, local interconnect and metal1 on a centre line
@@ -642,8 +649,8 @@ below [row {
     {XB4 nfet bias_sink vx vn VSS VSS}
 }]
 
-# level shift and bias divider, tracks above the arrays
-set top [expr {$ycur - 16 * $pitch - 1.9}]
+# level shift and bias divider with the capacitors beside them, tracks above the arrays
+set top [expr {$ycur - 14 * $pitch - 1.9}]
 
 # level shift: degeneration on units 1 (p) and 2 (n), the p chain on units 4 5 8 9 12 13 16,
 # the n chain on the others; the chains' centroids lie 1/7 of a unit (0.12 um) apart
@@ -675,17 +682,22 @@ exit_top $bias_r 2 vn
 if {[channel [expr {$top + 1.7}] 1] > $ycur} {
     error "resistor tracks run into the row above"
 }
-set ycur [expr {$top - max($shift_length, $bias_r_length) - 5.29 - 2.0}]
+set array_bottom [expr {$top - max($shift_length, $bias_r_length) - 5.29}]
 
-# capacitors, p side on the left
+# capacitors, p side on the left, clear of the bias divider on the right and mirrored; their
+# tracks run below them and only VSS crosses the arrays, between their end lanes
 set cap_box [expr {$cap_side + 1.86}]
-set x [expr {-(6 * $cap_box + 5 * $gap) / 2.0}]
-set y [expr {$ycur - $cap_side - 0.4}]
-foreach {name top bottom} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {
-    set bw [cap $name $x $y [expr {$x > 0}] $top $bottom]
+set inner [expr {[lindex $bias_r 0] + 4 * 0.83 + 0.65 + $gap}]
+set y [expr {$top - $cap_side - 1.4}]
+set x [expr {-$inner - 3 * $cap_box - 2 * $gap}]
+foreach {name plate base} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {
+    if {$name eq "XCLN"} { set x $inner }
+    set bw [cap $name $x $y [expr {$x > 0}] $plate $base]
     set x [expr {$x + $bw + $gap}]
 }
-set ycur [expr {[channel [expr {$y - 3.2}] -1] - 1.2}]
+if {$x - $gap > $inner_spine - 2.0} { error "capacitors reach the spines" }
+if {[channel [expr {$y - 3.2}] -1] < $array_bottom + 2.5} { error "capacitor tracks run into the arrays' end lanes" }
+set ycur [expr {$array_bottom - 1.2}]
 
 # range switches above their r_fb terminals, mirrored: the force switch of each terminal lies
 # on the outer side of its sense switch at ep and en and on the inner side at the taps, so
@@ -717,7 +729,7 @@ foreach {name size gate source unit} $switches {
 # r_fb: 100 units in one row with a dummy at each end, the ten units between the taps at its
 # centre and the two arms mirrored
 set channel_y [expr {$y - 2.9}]
-set rfb_top [expr {$channel_y - 8 * $pitch - 0.2 - 2.2}]
+set rfb_top [expr {$channel_y - 7 * $pitch - 0.2 - 2.2}]
 set lead_y [expr {$rfb_top + 1.4}]
 set rfb [res_array RFB 2p85 $rfb_length $rfb_units $rfb_left $rfb_top]
 for {set k 1} {$k < 100} {incr k} {

@@ -127,11 +127,12 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
 | gm_in | 60,245 um2 | no error | match | 0.57 % at fs_hot | `doc/gm_in_layout.png` |
-| gm_fb | 119,470 um2 | no error | match | 0.17 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
+| gm_fb | 140,278 um2 | no error | match | 0.12 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in the same
-clean-clone CI run. Both end SIGNOFF PASS. Antenna and density rules are not run by signoff, and wire
-resistance is not extracted.
+gm_in's figures are from `signoff run signoff/gm_in.toml` in the clean-clone CI run, and gm_fb's from
+`signoff run signoff/gm_fb.toml` on the present layout in a working copy. Both end SIGNOFF PASS, and
+the ssf figures are simulated on the extracted layouts. Antenna and density rules are not run by
+signoff, and the rows simulate capacitance-only extraction.
 
 The matching follows the common-mode rejection, which rests on gm_in's two followers. M1P and M1N, and
 M1CP and M1CN, are two parts each in ABBA order, every part in an n-well of its own because its body is
@@ -141,8 +142,50 @@ positions about the centre line. The D sinks are nine one-finger parts a side ov
 sink cascodes three parts a side. R_in's 16 units lie in one array with a dummy at each end, and its third
 and fourth strings are mirrored, so the sp and sn ends share one centroid. The level-shift segments and
 their degeneration segments of both sides are interleaved in one array of 0.35 um units with end dummies.
-gm_fb is drawn the same way for gain and offset, with R_fb's 100 units in one row, the ten units between
-the 20 dB taps at its centre and the two arms mirrored, and the range switches of both sides mirrored.
+
+gm_fb is drawn in rows and channels that are mirrored about its centre line. Every cell is placed from
+its own bounding box, and every part right of the line is the flipped image of its partner on the
+left. M1P and M1N, and M1CP and M1CN, are two parts each in ABBA order, each part in a well of its own
+with a dummy finger at either end inside that well (gate, source and drain on the part's source), and
+a substrate ring runs round the M1 and M1C rows. The top sources, top cascodes, level-shift sources and
+M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and the sinks and sink
+cascodes are one-finger and three-finger parts in rows that read P N N P P N. The D path (M1C, the
+sink cascodes, the sinks, the level shift and its capacitors) has rows of its own. R_fb's 100 units
+lie in one row with a dummy at each end, the ten units between the 20 dB taps at its centre and the
+two arms mirrored. Each range switch sits above the R_fb terminal that it serves.
+
+The terminals of each row drop on metal3 to a channel of metal2 tracks below the row, and metal4 spines
+at the sides join the tracks of one net, so no wire of another net runs over a device. A p net's track
+spans its own terminals and the mirror image of its n partner's, the pairs nest about the channel's
+middle, and nets of both halves are repeated on either side of the pairs, so both nets of a pair have
+the same length and the same neighbours. From channel to channel the halves take turns at the side
+nearer the row, because a drop to the far half crosses the near half's tracks. The ports are labelled
+on metal at the block's edge, with SENSE and REF on mirrored tracks at the left and right.
+
+R_fb's terminals are Kelvin connected. At each terminal the force switch (XF) and the sense switch (XK)
+have leads of their own, metal3 and metal2 straps 0.6 to 1 um wide with multi-cut vias. The force lead
+lands on the pad of the unit that carries the signal current, and the sense lead on the same pad (ep,
+en) or on the neighbouring unit's pad, which a metal1 link joins to it (tp, tn). Only M1's constant
+current flows between the two landings. `make kelvin` extracts gm_fb with wire resistance in a folder
+of its own and solves each terminal's wiring for a current from the force switch into the unit. The
+bound is 0.1 % of R_fb in the range that uses the terminal. From `make kelvin` on the present layout:
+
+| terminal | range | shared with the sense path | bound | force lead |
+|---|---|---|---|---|
+| tp, tn | 20 dB | 5.21 ohm | 50 ohm | 21.2 ohm |
+| ep, en | 40 dB | 5.24 ohm | 500 ohm | 31.0 ohm |
+
+The force lead and the range switch lie inside the follower's loop and do not add to the gain.
+
+`make balance` prints, for each drawn block, the wiring capacitance of every p net against its n net
+in Magic's capacitance-only extraction, and the other net whose coupling differs most between them.
+The p net's coupling to a net is compared with the n net's coupling to that net's mirror (dp to bn
+against dn to bp). A name whose last letter before any trailing digits is p or P pairs with the same
+name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by name, vn (the nMOS bias)
+pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
+From `make balance` on the present layout, every pair of gm_fb agrees within 2 % and no coupling
+differs by more than 5 fF, except that the level-shift joints lp1 to lp6 and ln1 to ln6 differ by up
+to 0.8 fF of their 1 to 2 fF.
 
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
@@ -256,6 +299,8 @@ The extracted run of `noise` at tt reads 35.3 nV/rtHz as well (the results table
 | `make test` | builds everything, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make layout` | writes the GDS of gm_in and gm_fb under `build/layout` |
 | `make merged` | extracts both layouts with `signoff extract` and merges their parallel fingers |
+| `make balance` | prints the p against n capacitance table of each drawn block |
+| `make kelvin` | extracts gm_fb with wire resistance and prints the resistance at R_fb's terminals |
 | `make trim` | trims two fixed-seed mismatch samples at tt (signoff takes no fewer than two) and prints their codes, the offsets before and after trim and the drift |
 | `make crossings` | runs the short whole-circuit benches once at the crossings that the locked corners leave out |
 | `make vgs` | prints the corner table above |
@@ -292,7 +337,7 @@ the input offset by about 215 uV at tt (`make trim`), for a range of about +-3.3
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a leaf block, and `abocfia.spice`, which only wires them. The R_fb string of `gm_fb.spice` is typed by `ip/rfb_string.py` |
-| `layout/` | one Magic Tcl script a drawn block, and `merge_fingers.py` |
+| `layout/` | one Magic Tcl script a drawn block, `merge_fingers.py` and `kelvin.py` |
 | `rtl/` | `ctrl.sv`, the Yosys script and `ctrl_spice.py`, which writes `build/ctrl.spice` |
 | `benches/` | `fixture.sp`, `nodeset.sp` and one ngspice deck a bench |
 | `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow and budget benches, the tables |
