@@ -206,7 +206,6 @@ proc switch_mos {size g s} {
     set gy [expr {$y + $w + 1.66 + 0.72}]
     set sy [expr {$y + 0.3 * $w}]
     set dy [expr {$y + 0.7 * $w}]
-    set last [expr {0.57 + $nf * $p}]
 
     # gate
     set side [expr {$width + 0.35}]
@@ -386,16 +385,6 @@ proc channel {y step} {
     }
     set ::pending {}
     return [expr {$y + $step * ([llength $slots] * $::pitch + 0.2)}]
-}
-
-proc slot_count {extra} {
-    set nets $extra
-    foreach t $::pending {
-        set net [lindex $t 0]
-        if {[info exists ::side($net)] && $::side($net) eq "N"} { set net $::partner($net) }
-        if {$net ni $nets} { lappend nets $net }
-    }
-    return [expr {2 * [llength $nets]}]
 }
 
 # vertical metal4 joining one net's tracks
@@ -609,7 +598,7 @@ foreach x [list [expr {-$ring_x}] $ring_x] {
 set ycur [expr {[channel [expr {$ring_bottom - 0.6}] -1] - 1.2}]
 
 # d path: level-shift sources abba outside, sink cascodes three parts a side, mirrored, which
-# puts XSCP's centroid a third of a part pitch left of the centre and XSCN's as far right
+# puts XSCP's centroid a sixth of a part pitch left of the centre and XSCN's as far right
 below [row {
     {XLPa pfet shift_source gp IB slp VDD}
     {XLNa pfet shift_source gn IB sln VDD}
