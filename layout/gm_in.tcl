@@ -7,8 +7,6 @@ set top_cascode    {20 1 8}
 set booster        {20 1 1}
 set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
-set follower       {25 0.35 20}
-set follower_dummy {25 0.35 2}
 set sink_cascode   {4 1 3}
 set sink           {4 20 1}
 set shift_source   {20 2 2}
@@ -18,15 +16,21 @@ set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
 set bias_sink      {4 20 1}
 
+# followers: 20 fingers with a dummy finger at each end inside the part's own well, so every
+# active finger has a gate on either side at the same pitch
+set follower       {25 0.35 22}
+
 # resistor and capacitor units
 set r_in_length    42.64
 set shift_length   41.28
 set bias_r_length  49.52
 set cap_side       22
 
+set ports {VDD VSS INP INN IOP ION IB}
 set gap 2.2
 set pitch 0.9
 set pending {}
+set held {}
 set ycur 0
 set xmax 0
 
@@ -51,6 +55,15 @@ proc via {level x y} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a via of many cuts over a rectangle, which magic fills with cuts at the rule pitch
+proc via_bar {level x1 y1 x2 y2} {
+    lassign [dict get {1 {m1 m2 via1} 2 {m2 m3 via2} 3 {m3 m4 via3}} $level] lower upper cut
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    rect $cut $x1 $y1 $x2 $y2
+}
+
 proc strap {x1 x2 y} {
     rect m2 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
 }
@@ -60,86 +73,154 @@ proc tag {net layer x y} {
     label $net center $layer
 }
 
+# held nets are wired by hand after the row; the rest drop into the channel below it
 proc terminal {net x y {layer m2}} {
-    lappend ::pending [list $net $x $y $layer]
+    if {$net in $::held} {
+        lappend ::taps($net) [list $x $y]
+    } else {
+        lappend ::pending [list $net $x $y $layer]
+    }
 }
 
-proc place {name device x y args} {
-    box [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
+# cells: generated out of the way, measured, then moved by their bounding box
+# magic refuses a second equal cell on the same spot, so each is generated on a spot of its own
+set spawn 5000
+proc generate {name device args} {
+    box 0um [incr ::spawn 100]um 0um ${::spawn}um
     magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set scale [cif scale out]
+    lassign [box values] x1 y1 x2 y2
     select clear
+    return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+}
+
+# returns the abutment box, which the generator's offsets are measured from
+proc move_to {name x y} {
+    select cell $name
+    move to [snapped $x]um [snapped $y]um
+    set scale [cif scale out]
+    set abutment {}
+    foreach value [lrange [instance list abutment] 0 3] {
+        lappend abutment [expr {$value * $scale}]
+    }
+    select clear
+    return $abutment
+}
+
+# a part right of the centre is wired as the mirror image of its partner on the left
+proc px {u} {
+    lassign $::part x0 width mirror
+    return [expr {$mirror ? $x0 + $width - $u : $x0 + $u}]
+}
+
+proc prect {layer u1 y1 u2 y2} {
+    rect $layer [px $u1] $y1 [px $u2] $y2
 }
 
 # mos parts
-# the generator puts fingers at l + 0.29 um, the first column 0.57 um inside the ring and the gate
-# contacts about 0.64 um above the diffusion; every offset below follows from that
-proc mos_width {size} {
+# the generator puts fingers at l + 0.29 um, the first column 0.57 um inside the abutment box
+# and the gate contacts 0.68 um above the diffusion; every offset below follows from that
+proc mos {type size x y width mirror d g s b dummies} {
     lassign $size w l nf
-    return [expr {max($nf * ($l + 0.29) + 1.14, 3.4)}]
-}
-
-proc mos_height {size} {
-    return [expr {[lindex $size 0] + 2.3}]
-}
-
-# one part at x y with the gate strap above and the source, drain and body straps below
-proc mos {name type size x y d g s b} {
-    lassign $size w l nf
+    set ::part [list $x $width $mirror]
     set p [expr {$l + 0.29}]
-    place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf $nf botc 0 viagl 100
-    set right [expr {$x + [mos_width $size]}]
     set top [expr {$y + $w + ($type eq "pfet" ? 1.31 : 1.26)}]
     set gy [expr {$top + 0.72}]
     set sy [expr {$y - 0.9}]
     set dy [expr {$y - 1.6}]
     set by [expr {$b eq $s ? $sy : $y - 2.3}]
+    set first $dummies
+    set last [expr {$nf - 1 - $dummies}]
 
-    rect m1 [expr {$x + 0.735}] [expr {$y + $w + 0.635}] \
-        [expr {$x + 0.695 + ($nf - 1) * $p + $l}] [expr {$y + $w + 0.91}]
-    rect m1 [expr {$x + 0.735}] [expr {$y + $w + 0.7}] [expr {$x + 1.115}] $gy
-    via 1 [expr {$x + 0.925}] $gy
-    strap [expr {$x - 0.4}] $right $gy
-    terminal $g [expr {$x + 0.6}] $gy
+    # gate strap over the active fingers
+    set gu [expr {0.735 + $first * $p}]
+    prect m1 $gu [expr {$y + $w + 0.635}] [expr {0.695 + $last * $p + $l}] [expr {$y + $w + 0.91}]
+    prect m1 $gu [expr {$y + $w + 0.7}] [expr {$gu + 0.38}] $gy
+    via 1 [px [expr {$gu + 0.19}]] $gy
+    strap [px -0.4] [px $width] $gy
+    terminal $g [px 0.6] $gy
+
+    # dummy fingers: gate and outer column tied to the source
+    if {$dummies} {
+        foreach finger [list 0 [expr {$nf - 1}]] column [list 0 $nf] {
+            set cu [expr {0.57 + $column * $p}]
+            set fu [expr {0.735 + $finger * $p}]
+            prect m1 [expr {$cu - 0.115}] [expr {$y + $w + 0.3}] [expr {$cu + 0.115}] [expr {$y + $w + 0.91}]
+            prect m1 [expr {min($cu - 0.115, $fu)}] [expr {$y + $w + 0.68}] \
+                [expr {max($cu + 0.115, $fu + 0.31)}] [expr {$y + $w + 0.91}]
+        }
+    }
 
     for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$x + 0.57 + $k * $p}]
-        set level [expr {$k % 2 ? $dy : $sy}]
-        rect m1 [expr {$cx - 0.115}] [expr {$y + 0.5}] [expr {$cx + 0.115}] $level
-        via 1 $cx $level
+        set cu [expr {0.57 + $k * $p}]
+        set outer [expr {$k < $first || $k > $nf - $first}]
+        set level [expr {$outer || ($k - $first) % 2 == 0 ? $sy : $dy}]
+        prect m1 [expr {$cu - 0.115}] [expr {$y + 0.5}] [expr {$cu + 0.115}] $level
+        via 1 [px $cu] $level
     }
-    strap [expr {$x - 0.4}] $right $sy
-    strap [expr {$x - 0.4}] $right $dy
-    terminal $s [expr {$x + 1.4}] $sy
-    terminal $d [expr {$x + 2.2}] $dy
+    strap [px -0.4] [px $width] $sy
+    strap [px -0.4] [px $width] $dy
+    terminal $s [px 1.4] $sy
+    terminal $d [px 2.2] $dy
 
-    rect m1 [expr {$x - 0.115}] [expr {$y + 0.1}] [expr {$x + 0.115}] $by
-    via 1 $x $by
+    prect m1 -0.115 [expr {$y + 0.1}] 0.115 $by
+    via 1 [px 0] $by
     if {$b ne $s} {
-        strap [expr {$x - 0.4}] $right $by
-        terminal $b [expr {$x + 3.0}] $by
+        strap [px -0.4] [px [expr {max($width, 3.4)}]] $by
+        terminal $b [px 3.0] $by
     }
 }
 
-# a row of parts {name size drain gate source body} centred on x = 0, bottoms aligned,
-# with its channel below
-proc row {type parts} {
-    set total [expr {-$::gap}]
+# a row of parts {name size drain gate source body}, mirrored about x = 0, bounding boxes
+# bottom-aligned and gap apart, with its channel below
+proc row {type parts {dummies 0}} {
+    set names {}
     set height 0
     foreach part $parts {
-        set size [set ::[lindex $part 1]]
-        set total [expr {$total + [mos_width $size] + $::gap}]
-        set height [expr {max($height, [mos_height $size])}]
+        lassign $part name sizename
+        lassign [set ::$sizename] w l nf
+        set size($name) [generate $name sky130_fd_pr__${type}_01v8 w $w l $l nf $nf botc 0 \
+            viagl 100 viagr 100]
+        set height [expr {max($height, [lindex $size($name) 1])}]
+        lappend names $name
     }
-    set y [expr {$::ycur - $height}]
-    set x [expr {-$total / 2.0}]
+
+    # pairs outwards from the centre, each pair at mirrored places
+    set count [llength $names]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set width [lindex $size([lindex $names $middle]) 0]
+        set left([lindex $names $middle]) [expr {-$width / 2.0}]
+        set reach [expr {$width / 2.0}]
+        set inner [expr {$middle - 1}]
+        set outer [expr {$middle + 1}]
+    } else {
+        set reach [expr {-$::gap / 2.0}]
+        set inner [expr {$middle - 1}]
+        set outer $middle
+    }
+    for {} {$inner >= 0} {incr inner -1; incr outer} {
+        set a [lindex $names $inner]
+        set b [lindex $names $outer]
+        set edge [expr {$reach + $::gap}]
+        set left($b) $edge
+        set left($a) [expr {-$edge - [lindex $size($a) 0]}]
+        set reach [expr {$edge + max([lindex $size($a) 0], [lindex $size($b) 0])}]
+    }
+
+    set bottom [expr {$::ycur - $height - 0.7}]
+    set y {}
     foreach part $parts {
         lassign $part name sizename d g s b
-        set size [set ::$sizename]
-        mos $name $type $size $x $y $d $g $s $b
-        set x [expr {$x + [mos_width $size] + $::gap}]
+        lassign [move_to $name $left($name) $bottom] ax ay ax2
+        set mirror [expr {$left($name) + [lindex $size($name) 0] / 2.0 > 0.01}]
+        mos $type [set ::$sizename] $ax $ay [expr {$ax2 - $ax}] $mirror $d $g $s $b $dummies
+        lappend y $ay
     }
-    set ::xmax [expr {max($::xmax, $total / 2.0)}]
-    set ::ycur [expr {[channel [expr {$y - 2.9}] -1] - 1.2}]
+    set ::xmax [expr {max($::xmax, $reach)}]
+    set ::reach $reach
+    set ::ycur [expr {[channel [expr {[tcl::mathfunc::min {*}$y] - 2.9}] -1] - 1.2}]
 }
 
 # one track per net, stepping from y in direction step; every pending terminal drops onto its track
@@ -166,7 +247,7 @@ proc channel {y step} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.3}]
         strap $x1 $x2 $ty($net)
         lappend ::tracks($net) [list $ty($net) $x1 $x2]
-        if {![info exists ::tagged($net)]} {
+        if {![info exists ::tagged($net)] && $net ni $::ports} {
             tag $net m2 [expr {($x1 + $x2) / 2.0}] $ty($net)
             set ::tagged($net) 1
         }
@@ -175,11 +256,11 @@ proc channel {y step} {
     return [expr {$y + $step * ([llength $nets] * $::pitch + 0.2)}]
 }
 
-# vertical metal4 at the block's side joining one net's tracks
-proc spine {net side index} {
+# vertical metal4 at the block's side joining tracks of one net
+proc spine {net side index tracks} {
     set sx [expr {$side * ($::xmax + 2.0 + $index * 1.0)}]
     set ys {}
-    foreach track $::tracks($net) {
+    foreach track $tracks {
         lassign $track ty x1 x2
         strap [expr {min($x1, $sx)}] [expr {max($x2, $sx)}] $ty
         via 2 $sx $ty
@@ -189,26 +270,41 @@ proc spine {net side index} {
     }
     rect m4 [expr {$sx - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
         [expr {$sx + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
-    tag $net m4 $sx [lindex $ys 0]
+    set ::spine_x($net) $sx
+}
+
+# substrate tap ring: p tap, contacts, li and metal1 on all four sides of the box
+proc substrate_ring {x1 y1 x2 y2} {
+    foreach {layer half} {psd 0.3 li 0.25 m1 0.25 psc 0.085 mcon 0.085} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
 }
 
 # resistor arrays: units numbered from 0 at the left, the end units are dummies on the ring
 # the generator's units are l + 5.29 um tall, its pads 0.6 to 2.7 um in from either end
-proc res_array {name type length units x top} {
+proc res_array {name type length units xmid top {tie 1}} {
     lassign [dict get {0p35 {0.83 0.74} 2p85 {3.33 1.99}} $type] p padx
-    set h [expr {$length + 5.29}]
-    set y [expr {$top - $h}]
-    place $name sky130_fd_pr__res_high_po_$type $x $y l $length nx $units viagl 100 viagr 100
+    set size [generate $name sky130_fd_pr__res_high_po_$type l $length nx $units viagl 100 viagr 100]
+    lassign $size width height
+    # the second move puts the abutment box, not the bounding box, on top
+    lassign [move_to $name [expr {$xmid - $width / 2.0}] [expr {$top - $height}]] x y x2 y2
+    lassign [move_to $name [expr {$xmid - $width / 2.0}] [expr {2 * $top - $height - $y2}]] x y x2 y2
+    set top $y2
     set right [expr {$x + $units * $p + 0.65}]
-    foreach end {bottom top} level [list [expr {$y + 1.0}] [expr {$top - 1.0}]] {
+    foreach level [list [expr {$y + 1.0}] [expr {$top - 1.0}]] {
         rect m1 $x [expr {$level - 0.2}] [expr {$x + $padx}] [expr {$level + 0.2}]
         rect m1 [expr {$right - ($p - $padx) - 0.65}] [expr {$level - 0.2}] $right [expr {$level + 0.2}]
     }
-    rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$top + 0.7}]
-    via 1 $x [expr {$top + 0.7}]
-    rect m2 [expr {$x - 0.19}] [expr {$top + 0.7}] [expr {$x + 0.19}] [expr {$top + 1.3}]
-    terminal VSS $x [expr {$top + 1.3}]
-    return [list $x $y $top $p $padx]
+    if {$tie} {
+        rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$top + 0.7}]
+        via 1 $x [expr {$top + 0.7}]
+        rect m2 [expr {$x - 0.19}] [expr {$top + 0.7}] [expr {$x + 0.19}] [expr {$top + 1.3}]
+        terminal VSS $x [expr {$top + 1.3}]
+    }
+    return [list $x $y $top $p $padx $right]
 }
 
 proc unit_x {array unit} {
@@ -259,10 +355,31 @@ proc exit_bottom {array unit net lane column} {
     terminal $net $column $level
 }
 
+# kelvin head of an R_in unit: a wide metal1 finger carries the current up to the force track,
+# and a via stack in the middle of the pad leaves for the sense bus on its own metal
+proc head {array unit net} {
+    set top [lindex $array 2]
+    set ux [unit_x $array $unit]
+    set force [lindex $::force($net) 0]
+    rect m1 [expr {$ux - 1.2}] [expr {$top - 1.5}] [expr {$ux + 1.2}] [expr {$force + 0.19}]
+    via_bar 1 [expr {$ux - 1.0}] [expr {$force - 0.13}] [expr {$ux + 1.0}] [expr {$force + 0.13}]
+    lappend ::heads($net) $ux
+
+    set level [expr {$top - 1.65}]
+    via 1 $ux $level
+    via 2 $ux $level
+    if {$::sense_layer($net) eq "m4"} {
+        via 3 $ux $level
+        rect m3 [expr {$ux - 0.3}] [expr {$level - 0.3}] [expr {$ux + 0.3}] [expr {$level + 0.3}]
+    }
+    rect $::sense_layer($net) [expr {$ux - 0.2}] $level [expr {$ux + 0.2}] $::sense_bus($net)
+}
+
 # mim capacitor: top plate and bottom plate leave downwards
 # the top plate's via to metal3 sits 2 um below the cap, outside the plate spacing rules
 proc cap {name x y top bottom} {
-    place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $::cap_side l $::cap_side
+    generate $name sky130_fd_pr__cap_mim_m3_1 w $::cap_side l $::cap_side
+    lassign [move_to $name $x $y] x y
     set tx [expr {$x + 2.2}]
     rect m4 [expr {$tx - 0.22}] [expr {$y - 2.2}] [expr {$tx + 0.22}] [expr {$y + 1.0}]
     via 3 $tx [expr {$y - 2.0}]
@@ -273,21 +390,24 @@ proc cap {name x y top bottom} {
     terminal $bottom $bx [expr {$y - 2.6}] m3
 }
 
-# top sources, bias diode and level-shift sources
-# the level-shift sources flank the bias diode abba, since their current is set by the Vgs
-# difference between them and the diode
+# top sources and bias, the bias diode at the centre
 row pfet {
     {XB1 bias_feed vnc IB VDD VDD}
     {XTP1a top_source xp IB VDD VDD}
     {XTN1a top_source xn IB VDD VDD}
-    {XLPa shift_source gp IB slp VDD}
-    {XLNa shift_source gn IB sln VDD}
     {XB0 bias_diode IB IB VDD VDD}
-    {XLNb shift_source gn IB sln VDD}
-    {XLPb shift_source gp IB slp VDD}
     {XTN1b top_source xn IB VDD VDD}
     {XTP1b top_source xp IB VDD VDD}
     {XB3 booster_ref vx vx VDD VDD}
+}
+
+# level-shift sources abba, centred under the bias diode, since their current is set by the
+# vgs difference between them and the diode
+row pfet {
+    {XLPa shift_source gp IB slp VDD}
+    {XLNa shift_source gn IB sln VDD}
+    {XLNb shift_source gn IB sln VDD}
+    {XLPb shift_source gp IB slp VDD}
 }
 
 # top cascodes abba, the one-finger devices mirrored about the centre
@@ -301,25 +421,131 @@ row pfet {
     {XTN3 booster an vx xn VDD}
     {XTN4 booster_load kn IB VDD VDD}
 }
+set feed(sp) [lindex $tracks(sp) end]
+set feed(sn) [lindex $tracks(sn) end]
 
-# followers: each part in its own well, abba, dummies at the ends
+# output devices abba; their drain tracks are the force buses of R_in's terminals
+row nfet {
+    {XM2Pa output sp gp IOP VSS}
+    {XM2Na output sn gn ION VSS}
+    {XM2Nb output sn gn ION VSS}
+    {XM2Pb output sp gp IOP VSS}
+}
+set force(sp) [lindex $tracks(sp) end]
+set force(sn) [lindex $tracks(sn) end]
+
+# r_in: four strings of four, strings three and four mirrored so sp and sn share one centroid,
+# every string end on the top edge under the force buses
+# sense buses between the array and the force buses: sp on metal3, sn on metal4 above it
+set top [expr {$ycur - 2.3}]
+set sense_layer(sp) m3
+set sense_layer(sn) m4
+set sense_bus(sp) [expr {$top + 0.9}]
+set sense_bus(sn) [expr {$top + 1.8}]
+set r_in [res_array R_IN 2p85 $r_in_length 18 0 $top 0]
+set top [lindex $r_in 2]
+foreach {first a b c} {1 r1a r1b r1c 5 r2a r2b r2c} {
+    head $r_in $first sp
+    link $r_in bottom $first [expr {$first + 1}] $a
+    link $r_in top [expr {$first + 1}] [expr {$first + 2}] $b
+    link $r_in bottom [expr {$first + 2}] [expr {$first + 3}] $c
+    head $r_in [expr {$first + 3}] sn
+}
+foreach {first a b c} {9 r3c r3b r3a 13 r4c r4b r4a} {
+    head $r_in $first sn
+    link $r_in bottom $first [expr {$first + 1}] $a
+    link $r_in top [expr {$first + 1}] [expr {$first + 2}] $b
+    link $r_in bottom [expr {$first + 2}] [expr {$first + 3}] $c
+    head $r_in [expr {$first + 3}] sp
+}
+
+# force buses widened over every head of their net
+foreach net {sp sn} {
+    lassign $force($net) ty x1 x2
+    set x1 [expr {min($x1, [tcl::mathfunc::min {*}$heads($net)] - 1.3)}]
+    set x2 [expr {max($x2, [tcl::mathfunc::max {*}$heads($net)] + 1.3)}]
+    strap $x1 $x2 $ty
+    set force($net) [list $ty $x1 $x2]
+}
+
+# input channel and follower rows inside one substrate ring
+# each input has a full-width track with a ground shield on its far side, so INP and INN see
+# the same neighbours; the INN drops cross the INP track, which couples the inputs to each other only
+set r_in_bottom [lindex $r_in 1]
+set ring_top [expr {$r_in_bottom - 1.5}]
+set shield_top [expr {$ring_top - 1.4}]
+set input_y(INN) [expr {$shield_top - $pitch}]
+set input_y(INP) [expr {$shield_top - 2 * $pitch}]
+set shield_bottom [expr {$shield_top - 3 * $pitch}]
+set ycur [expr {$shield_bottom - 0.8}]
+
+# followers abba, each part in its own well
+set held {INP INN}
 row pfet {
-    {XDM1a follower_dummy VDD VDD VDD VDD}
     {XM1Pa follower cp INP sp sp}
     {XM1Na follower cn INN sn sn}
     {XM1Nb follower cn INN sn sn}
     {XM1Pb follower cp INP sp sp}
-    {XDM1b follower_dummy VDD VDD VDD VDD}
-}
+} 1
+set held {}
+set sense(sp) [lindex $tracks(sp) end]
+set sense(sn) [lindex $tracks(sn) end]
+set follower_reach $reach
 
 row pfet {
-    {XDM1Ca follower_dummy VDD VDD VDD VDD}
     {XM1CPa follower dp VSS cp cp}
     {XM1CNa follower dn VSS cn cn}
     {XM1CNb follower dn VSS cn cn}
     {XM1CPb follower dp VSS cp cp}
-    {XDM1Cb follower_dummy VDD VDD VDD VDD}
+} 1
+
+set ring_x [expr {max($follower_reach, $reach) + 1.4}]
+set ring_bottom [expr {$ycur + 0.4}]
+substrate_ring [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
+set ycur [expr {$ring_bottom - 1.0}]
+
+# r_in's guard ring meets the substrate ring on metal1 at both sides
+foreach x [list [lindex $r_in 0] [lindex $r_in 5]] {
+    rect m1 [expr {$x - 0.115}] $ring_top [expr {$x + 0.115}] [expr {$r_in_bottom + 0.5}]
 }
+
+# shields tie to the ring at its sides and reach the VSS spine as tracks
+foreach y [list $shield_top $shield_bottom] {
+    strap [expr {-$ring_x}] $ring_x $y
+    foreach x [list [expr {-$ring_x}] $ring_x] {
+        via 1 $x $y
+    }
+    lappend tracks(VSS) [list $y [expr {-$ring_x}] $ring_x]
+}
+
+# gate drops of the followers to the input tracks
+foreach net {INP INN} {
+    foreach t $taps($net) {
+        lassign $t x y
+        via 2 $x $y
+        rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $input_y($net)
+        via 2 $x $input_y($net)
+    }
+}
+
+# sense: each bus runs past the ring on both sides and falls on metal4 to M1's source track
+set sense_x(sn) [expr {$ring_x + 1.5}]
+set sense_x(sp) [expr {$ring_x + 2.5}]
+foreach net {sp sn} {
+    set sx $sense_x($net)
+    rect $sense_layer($net) [expr {-$sx - 0.22}] [expr {$sense_bus($net) - 0.22}] \
+        [expr {$sx + 0.22}] [expr {$sense_bus($net) + 0.22}]
+    lassign $sense($net) ty
+    strap [expr {-$sx}] $sx $ty
+    foreach x [list [expr {-$sx}] $sx] {
+        if {$sense_layer($net) eq "m3"} {via 3 $x $sense_bus($net)}
+        rect m4 [expr {$x - 0.22}] [expr {$ty - 0.22}] [expr {$x + 0.22}] [expr {$sense_bus($net) + 0.22}]
+        via 2 $x $ty
+        via 3 $x $ty
+        rect m3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
+    }
+}
+set xmax [expr {max($xmax, $sense_x(sp) + 0.5)}]
 
 # bias sinks and booster mirrors, mirrored about the centre
 row nfet {
@@ -332,7 +558,7 @@ row nfet {
 }
 
 # d sinks: nine one-finger parts a side, three of each in every row
-# nine units a side cannot share a centroid on an even grid: XSP's lies 1/18 of a column (1.3 um)
+# nine units a side cannot share a centroid on an even grid: XSP's lies 1/18 of a column
 # left of the centre and XSN's as far right, with no vertical error
 set count(P) 0
 set count(N) 0
@@ -345,48 +571,25 @@ foreach pattern {{P N N P P N} {N P P N N P} {P N N P P N}} {
     row nfet $parts
 }
 
-# output devices abba, sink cascodes in three parts a side with the odd pair at the centre,
-# which puts XSCP's centroid 1/6 of a part pitch (1.2 um) left of the centre and XSCN's as far right
+# sink cascodes in three parts a side with the odd pair at the centre, which puts XSCP's
+# centroid 1/6 of a part pitch left of the centre and XSCN's as far right
 row nfet {
-    {XM2Pa output sp gp IOP VSS}
     {XSCP1 sink_cascode dp vnc bp VSS}
     {XSCN1 sink_cascode dn vnc bn VSS}
-    {XM2Na output sn gn ION VSS}
     {XSCP2 sink_cascode dp vnc bp VSS}
     {XSCN2 sink_cascode dn vnc bn VSS}
-    {XM2Nb output sn gn ION VSS}
     {XSCN3 sink_cascode dn vnc bn VSS}
     {XSCP3 sink_cascode dp vnc bp VSS}
-    {XM2Pb output sp gp IOP VSS}
 }
 
-# resistors: twelve tracks above the arrays, tops aligned
+# level shift and bias resistors: twelve tracks above the arrays, tops aligned
 set top [expr {$ycur - 12 * $pitch - 1.9}]
-
-# r_in: four strings of four, strings three and four mirrored so sp and sn share one centroid
-set r_in_width [expr {18 * 3.33 + 0.65}]
-set r_in [res_array R_IN 2p85 $r_in_length 18 [expr {-$r_in_width / 2.0}] $top]
-foreach {first a b c} {1 r1a r1b r1c 5 r2a r2b r2c} {
-    exit_top $r_in $first sp
-    link $r_in bottom $first [expr {$first + 1}] $a
-    link $r_in top [expr {$first + 1}] [expr {$first + 2}] $b
-    link $r_in bottom [expr {$first + 2}] [expr {$first + 3}] $c
-    exit_top $r_in [expr {$first + 3}] sn
-}
-foreach {first a b c} {9 r3c r3b r3a 13 r4c r4b r4a} {
-    exit_top $r_in $first sn
-    link $r_in bottom $first [expr {$first + 1}] $a
-    link $r_in top [expr {$first + 1}] [expr {$first + 2}] $b
-    link $r_in bottom [expr {$first + 2}] [expr {$first + 3}] $c
-    exit_top $r_in [expr {$first + 3}] sp
-}
 
 # level shift: degeneration on units 1 (p) and 2 (n), the p chain on units 4 5 8 9 12 13 16,
 # the n chain on the others; the chains' centroids lie 1/7 of a unit (0.12 um) apart
-set shift_width [expr {18 * 0.83 + 0.65}]
-set shift_left [expr {-$r_in_width / 2.0 - 3.0 - $shift_width}]
-set shift_right [expr {$shift_left + $shift_width}]
-set shift [res_array RL 0p35 $shift_length 18 $shift_left $top]
+set shift [res_array RL 0p35 $shift_length 18 0 $top]
+set shift_left [lindex $shift 0]
+set shift_right [lindex $shift 5]
 exit_top $shift 1 VDD
 exit_top $shift 2 VDD
 exit_bottom $shift 1 slp m1 [expr {$shift_left - 0.8}]
@@ -404,7 +607,7 @@ foreach group {4 8 12} {
 }
 
 # bias resistors
-set bias_r [res_array RB 0p35 $bias_r_length 4 [expr {$r_in_width / 2.0 + 3.0}] $top]
+set bias_r [res_array RB 0p35 $bias_r_length 4 [expr {$shift_right + 8.0}] $top]
 exit_top $bias_r 1 vnc
 link $bias_r bottom 1 2 vnm
 exit_top $bias_r 2 vn
@@ -412,7 +615,7 @@ exit_top $bias_r 2 vn
 if {[channel [expr {$top + 1.7}] 1] > $ycur} {
     error "resistor tracks run into the row above"
 }
-set ycur [expr {$top - max($r_in_length, $shift_length, $bias_r_length) - 5.29 - 2.0}]
+set ycur [expr {$top - max($shift_length, $bias_r_length) - 5.29 - 2.0}]
 
 # capacitors, p side on the left
 set x [expr {-3 * ($cap_side + 3.5) + 1.75}]
@@ -424,14 +627,42 @@ set xmax [expr {max($xmax, 3 * ($cap_side + 3.5) + 0.5)}]
 channel [expr {$ycur - $cap_side - 0.4 - 3.2}] -1
 
 # spines: p side nets on the left, n side nets on the right
+# sp and sn join only the top cascodes' drains to the force bus; M1's sources reach R_in by the
+# sense buses alone
+set tracks(sp) [list $feed(sp) $force(sp)]
+set tracks(sn) [list $feed(sn) $force(sn)]
 set index(-1) 0
 set index(1) 0
 foreach {net side} {VDD -1 VSS 1 IB -1 vx 1 vn -1 vnc 1 xp -1 xn 1 kp -1 kn 1 gp -1 gn 1
                     slp -1 sln 1 ap -1 an 1 sp -1 sn 1 cp -1 cn 1 dp -1 dn 1 bp -1 bn 1} {
     if {[info exists tracks($net)] && [llength $tracks($net)] > 1} {
-        spine $net $side $index($side)
+        spine $net $side $index($side) $tracks($net)
         incr index($side)
     }
+}
+
+# ports on metal2 at the block's edge: the inputs span the whole width, alike
+set edge [expr {$xmax + 2.0 + max($index(-1), $index(1)) * 1.0 + 1.0}]
+proc port {net y side} {
+    set x [expr {$side * $::edge}]
+    rect m2 [expr {$x - $side * 0.6}] [expr {$y - 0.22}] $x [expr {$y + 0.22}]
+    box [snapped [expr {min($x, $x - $side * 0.6)}]]um [snapped [expr {$y - 0.22}]]um \
+        [snapped [expr {max($x, $x - $side * 0.6)}]]um [snapped [expr {$y + 0.22}]]um
+    label $net center m2
+}
+foreach net {INP INN} side {-1 1} {
+    strap [expr {-$edge}] $edge $input_y($net)
+    port $net $input_y($net) $side
+}
+foreach {net side} {IOP -1 ION 1} {
+    lassign [lindex $tracks($net) 0] ty x1 x2
+    strap [expr {$side < 0 ? -$edge : $x1}] [expr {$side < 0 ? $x2 : $edge}] $ty
+    port $net $ty $side
+}
+foreach {net side} {VDD -1 IB -1 VSS 1} {
+    lassign [lindex $tracks($net) 0] ty x1 x2
+    strap [expr {$side < 0 ? -$edge : $spine_x($net)}] [expr {$side < 0 ? $spine_x($net) : $edge}] $ty
+    port $net $ty $side
 }
 
 gds write gm_in.gds
