@@ -68,13 +68,17 @@ trim: build
 RUN ?= build/signoff/abocfia
 BUDGET_CSV := build/signoff/abocfia.sim.budget/spec/budget/tt/budget.csv
 
-.PHONY: plots budget datasheet
+.PHONY: plots budget datasheet wires
 plots:
 	$(PYTHON) doc/plot_datasheet.py $(RUN)
 
 budget: build
 	signoff sim signoff/abocfia.toml budget --corner tt
 	$(PYTHON) -m abocfia.results_table --budget $(BUDGET_CSV)
+
+# wire resistance at R_in's and R_fb's terminals, from Magic's resistance extraction
+wires: layout
+	$(PYTHON) -m abocfia.wires
 
 datasheet: budget plots
 	signoff sim signoff/abocfia.toml noise_devices --corner fs_hot --schematic

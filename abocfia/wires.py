@@ -1,7 +1,5 @@
-"""Wire resistance shared by the signal and sense paths at R_in's and R_fb's terminals.
-
-Run by signoff as the command bench `wires`, or by hand: python3 -m abocfia.wires [CELL ...]
-"""
+"""Wire resistance shared by the signal and sense paths at R_in's and R_fb's terminals, run by
+signoff as the command bench `wires`."""
 
 import os
 import subprocess
@@ -176,7 +174,7 @@ def transfer(resistors, force, sense, sink):
     for a, b, ohm in resistors:
         if a not in order or a == b:
             continue
-        # magic writes a few zero-ohm links; they are taken as one micro-ohm
+        # a zero-ohm link would make the matrix singular, so it counts as one micro-ohm
         g = 1.0 / max(ohm, 1e-6)
         i, j = order[a], order[b]
         conductance[i, i] += g

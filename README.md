@@ -126,23 +126,66 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 60,245 um2 | no error | match | 0.57 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_in | 78,487 um2 | no error | match | 0.58 % at fs_hot | `doc/gm_in_layout.png` |
 | gm_fb | 119,470 um2 | no error | match | 0.17 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in the same
-clean-clone CI run. Both end SIGNOFF PASS. Antenna and density rules are not run by signoff, and wire
-resistance is not extracted.
+The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 1067614, and the
+gm_fb figures from `signoff run signoff/gm_fb.toml` in the clean-clone CI run of 3bfbe7d. Both end
+SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
+Antenna and density rules are not run by signoff.
+
+gm_in is built in rows mirrored about x = 0. Each generated cell is placed by the bounding box that
+Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on
+the left. From the top, the rows hold the top sources with the bias diode at the centre, the
+level-shift sources, the top cascodes with the boosters and booster loads, M2, R_in, the followers M1
+and their cascodes M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks,
+the sink cascodes, the level-shift and bias resistors, and the capacitors. The devices of the D path
+(M1C, the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their
+own, so that path can be redrawn without moving the rest. Other nets reach the side spines through one
+channel of tracks below each row.
 
 The matching follows the common-mode rejection, which rests on gm_in's two followers. M1P and M1N, and
 M1CP and M1CN, are two parts each in ABBA order, every part in an n-well of its own because its body is
-tied to its source, with dummy devices at the row ends. The top sources, the top cascodes, the level-shift
-sources and M2 are ABBA pairs. The one-finger boosters, booster loads and booster mirrors sit in mirror
-positions about the centre line. The D sinks are nine one-finger parts a side over three rows, and the
-sink cascodes three parts a side. R_in's 16 units lie in one array with a dummy at each end, and its third
-and fourth strings are mirrored, so the sp and sn ends share one centroid. The level-shift segments and
-their degeneration segments of both sides are interleaved in one array of 0.35 um units with end dummies.
-gm_fb is drawn the same way for gain and offset, with R_fb's 100 units in one row, the ten units between
-the 20 dB taps at its centre and the two arms mirrored, and the range switches of both sides mirrored.
+tied to its source. Each part carries a dummy finger at either end inside its well, with gate and outer
+diffusion on the part's source, so every active finger has a gate at the same pitch on both sides. The
+top sources, the top cascodes, the level-shift sources and M2 are ABBA pairs, and the level-shift
+sources sit centred under the bias diode that sets their current. The one-finger boosters, booster
+loads and booster mirrors sit in mirror positions about the centre line. The D sinks are nine
+one-finger parts a side over three rows, and the sink cascodes three parts a side. R_in's 16 units lie
+in one array with a dummy at each end, and its third and fourth strings are mirrored, so the sp and sn
+ends share one centroid. The level-shift segments and their degeneration segments of both sides are
+interleaved in one array of 0.35 um units with end dummies. INP and INN enter at the left and right
+edges on two metal2 tracks that span the whole block between two ground shields, so both inputs see the
+same neighbours. gm_fb is drawn the same way for gain and offset, with R_fb's 100 units in one row, the
+ten units between the 20 dB taps at its centre and the two arms mirrored, and the range switches of both
+sides mirrored.
+
+Both ends of R_in are Kelvin connections. Every string ends in a unit head on the array's top edge.
+A metal1 finger as wide as the head carries the current from each head to M2's drain track (the force
+bus), which the top cascodes' drains join on a wire of their own. A via stack in the middle of each
+head leaves for a sense bus (sp on metal3, sn on metal4), which passes the substrate ring on both sides
+and falls to M1's source track, so only M1's bias current flows in the wire that M1 senses through.
+
+The command bench `wires` (`abocfia/wires.py`, `make wires`) checks this on Magic's resistance
+extraction (`extresist`) of each drawn block. It injects 1 A at M2's drain terminals, split equally over
+the fingers, takes it out at the resistor's terminals on the same net, split equally over the units,
+and solves the wire network with numpy. The figure is the mean voltage at M1's source terminals less
+the mean voltage at the resistor's terminals, the resistance that the signal current shares with M1's
+sense path. In gm_fb, M1's source (ssp, ssn) reaches the 20 dB tap through the sense switch XKP20
+(XKN20) and the signal through the force switch XFP20 (XFN20), so the tap nets tp and tn are read with
+those switches' terminals in place of M1 and M2. The rows `wires_rin` and `wires_rfb` take the worse
+side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
+
+| figure | p side | n side | limit |
+|---|---|---|---|
+| gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
+| gm_fb, R_fb's 20 dB taps (`rfb`) | 2.69 ohm | 2.69 ohm | 50 ohm |
+
+These figures are from `python3 -m abocfia.wires` on the layouts of commit 1067614, whose gm_fb is
+unchanged since commit 768612e. The previous gm_in layout (commit 768612e) read 35.0 and 35.5 ohm by the
+same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the head's metal, which the
+figure includes, although the kit's model of the unit already counts its contacts in the end
+resistance (rcon).
 
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
@@ -262,6 +305,7 @@ The extracted run of `noise` at tt reads 35.3 nV/rtHz as well (the results table
 | `make model` | runs the model bench at tt |
 | `make logic`, `make flow` | run the logic bench, and the flow of ctrl with its timing |
 | `make budget` | runs the error budget bench at tt |
+| `make wires` | prints the wire resistance at R_in's and R_fb's terminals from Magic's resistance extraction of the built layouts |
 | `make plots`, `make datasheet RUN=FOLDER` | draw the datasheet's plots, and rewrite its generated tables, from a whole run's folder |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last line
@@ -295,7 +339,7 @@ the input offset by about 215 uV at tt (`make trim`), for a range of about +-3.3
 | `layout/` | one Magic Tcl script a drawn block, and `merge_fingers.py` |
 | `rtl/` | `ctrl.sv`, the Yosys script and `ctrl_spice.py`, which writes `build/ctrl.spice` |
 | `benches/` | `fixture.sp`, `nodeset.sp` and one ngspice deck a bench |
-| `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow and budget benches, the tables |
+| `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow, budget and wire benches, the tables |
 | `signoff/` | `abocfia.toml`, the configurations of the drawn blocks, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossings outside CI |
 | `tests/` | Python tests, their cases and the planted faults (`tests/faults/`) |

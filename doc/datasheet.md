@@ -373,8 +373,10 @@ dominant_term: 1 gm, 2 rds, 3 rs, 4 rd, 5 summer.
 ## Layout
 
 gm_in and gm_fb are drawn common-centroid by Magic Tcl scripts from the kit's device generators. Both
-are clean in DRC (KLayout and Magic) and match in LVS (Netgen). The plots are drawn by
-`doc/plot_layout.py` from the built GDS.
+are clean in DRC (KLayout and Magic) and match in LVS (Netgen). R_in's ends in gm_in are Kelvin
+connections: the wiring that the signal current shares with the followers' sense path is at most
+1.29 ohm per end against a limit of 5 ohm, from Magic's resistance extraction of the layout of commit
+1067614 (`python3 -m abocfia.wires`). The plots are drawn by `doc/plot_layout.py` from the built GDS.
 
 ![gm_in layout](gm_in_layout.png)
 
