@@ -187,6 +187,14 @@ same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the
 figure includes, although the kit's model of the unit already counts its contacts in the end
 resistance (rcon).
 
+With gm_in extracted with wire resistance (`parasitics = "rc"`, fingers not merged, gm_fb merged and
+capacitance only, as in the design review's case), `ac` at tt without mismatch reads 0.51 % of gain
+error in the 20 dB range and 0.52 % in the 40 dB range, against 0.51 % and 0.50 % with capacitance only.
+The previous layout read 1.83 % and 1.85 % in that case. Both runs are `signoff sim` on the layout of
+commit 1067614, the first with a copy of `signoff/abocfia.toml` changed as stated (29 minutes on two
+cores) and the second with the configuration as committed. Within these figures the 10 Hz gain error
+rose by 0.12 to 0.15 % and the end-point error fell by 0.09 to 0.12 %, and the cause was not traced.
+
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
 device of its own, which made a whole-circuit run five times slower. `layout/merge_fingers.py` merges
