@@ -160,6 +160,25 @@ same neighbours. gm_fb is drawn the same way for gain and offset, with R_fb's 10
 ten units between the 20 dB taps at its centre and the two arms mirrored, and the range switches of both
 sides mirrored.
 
+The table gives the total extracted capacitance of gm_in's P and N nets, summed by
+`python3 layout/cap_balance.py build/signoff/gm_in/netlists/gm_in.spice` from the capacitance-only
+netlist of `signoff run signoff/gm_in.toml` on commit 1067614. The inputs agree within 0.1 %, and
+every other pair within 3.7 %. The same netlist holds 0.04 fF from each input to VDD.
+
+| P net | fF | N net | fF | P against N |
+|---|---|---|---|---|
+| INP | 92.7 | INN | 92.6 | +0.1 % |
+| sp | 418.3 | sn | 411.0 | +1.8 % |
+| cp | 456.2 | cn | 447.5 | +2.0 % |
+| dp | 397.6 | dn | 389.3 | +2.1 % |
+| bp | 136.4 | bn | 136.0 | +0.3 % |
+| gp | 172.7 | gn | 175.3 | -1.5 % |
+| slp | 102.1 | sln | 101.0 | +1.0 % |
+| xp | 153.2 | xn | 154.6 | -0.9 % |
+| kp | 101.8 | kn | 103.5 | -1.6 % |
+| ap | 73.3 | an | 70.7 | +3.7 % |
+| IOP | 37.5 | ION | 38.2 | -2.0 % |
+
 Both ends of R_in are Kelvin connections. Every string ends in a unit head on the array's top edge.
 A metal1 finger as wide as the head carries the current from each head to M2's drain track (the force
 bus), which the top cascodes' drains join on a wire of their own. A via stack in the middle of each
@@ -344,7 +363,7 @@ the input offset by about 215 uV at tt (`make trim`), for a range of about +-3.3
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a leaf block, and `abocfia.spice`, which only wires them. The R_fb string of `gm_fb.spice` is typed by `ip/rfb_string.py` |
-| `layout/` | one Magic Tcl script a drawn block, and `merge_fingers.py` |
+| `layout/` | one Magic Tcl script a drawn block, `merge_fingers.py`, and `cap_balance.py`, which prints a block's P and N net capacitance |
 | `rtl/` | `ctrl.sv`, the Yosys script and `ctrl_spice.py`, which writes `build/ctrl.spice` |
 | `benches/` | `fixture.sp`, `nodeset.sp` and one ngspice deck a bench |
 | `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow, budget and wire benches, the tables |
