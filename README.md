@@ -126,22 +126,37 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 60,245 um2 | no error | match | 0.57 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_in | 78,487 um2 | no error | match | 0.58 % at fs_hot | `doc/gm_in_layout.png` |
 | gm_fb | 140,278 um2 | no error | match | 0.12 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-gm_in's figures are from `signoff run signoff/gm_in.toml` in the clean-clone CI run, and gm_fb's from
-`signoff run signoff/gm_fb.toml` on the present layout in a working copy. Both end SIGNOFF PASS, and
-the ssf figures are simulated on the extracted layouts. Antenna and density rules are not run by
-signoff, and the rows simulate capacitance-only extraction.
+The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 1067614, and the
+gm_fb figures from `signoff run signoff/gm_fb.toml` on the redrawn layout in a working copy. Both end
+SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
+Antenna and density rules are not run by signoff.
+
+gm_in is built in rows mirrored about x = 0. Each generated cell is placed by the bounding box that
+Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on
+the left. From the top, the rows hold the top sources with the bias diode at the centre, the
+level-shift sources, the top cascodes with the boosters and booster loads, M2, R_in, the followers M1
+and their cascodes M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks,
+the sink cascodes, the level-shift and bias resistors, and the capacitors. The devices of the D path
+(M1C, the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their
+own, so that path can be redrawn without moving the rest. Other nets reach the side spines through one
+channel of tracks below each row.
 
 The matching follows the common-mode rejection, which rests on gm_in's two followers. M1P and M1N, and
 M1CP and M1CN, are two parts each in ABBA order, every part in an n-well of its own because its body is
-tied to its source, with dummy devices at the row ends. The top sources, the top cascodes, the level-shift
-sources and M2 are ABBA pairs. The one-finger boosters, booster loads and booster mirrors sit in mirror
-positions about the centre line. The D sinks are nine one-finger parts a side over three rows, and the
-sink cascodes three parts a side. R_in's 16 units lie in one array with a dummy at each end, and its third
-and fourth strings are mirrored, so the sp and sn ends share one centroid. The level-shift segments and
-their degeneration segments of both sides are interleaved in one array of 0.35 um units with end dummies.
+tied to its source. Each part carries a dummy finger at either end inside its well, with gate and outer
+diffusion on the part's source, so every active finger has a gate at the same pitch on both sides. The
+top sources, the top cascodes, the level-shift sources and M2 are ABBA pairs, and the level-shift
+sources sit centred under the bias diode that sets their current. The one-finger boosters, booster
+loads and booster mirrors sit in mirror positions about the centre line. The D sinks are nine
+one-finger parts a side over three rows, and the sink cascodes three parts a side. R_in's 16 units lie
+in one array with a dummy at each end, and its third and fourth strings are mirrored, so the sp and sn
+ends share one centroid. The level-shift segments and their degeneration segments of both sides are
+interleaved in one array of 0.35 um units with end dummies. INP and INN enter at the left and right
+edges on two metal2 tracks that span the whole block between two ground shields, so both inputs see the
+same neighbours.
 
 gm_fb is drawn in rows and channels that are mirrored about its centre line. Every cell is placed from
 its own bounding box, and every part right of the line is the flipped image of its partner on the
@@ -166,16 +181,42 @@ R_fb's terminals are Kelvin connected. At each terminal the force switch (XF) an
 have leads of their own, metal3 and metal2 straps 0.6 to 1 um wide with multi-cut vias. The force lead
 lands on the pad of the unit that carries the signal current, and the sense lead on the same pad (ep,
 en) or on the neighbouring unit's pad, which a metal1 link joins to it (tp, tn). Only M1's constant
-current flows between the two landings. `make kelvin` extracts gm_fb with wire resistance in a folder
-of its own and solves each terminal's wiring for a current from the force switch into the unit. The
-bound is 0.1 % of R_fb in the range that uses the terminal. From `make kelvin` on the present layout:
+current flows between the two landings.
 
-| terminal | range | shared with the sense path | bound | force lead |
-|---|---|---|---|---|
-| tp, tn | 20 dB | 5.21 ohm | 50 ohm | 21.2 ohm |
-| ep, en | 40 dB | 5.24 ohm | 500 ohm | 31.0 ohm |
+Both ends of R_in are Kelvin connections. Every string ends in a unit head on the array's top edge.
+A metal1 finger as wide as the head carries the current from each head to M2's drain track (the force
+bus), which the top cascodes' drains join on a wire of their own. A via stack in the middle of each
+head leaves for a sense bus (sp on metal3, sn on metal4), which passes the substrate ring on both sides
+and falls to M1's source track, so only M1's bias current flows in the wire that M1 senses through.
 
-The force lead and the range switch lie inside the follower's loop and do not add to the gain.
+The command bench `wires` (`abocfia/wires.py`, `make wires`) checks this on Magic's resistance
+extraction (`extresist`) of each drawn block. It injects 1 A at M2's drain terminals, split equally over
+the fingers, takes it out at the resistor's terminals on the same net, split equally over the units,
+and solves the wire network with numpy. The figure is the mean voltage at M1's source terminals less
+the mean voltage at the resistor's terminals, the resistance that the signal current shares with M1's
+sense path. In gm_fb, M1's source (ssp, ssn) reaches the 20 dB tap through the sense switch XKP20
+(XKN20) and the signal through the force switch XFP20 (XFN20), so the tap nets tp and tn are read with
+those switches' terminals in place of M1 and M2. The rows `wires_rin` and `wires_rfb` take the worse
+side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
+
+| figure | p side | n side | limit |
+|---|---|---|---|
+| gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
+| gm_fb, R_fb's 20 dB taps (`rfb`) | to be read on the redrawn gm_fb | | 50 ohm |
+
+These figures are from `python3 -m abocfia.wires` on the layouts of commit 1067614, whose gm_fb is
+unchanged since commit 768612e. The previous gm_in layout (commit 768612e) read 35.0 and 35.5 ohm by the
+same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the head's metal, which the
+figure includes, although the kit's model of the unit already counts its contacts in the end
+resistance (rcon).
+
+With gm_in extracted with wire resistance (`parasitics = "rc"`, fingers not merged, gm_fb merged and
+capacitance only, as in the design review's case), `ac` at tt without mismatch reads 0.51 % of gain
+error in the 20 dB range and 0.52 % in the 40 dB range, against 0.51 % and 0.50 % with capacitance only.
+The previous layout read 1.83 % and 1.85 % in that case. Both runs are `signoff sim` on the layout of
+commit 1067614, the first with a copy of `signoff/abocfia.toml` changed as stated (29 minutes on two
+cores) and the second with the configuration as committed. Within these figures the 10 Hz gain error
+rose by 0.12 to 0.15 % and the end-point error fell by 0.09 to 0.12 %, and the cause was not traced.
 
 `make balance` prints, for each drawn block, the wiring capacitance of every p net against its n net
 in Magic's capacitance-only extraction, and the other net whose coupling differs most between them.
@@ -300,13 +341,13 @@ The extracted run of `noise` at tt reads 35.3 nV/rtHz as well (the results table
 | `make layout` | writes the GDS of gm_in and gm_fb under `build/layout` |
 | `make merged` | extracts both layouts with `signoff extract` and merges their parallel fingers |
 | `make balance` | prints the p against n capacitance table of each drawn block |
-| `make kelvin` | extracts gm_fb with wire resistance and prints the resistance at R_fb's terminals |
 | `make trim` | trims two fixed-seed mismatch samples at tt (signoff takes no fewer than two) and prints their codes, the offsets before and after trim and the drift |
 | `make crossings` | runs the short whole-circuit benches once at the crossings that the locked corners leave out |
 | `make vgs` | prints the corner table above |
 | `make model` | runs the model bench at tt |
 | `make logic`, `make flow` | run the logic bench, and the flow of ctrl with its timing |
 | `make budget` | runs the error budget bench at tt |
+| `make wires` | prints the wire resistance at R_in's and R_fb's terminals from Magic's resistance extraction of the built layouts |
 | `make plots`, `make datasheet RUN=FOLDER` | draw the datasheet's plots, and rewrite its generated tables, from a whole run's folder |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last line
@@ -337,10 +378,10 @@ the input offset by about 215 uV at tt (`make trim`), for a range of about +-3.3
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a leaf block, and `abocfia.spice`, which only wires them. The R_fb string of `gm_fb.spice` is typed by `ip/rfb_string.py` |
-| `layout/` | one Magic Tcl script a drawn block, `merge_fingers.py` and `kelvin.py` |
+| `layout/` | one Magic Tcl script a drawn block, and `merge_fingers.py` |
 | `rtl/` | `ctrl.sv`, the Yosys script and `ctrl_spice.py`, which writes `build/ctrl.spice` |
 | `benches/` | `fixture.sp`, `nodeset.sp` and one ngspice deck a bench |
-| `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow and budget benches, the tables |
+| `abocfia/` | measurements, bench post-processing, the trim procedure, the model, logic, flow, budget and wire benches, the tables |
 | `signoff/` | `abocfia.toml`, the configurations of the drawn blocks, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossings outside CI |
 | `tests/` | Python tests, their cases and the planted faults (`tests/faults/`) |
