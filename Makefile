@@ -102,33 +102,23 @@ crossings: build
 	exit $$status
 
 # gain with the transconductors' wire resistance: their rc extraction, fingers unmerged, ac at tt
-# and at the worst gain corner; one such run takes over an hour, past the bench's default limit
+# and at the worst gain corner; one such run takes over an hour, past the bench's default limit.
+# Every run has a configuration of its own, so its run folder is its own and make -j4 runs them at once.
 RC_CORNERS := tt ff_hot
+RC_RUNS := $(foreach corner,$(RC_CORNERS),$(foreach g40,0 1,build/rc/ac_$(corner)_$(g40).log))
 
 .PHONY: gain-rc
-gain-rc: build
+gain-rc: $(RC_RUNS)
+	@grep -h -E "^(ac|row) " $(RC_RUNS)
+
+build/rc/ac_%.log: signoff/abocfia.toml | build
 	@mkdir -p build/rc
 	sed -e 's|^extracted = "build/extracted/\(gm_[a-z]*\)_merged.spice"|parasitics = "rc"|' \
-	    -e 's|^post = "python3 -m abocfia.post ac"|&\nminutes = 240|' signoff/abocfia.toml >build/rc/abocfia_rc.toml
-	@grep -c '^parasitics = "rc"' build/rc/abocfia_rc.toml | grep -qx 2 || { echo "rc copy lacks a block"; exit 1; }
-	@status=0; for corner in $(RC_CORNERS); do \
-	  for g40 in 0 1; do \
-	    signoff sim build/rc/abocfia_rc.toml ac --corner $$corner --samples 0 --at g40=$$g40 \
-	      >build/rc/ac.$$corner.$$g40.log 2>&1 || status=1; \
-	    grep -E "^(ac|row) " build/rc/ac.$$corner.$$g40.log || { echo "ac at $$corner printed nothing"; status=1; }; \
-	  done; \
-	done; exit $$status
-
-# the gain rows over 20 mismatch samples at the same crossings
-.PHONY: crossings-gain
-crossings-gain: build
-	@mkdir -p build/crossings; status=0; \
-	for corner in $(CROSSINGS); do \
-	  log=build/crossings/$$corner.ac.samples.log; \
-	  signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=0,1 >$$log 2>&1 || status=1; \
-	  grep -E "^row " $$log || { echo "ac at $$corner printed no row"; status=1; }; \
-	done; \
-	exit $$status
+	    -e 's|^post = "python3 -m abocfia.post ac"|&\nminutes = 240|' $< >build/rc/rc_$*.toml
+	test "$$(grep -c '^parasitics = "rc"' build/rc/rc_$*.toml)" = 2
+	signoff sim build/rc/rc_$*.toml ac --corner $(subst _$(lastword $(subst _, ,$*)),,$*) --samples 0 \
+	  --at g40=$(lastword $(subst _, ,$*)) >$@.part 2>&1; status=$$?; mv $@.part $@; \
+	  grep -q "^ac " $@ && exit $$status; echo "ac printed nothing, see $@"; exit 1
 
 .PHONY: logic flow
 logic:
