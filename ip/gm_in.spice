@@ -3,11 +3,14 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB1 vnc vnm VSS sky130_fd_pr__res_high_po_0p35 L=49.52 ; 100k in two segments, sink cascode gate 0.15 V above the diode, keeps the sink out of triode
-XRB2 vnm vn VSS sky130_fd_pr__res_high_po_0p35 L=49.52 ; second segment
+XRB1 vnc vnm1 VSS sky130_fd_pr__res_high_po_0p35 L=47 ; 143k in three segments, sink cascode gate 0.18 V above the diode, leaves the sink 60 mV out of triode at fs_hot
+XRB2 vnm1 vnm2 VSS sky130_fd_pr__res_high_po_0p35 L=47 ; segment
+XRB3 vnm2 vn VSS sky130_fd_pr__res_high_po_0p35 L=47 ; segment
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
+XB5 vw IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/40 of XB0, about 150 nA
+XB6 vw vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak-inversion diode for the cascode gate sinks
 
 * p side
 XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; 19.4 uA at tt after the booster share, weak inversion
@@ -17,18 +20,18 @@ XTP4 kp IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 
 XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; booster mirror, strong inversion for low current noise, which reaches S 1:1
 XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverts the booster current onto the cascode gate
 XM1P cp INP sp sp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
-XM1CP dp VSS cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate at VSS, a copy of M1 leaves M1 about vcm of Vsd
-XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; sink cascode, r_ds at D sets g_S
-XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 leaves 0.25 V for it under the cascode
-XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.3 uA through the level shift
-XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 42k, sets the shift current to n*UT*ln(4) over a segment, so the shift no longer scales with the resistor corner
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 294k in seven segments, 0.4 V up from D to the M2 gate at tt, puts D near 0.39 V at both hot corners
+XM1CP dp gcp cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate follows S, so M1's Vsd no longer moves with the common mode; shorter than M1 for a gate 35 mV higher
+XMDP gcp gcp sp sp sky130_fd_pr__pfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; diode from S, puts the cascode gate 0.1 V below the input at -40 C and 0.13 V at 105 C; area for flicker, since its noise reaches M1 through r_ds
+XGSP gcp vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 150 nA, a copy of XB6, saturated at 0.1 V at 105 C; no more, since its output conductance adds to 1/R at S
+XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
+XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
+XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.5 uA through the level shift
+XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=36 ; 37k, sets the shift current to about n*UT*ln(4) over it, so the shift no longer scales with the resistor corner
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 210k in five segments, 0.31 V up from D to the M2 gate at tt, puts D near 0.49 V at both hot corners
 XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP5 lp4 lp5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP6 lp5 lp6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP7 lp6 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XRLP5 lp4 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
 XCDP1 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop, two plates inside the 30 um limit
 XCDP2 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second plate
@@ -42,18 +45,18 @@ XTN4 kn IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 
 XTN5 an an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP5
 XTN6 kn an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP6
 XM1N cn INN sn sn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1P
-XM1CN dn VSS cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
-XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=36 L=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; as XSCP
+XM1CN dn gcn cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
+XMDN gcn gcn sn sn sky130_fd_pr__pfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; as XMDP
+XGSN gcn vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XGSP
+XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
 XLN gn IB sln VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; as XLP
-XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRDP
+XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=36 ; as XRDP
 XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP1
 XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP2
 XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP3
 XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP4
-XRLN5 ln4 ln5 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP5
-XRLN6 ln5 ln6 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP6
-XRLN7 ln6 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP7
+XRLN5 ln4 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP5
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
 XCDN1 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP1
 XCDN2 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP2
