@@ -124,9 +124,12 @@ WIDE, NARROW = "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_0p35
 
 def follower_pairs(block, m1_p, m1_n):
     """The device pairs of one super-source-follower transconductor."""
+    s_p, s_n = m1_p[3], m1_n[3]
     return [
         ("m1", block, "vt", m1_p, m1_n),
-        ("m1_cascode", block, "vt", (PFET, "vss", {"dp", "cp"}, "cp"), (PFET, "vss", {"dn", "cn"}, "cn")),
+        ("m1_cascode", block, "vt", (PFET, "gcp", {"dp", "cp"}, "cp"), (PFET, "gcn", {"dn", "cn"}, "cn")),
+        ("cascode_gate_diode", block, "vt", (PFET, "gcp", {"gcp", s_p}, s_p), (PFET, "gcn", {"gcn", s_n}, s_n)),
+        ("cascode_gate_sink", block, "vt", (NFET, "vw", {"gcp", "vss"}, "vss"), (NFET, "vw", {"gcn", "vss"}, "vss")),
         ("top", block, "vt", (PFET, "ib", {"xp", "vdd"}, "vdd"), (PFET, "ib", {"xn", "vdd"}, "vdd")),
         ("top_cascode", block, "vt", (PFET, "kp", {"sp", "xp"}, "vdd"), (PFET, "kn", {"sn", "xn"}, "vdd")),
         ("booster", block, "vt", (PFET, "vx", {"ap", "xp"}, "vdd"), (PFET, "vx", {"an", "xn"}, "vdd")),
@@ -138,8 +141,8 @@ def follower_pairs(block, m1_p, m1_n):
         ("shift_source", block, "vt", (PFET, "ib", {"gp", "slp"}, "vdd"), (PFET, "ib", {"gn", "sln"}, "vdd")),
         ("m2", block, "vt", (NFET, "gp", {"sp", "iop"}, "vss"), (NFET, "gn", {"sn", "ion"}, "vss")),
         ("shift_string", block, "pair_array",
-         (NARROW, {"gp", "dp"} | {f"lp{k}" for k in range(1, 7)}, [("gp", "dp")], 7),
-         (NARROW, {"gn", "dn"} | {f"ln{k}" for k in range(1, 7)}, [("gn", "dn")], 7)),
+         (NARROW, {"gp", "dp"} | {f"lp{k}" for k in range(1, 5)}, [("gp", "dp")], 5),
+         (NARROW, {"gn", "dn"} | {f"ln{k}" for k in range(1, 5)}, [("gn", "dn")], 5)),
         ("shift_set", block, "pair_array", (NARROW, {"vdd", "slp"}, [("vdd", "slp")], 1),
          (NARROW, {"vdd", "sln"}, [("vdd", "sln")], 1)),
     ]

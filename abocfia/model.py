@@ -20,7 +20,7 @@ WIDTH_STEP = 0.02
 THRESHOLD_STEP = 1e-3
 SIGNAL_PAIRS = (
     ("m1", "pfet", ("INP", "cp", "sp"), ("INN", "cn", "sn")),
-    ("m1c", "pfet", ("VSS", "dp", "cp"), ("VSS", "dn", "cn")),
+    ("m1c", "pfet", ("gcp", "dp", "cp"), ("gcn", "dn", "cn")),
     ("top", "pfet", ("IB", "xp", "VDD"), ("IB", "xn", "VDD")),
     ("top_cascode", "pfet", ("kp", "xp", "sp"), ("kn", "xn", "sn")),
     ("sink", "nfet", ("vn", "bp", "VSS"), ("vn", "bn", "VSS")),
@@ -291,7 +291,7 @@ def transistors(folder, root, netlist, tag):
 
 FEEDBACK_PAIRS = (
     ("m1", "pfet", ("SENSE", "cp", "ssp"), ("REF", "cn", "ssn")),
-    ("m1c", "pfet", ("VSS", "dp", "cp"), ("VSS", "dn", "cn")),
+    ("m1c", "pfet", ("gcp", "dp", "cp"), ("gcn", "dn", "cn")),
     ("m2", "nfet", ("gp", "sp", "IOP"), ("gn", "sn", "ION")),
 )
 

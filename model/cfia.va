@@ -7,9 +7,10 @@
 //
 // mapping of one super source follower onto the generalized input stage (Fig. 2)
 // M1 is the input device and S its source node. The two S nodes are joined by R, the top source is
-// the source network r_s, and M1's r_ds returns to its drain C, which the cascode M1C (gate at VSS)
-// holds. M1C carries M1's current to D, whose own resistance r_d is the cascoded sink and the
-// level-shift source. M2 senses D and feeds its current back into S, so the feedback is at the
+// the source network r_s, and M1's r_ds returns to its drain C, which the cascode M1C holds. M1C's
+// gate follows S through a diode at constant current, so C follows S and M1's r_ds sees only what
+// M1C's own g_m*r_ds leaves. M1C carries M1's current to D, whose own resistance r_d is the cascoded
+// sink and the level-shift source. M2 senses D and feeds its current back into S, so the feedback is at the
 // source (eta = 1), but each side closes its own loop. M1's current is therefore held by its own
 // side, as if r_s were infinite, and the g_m and r_ds lines of Table 1 both become
 // sigma/(R*(1 + g_m*r_ds)). The current of r_s does not pass M1. It leaves S through M2 into the
@@ -84,8 +85,8 @@ module cfia(inp, inn, out);
         I(s2) <+ fold2_in;
 
         // drain network, KCL at C and D as in (3) and (4)
-        I(c1, d1) <+ gmc * V(c1) + V(c1, d1) / rdsc;
-        I(c2, d2) <+ gmc * V(c2) + V(c2, d2) / rdsc;
+        I(c1, d1) <+ gmc * V(c1, s1) + V(c1, d1) / rdsc;
+        I(c2, d2) <+ gmc * V(c2, s2) + V(c2, d2) / rdsc;
         I(d1) <+ V(d1) / rd_1;
         I(d2) <+ V(d2) / rd_2;
 
@@ -99,8 +100,8 @@ module cfia(inp, inn, out);
         fold1_fb = gm2_fb * V(h2) + V(t2) / rds2_fb;
         I(t1) <+ fold2_fb;
         I(t2) <+ fold1_fb;
-        I(e1, h1) <+ gmc_fb * V(e1) + V(e1, h1) / rdsc_fb;
-        I(e2, h2) <+ gmc_fb * V(e2) + V(e2, h2) / rdsc_fb;
+        I(e1, h1) <+ gmc_fb * V(e1, t1) + V(e1, h1) / rdsc_fb;
+        I(e2, h2) <+ gmc_fb * V(e2, t2) + V(e2, h2) / rdsc_fb;
         I(h1) <+ V(h1) / rd_fb;
         I(h2) <+ V(h2) / rd_fb;
 

@@ -14,7 +14,7 @@ operating point is its DC small-signal answer.
 | input device, g_m and r_ds | M1 (XM1P, XM1N), gate at the input, body at S |
 | source node s and R_1 | S, joined to the other side by R_in |
 | source network r_s | everything at S but M1, M2 and R_in (the regulated top source and the junctions) |
-| drain node | C, M1's drain, held by the cascode M1C with its gate at VSS |
+| drain node | C, M1's drain, held by the cascode M1C, whose gate follows S through a diode (XMDP, XMDN) |
 | drain network r_d | D, the cascoded sink and the level-shift source, fed by M1C |
 | amplifier A and i_fs | M2, from D (through the level shift) back into S, source feedback (eta = 1) |
 
