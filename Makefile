@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac cmrr noise loop ssf startup tran trim
 
-.PHONY: all build layout merged results test pytest trim vgs crossings clean
+.PHONY: all build layout merged results test pytest trim vgs crossings balance kelvin clean
 
 all: results
 
@@ -31,6 +31,22 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# capacitance of every p net against its n net in each drawn block's extraction
+balance: merged
+	$(PYTHON) -m abocfia.balance $(LAYOUTS)
+
+# wire resistance at r_fb's terminals; the resistance extraction runs in a folder of its own,
+# so the capacitance-only one that the benches simulate stays as it is
+kelvin: build/layout/gm_fb.gds layout/kelvin.py
+	rm -rf build/kelvin
+	mkdir -p build/kelvin/signoff build/kelvin/build/layout
+	ln -s ../../ip build/kelvin/ip
+	cp build/layout/gm_fb.gds build/kelvin/build/layout/
+	sed 's/^schematic = .*/&\n\n[[cell]]\nname = "gm_fb"\nparasitics = "rc"/' signoff/gm_fb.toml \
+	  > build/kelvin/signoff/gm_fb.toml
+	cd build/kelvin && signoff extract signoff/gm_fb.toml gm_fb
+	$(PYTHON) layout/kelvin.py build/kelvin/build/extracted/gm_fb.spice
 
 # each script runs in a folder of its own and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
@@ -86,9 +102,39 @@ crossings: build
 	for corner in $(CROSSINGS); do \
 	  for bench in $(SHORT_BENCHES); do \
 	    log=build/crossings/$$corner.$$bench.log; \
-	    signoff sim crossings/abocfia.toml $$bench --corner $$corner --samples 0 >$$log 2>&1 || status=1; \
+	    at=; [ $$bench = cmrr ] && at="--at g40=1"; \
+	    signoff sim crossings/abocfia.toml $$bench --corner $$corner --samples 0 $$at >$$log 2>&1 || status=1; \
 	    grep -E "^($$bench|row) " $$log || { echo "$$bench at $$corner printed nothing"; status=1; }; \
 	  done; \
+	done; \
+	exit $$status
+
+# gain with the transconductors' wire resistance: their rc extraction, fingers unmerged, ac at tt
+# and at the worst gain corner; one such run takes over an hour, past the bench's default limit
+RC_CORNERS := tt ff_hot
+
+.PHONY: gain-rc
+gain-rc: build
+	@mkdir -p build/rc
+	sed -e 's|^extracted = "build/extracted/\(gm_[a-z]*\)_merged.spice"|parasitics = "rc"|' \
+	    -e 's|^post = "python3 -m abocfia.post ac"|&\nminutes = 240|' signoff/abocfia.toml >build/rc/abocfia_rc.toml
+	@grep -c '^parasitics = "rc"' build/rc/abocfia_rc.toml | grep -qx 2 || { echo "rc copy lacks a block"; exit 1; }
+	@status=0; for corner in $(RC_CORNERS); do \
+	  for g40 in 0 1; do \
+	    signoff sim build/rc/abocfia_rc.toml ac --corner $$corner --samples 0 --at g40=$$g40 \
+	      >build/rc/ac.$$corner.$$g40.log 2>&1 || status=1; \
+	    grep -E "^(ac|row) " build/rc/ac.$$corner.$$g40.log || { echo "ac at $$corner printed nothing"; status=1; }; \
+	  done; \
+	done; exit $$status
+
+# the gain rows over 20 mismatch samples at the same crossings
+.PHONY: crossings-gain
+crossings-gain: build
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	  log=build/crossings/$$corner.ac.samples.log; \
+	  signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=0,1 >$$log 2>&1 || status=1; \
+	  grep -E "^row " $$log || { echo "ac at $$corner printed no row"; status=1; }; \
 	done; \
 	exit $$status
 
