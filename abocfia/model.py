@@ -280,10 +280,10 @@ def ac_vectors():
     for tag in ("bal", "unb"):
         for side in SIDES:
             s, d = ("sp", "dp") if side == "p" else ("sn", "dn")
-            names += [f"v(x{tag}.{s})", f"v(x{tag}.{d})", f"i(v.x{tag}.vmodel_m1{side})",
+            names += [f"v(x{tag}.{s})", f"v(x{tag}.{d})", f"v(x{tag}.gc{side})", f"i(v.x{tag}.vmodel_m1{side})",
                       f"i(v.x{tag}.vmodel_r{side})", f"i(v.x{tag}.vmodel_c{side})"]
     names += [f"i(vio{side}_{tag})" for tag in BLOCKS for side in SIDES]
-    names += ["v(xfb.ssp)", "v(xfb.ssn)"]
+    names += ["v(xfb.ssp)", "v(xfb.ssn)", "v(xfb.gcp)"]
     return names
 
 
@@ -363,6 +363,8 @@ def halves(op_values, common, differential, tag):
         result[side] = {
             "gm": op["m1"]["gm"], "rds": 1 / op["m1"]["gds"],
             "gmc": op["m1c"]["gm"], "rdsc": 1 / op["m1c"]["gds"],
+            # the share of S's move that reaches M1C's gate through its diode
+            "kc": common[f"v(x{tag}.gc{side})"].real / v_s,
             "gm2": op["m2"]["gm"], "rds2": 1 / op["m2"]["gds"],
             # the rest of S's current goes to AC ground, so it is the negative of what leaves
             "rs": v_s / -leaving, "rd": v_d / into_d,
@@ -384,10 +386,11 @@ def feedback(op_values, differential):
 
     through = (differential["i(vion_fb)"] - differential["i(viop_fb)"]).real / 2
     taps = (differential["v(xfb.ssp)"] - differential["v(xfb.ssn)"]).real
-    if through == 0:
+    if through == 0 or differential["v(xfb.ssp)"].real == 0:
         raise ModelError("block run fb: no differential output current")
     return {"gm_fb": mean("m1", "gm"), "rds_fb": 1 / mean("m1", "gds"), "gmc_fb": mean("m1c", "gm"),
             "rdsc_fb": 1 / mean("m1c", "gds"), "gm2_fb": mean("m2", "gm"), "rds2_fb": 1 / mean("m2", "gds"),
+            "kc_fb": differential["v(xfb.gcp)"].real / differential["v(xfb.ssp)"].real,
             "r_fb": taps / through}
 
 
@@ -401,7 +404,10 @@ def sigmas(sides):
     return {"gm": (two["gm"] - one["gm"]) / mean("gm"),
             "rds": (two["rds"] - one["rds"]) / mean("rds"),
             "rs": (one["rs"] - two["rs"]) / mean("rs"),
-            "rd": (two["rd"] - one["rd"]) / mean("rd")}
+            "rd": (two["rd"] - one["rd"]) / mean("rd"),
+            # M1C's own gain sets what of S's move reaches M1's drain once its gate follows S
+            "gmc": (two["gmc"] - one["gmc"]) / mean("gmc"),
+            "rdsc": (two["rdsc"] - one["rdsc"]) / mean("rdsc")}
 
 
 def nominal(sides):
@@ -496,7 +502,7 @@ def run_model(folder, root, cases):
 
 def model_stage(sides):
     stage = {key: value for key, value in nominal(sides).items()
-             if key in ("gm", "rds", "rs", "rd", "gmc", "rdsc", "gm2", "rds2")}
+             if key in ("gm", "rds", "rs", "rd", "gmc", "rdsc", "kc", "gm2", "rds2")}
     stage["r"] = sides["r"]
     return stage
 

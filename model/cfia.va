@@ -8,8 +8,8 @@
 // mapping of one super source follower onto the generalized input stage (Fig. 2)
 // M1 is the input device and S its source node. The two S nodes are joined by R, the top source is
 // the source network r_s, and M1's r_ds returns to its drain C, which the cascode M1C holds. M1C's
-// gate follows S through a diode at constant current, so C follows S and M1's r_ds sees only what
-// M1C's own g_m*r_ds leaves. M1C carries M1's current to D, whose own resistance r_d is the cascoded
+// gate follows S through a diode at constant current, kc of S's move (below 1 by the gate sink's
+// output conductance), so C follows S and M1's r_ds sees only what kc and M1C's own g_m*r_ds leave. M1C carries M1's current to D, whose own resistance r_d is the cascoded
 // sink and the level-shift source. M2 senses D and feeds its current back into S, so the feedback is at the
 // source (eta = 1), but each side closes its own loop. M1's current is therefore held by its own
 // side, as if r_s were infinite, and the g_m and r_ds lines of Table 1 both become
@@ -32,6 +32,7 @@ module cfia(inp, inn, out);
     (* type="instance" *) parameter real rd = 1e10 from (0:inf);
     (* type="instance" *) parameter real gmc = 3e-4 from (0:inf);
     (* type="instance" *) parameter real rdsc = 3e5 from (0:inf);
+    (* type="instance" *) parameter real kc = 1 from [0:2];
     (* type="instance" *) parameter real gm2 = 2e-4 from (0:inf);
     (* type="instance" *) parameter real rds2 = 3e5 from (0:inf);
     (* type="instance" *) parameter real r = 5e3 from (0:inf);
@@ -39,6 +40,8 @@ module cfia(inp, inn, out);
     (* type="instance" *) parameter real sigma_rds = 0 from (-1:1);
     (* type="instance" *) parameter real sigma_rs = 0 from (-1:1);
     (* type="instance" *) parameter real sigma_rd = 0 from (-1:1);
+    (* type="instance" *) parameter real sigma_gmc = 0 from (-1:1);
+    (* type="instance" *) parameter real sigma_rdsc = 0 from (-1:1);
 
     // feedback transconductor, balanced
     (* type="instance" *) parameter real gm_fb = 3e-4 from (0:inf);
@@ -47,6 +50,7 @@ module cfia(inp, inn, out);
     (* type="instance" *) parameter real rd_fb = 1e10 from (0:inf);
     (* type="instance" *) parameter real gmc_fb = 3e-4 from (0:inf);
     (* type="instance" *) parameter real rdsc_fb = 3e5 from (0:inf);
+    (* type="instance" *) parameter real kc_fb = 1 from [0:2];
     (* type="instance" *) parameter real gm2_fb = 2e-4 from (0:inf);
     (* type="instance" *) parameter real rds2_fb = 3e5 from (0:inf);
     (* type="instance" *) parameter real r_fb = 5e5 from (0:inf);
@@ -59,7 +63,7 @@ module cfia(inp, inn, out);
     (* type="instance" *) parameter real ro = 1e9 from (0:inf);
     (* type="instance" *) parameter real av = 1e3 from (0:inf);
 
-    real gm_1, gm_2, rds_1, rds_2, rs_1, rs_2, rd_1, rd_2;
+    real gm_1, gm_2, rds_1, rds_2, rs_1, rs_2, rd_1, rd_2, gmc_1, gmc_2, rdsc_1, rdsc_2;
     real fold1_in, fold2_in, fold1_fb, fold2_fb;
 
     analog begin
@@ -72,6 +76,10 @@ module cfia(inp, inn, out);
         rs_2 = rs * (1 - sigma_rs / 2);
         rd_1 = rd * (1 - sigma_rd / 2);
         rd_2 = rd * (1 + sigma_rd / 2);
+        gmc_1 = gmc * (1 - sigma_gmc / 2);
+        gmc_2 = gmc * (1 + sigma_gmc / 2);
+        rdsc_1 = rdsc * (1 - sigma_rdsc / 2);
+        rdsc_2 = rdsc * (1 + sigma_rdsc / 2);
 
         // input pair, KCL at S as in (1) and (2), M2's current standing for i_fs
         I(s1) <+ V(s1) / rs_1;
@@ -85,8 +93,8 @@ module cfia(inp, inn, out);
         I(s2) <+ fold2_in;
 
         // drain network, KCL at C and D as in (3) and (4)
-        I(c1, d1) <+ gmc * V(c1, s1) + V(c1, d1) / rdsc;
-        I(c2, d2) <+ gmc * V(c2, s2) + V(c2, d2) / rdsc;
+        I(c1, d1) <+ gmc_1 * (V(c1) - kc * V(s1)) + V(c1, d1) / rdsc_1;
+        I(c2, d2) <+ gmc_2 * (V(c2) - kc * V(s2)) + V(c2, d2) / rdsc_2;
         I(d1) <+ V(d1) / rd_1;
         I(d2) <+ V(d2) / rd_2;
 
@@ -100,8 +108,8 @@ module cfia(inp, inn, out);
         fold1_fb = gm2_fb * V(h2) + V(t2) / rds2_fb;
         I(t1) <+ fold2_fb;
         I(t2) <+ fold1_fb;
-        I(e1, h1) <+ gmc_fb * V(e1, t1) + V(e1, h1) / rdsc_fb;
-        I(e2, h2) <+ gmc_fb * V(e2, t2) + V(e2, h2) / rdsc_fb;
+        I(e1, h1) <+ gmc_fb * (V(e1) - kc_fb * V(t1)) + V(e1, h1) / rdsc_fb;
+        I(e2, h2) <+ gmc_fb * (V(e2) - kc_fb * V(t2)) + V(e2, h2) / rdsc_fb;
         I(h1) <+ V(h1) / rd_fb;
         I(h2) <+ V(h2) / rd_fb;
 
