@@ -3,9 +3,9 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB1 vnc vnm1 VSS sky130_fd_pr__res_high_po_0p35 L=47 ; 143k in three segments, sink cascode gate 0.18 V above the diode, leaves the sink 60 mV out of triode at fs_hot
-XRB2 vnm1 vnm2 VSS sky130_fd_pr__res_high_po_0p35 L=47 ; segment
-XRB3 vnm2 vn VSS sky130_fd_pr__res_high_po_0p35 L=47 ; segment
+XRB1 vnc vnm1 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; 137k in three segments, sink cascode gate 0.17 V above the diode, leaves the sink 55 mV out of triode at fs_hot
+XRB2 vnm1 vnm2 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; segment
+XRB3 vnm2 vn VSS sky130_fd_pr__res_high_po_0p35 L=45 ; segment
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
@@ -26,8 +26,8 @@ XGSP gcp vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
 XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.5 uA through the level shift
-XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=36 ; 37k, sets the shift current to about n*UT*ln(4) over it, so the shift no longer scales with the resistor corner
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 210k in five segments, 0.31 V up from D to the M2 gate at tt, puts D near 0.49 V at both hot corners
+XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=33 ; 34k, sets the shift current to about n*UT*ln(4) over it, so the shift no longer scales with the resistor corner
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 210k in five segments, 0.34 V up from D to the M2 gate at tt, puts D near 0.48 V at both hot corners
 XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
@@ -51,7 +51,7 @@ XGSN gcn vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
 XLN gn IB sln VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; as XLP
-XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=36 ; as XRDP
+XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=33 ; as XRDP
 XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP1
 XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP2
 XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP3
