@@ -67,6 +67,8 @@ def block_run(tag="bal"):
         # S rises 0.98 V, M1 takes 0.5 nA less, M2 0.44 nA more, so 0.06 nA leaves to ground
         common[f"v(x{tag}.{s})"] = 0.98
         common[f"v(x{tag}.{d})"] = -0.008
+        # the cascode gate follows S through its diode, 0.99 of the way
+        common[f"v(x{tag}.gc{side})"] = 0.98 * 0.99
         common[f"i(v.x{tag}.vmodel_m1{side})"] = -0.5e-9
         common[f"i(v.x{tag}.vmodel_r{side})"] = 0.0
         common[f"i(vio{side}_{tag})"] = 0.44e-9
@@ -81,6 +83,7 @@ def test_halves_known_answer():
     assert sides["p"]["rs"] == pytest.approx(0.98 / 0.06e-9)
     assert sides["p"]["rd"] == pytest.approx(0.008 / 0.5e-9)
     assert sides["p"]["rds"] == pytest.approx(250e3)
+    assert sides["p"]["kc"] == pytest.approx(0.99)
     assert sides["r"] == pytest.approx(5e3)
 
 
@@ -95,14 +98,16 @@ def test_halves_without_current_fail():
 
 
 def test_sigmas_follow_section_2():
-    one = {"gm": 1.0, "rds": 2.0, "rs": 10.0, "rd": 4.0}
-    two = {"gm": 1.1, "rds": 1.8, "rs": 9.0, "rd": 4.4}
+    one = {"gm": 1.0, "rds": 2.0, "rs": 10.0, "rd": 4.0, "gmc": 1.0, "rdsc": 3.0}
+    two = {"gm": 1.1, "rds": 1.8, "rs": 9.0, "rd": 4.4, "gmc": 0.9, "rdsc": 3.3}
     factors = model.sigmas({"p": one, "n": two})
     assert factors["gm"] == pytest.approx(0.1 / 1.05)
     assert factors["rds"] == pytest.approx(-0.2 / 1.9)
     # r_s is defined the other way round: r_s1 = r_s (1 + sigma/2)
     assert factors["rs"] == pytest.approx(1.0 / 9.5)
     assert factors["rd"] == pytest.approx(0.4 / 4.2)
+    assert factors["gmc"] == pytest.approx(-0.1 / 0.95)
+    assert factors["rdsc"] == pytest.approx(0.3 / 3.15)
     swapped = model.sigmas({"p": two, "n": one})
     for term in factors:
         assert swapped[term] == pytest.approx(-factors[term])
@@ -213,29 +218,33 @@ def compiled(tmp_path):
 
 def test_verilog_a_known_answers(tmp_path):
     osdi = compiled(tmp_path)
-    stage = "gm=1.8e-4 rds=2.7e5 rs=1e9 rd=1e12 gmc=1.8e-4 rdsc=1e10 gm2=2.4e-4 rds2=1e12 r=5e3"
+    # kc=0 and kc_fb=0 hold the cascode gates still, the case of the analysis; kc=1 makes it follow S
+    stage = "gm=1.8e-4 rds=2.7e5 rs=1e9 rd=1e12 gmc=1.8e-4 rdsc=1e10 kc=0 kc_fb=0 gm2=2.4e-4 rds2=1e12 r=5e3"
     deck = f"""* cfia known answers
 .model cfiam cfia
 Vcm cm 0 1
 Vp dp 0 0.5
 Vn dn 0 -0.5
 Ngm cm cm out_gm cfiam {stage} sigma_gm=0.02
+Nboot cm cm out_boot cfiam {stage} kc=1 sigma_gm=0.02
 Nrs cm cm out_rs cfiam {stage} sigma_rs=0.1
 Ndm dp dn out_dm cfiam {stage}
 .control
 pre_osdi {osdi}
 op
-print v(out_gm) v(out_rs) v(out_dm)
+print v(out_gm) v(out_boot) v(out_rs) v(out_dm)
 .endc
 .end
 """
     (tmp_path / "known.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    out = model.printed(result.stdout, ["v(out_gm)", "v(out_rs)", "v(out_dm)"])
+    out = model.printed(result.stdout, ["v(out_gm)", "v(out_boot)", "v(out_rs)", "v(out_dm)"])
     gains = model.terms({"dm": out["v(out_dm)"], "gm": out["v(out_gm)"], "rs": out["v(out_rs)"]})
     assert out["v(out_dm)"] == pytest.approx(100.0, rel=0.02)
     # Table 1, g_m line with r_s infinite: sigma/(1 + g_m r_ds), input-referred
     assert abs(gains["gm"]) == pytest.approx(0.02 / (1 + 1.8e-4 * 2.7e5), rel=0.01)
+    # with the gate following S and M1C ideal, M1's Vsd holds and the g_m line all but vanishes
+    assert abs(out["v(out_boot)"] / out["v(out_dm)"]) < 0.01 * abs(gains["gm"])
     # Table 2, r_s line: sigma/(2 r_s), times R to the input
     assert abs(gains["rs"]) == pytest.approx(0.1 * 5e3 / (2 * 1e9), rel=0.01)

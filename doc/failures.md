@@ -121,3 +121,72 @@ opposite sign, so the total rests on a 0.1 % difference of g_m·r_ds between the
 circuit the servo puts -1.2 mV at INP to null the offset, which moves M1P's Vsd by 1.1 mV and its r_ds
 by 0.1 %, and the block run did not have it. The block runs now take the whole circuit's own DC inputs
 and fold voltages, the servo's correction included, and the model agrees within 0.7 dB at every corner.
+
+## CMRR resting on M1's output conductance
+
+With M1C's gate at VSS, M1's source-drain voltage followed the common mode one to one, so the rejection
+rested on the match of g_m·r_ds between the two M1, which the kit's mismatch never draws. With gm_in's
+INP-side M1 1 % longer and the offset held at the input from a 27 C servo run, a scratch DC sweep
+outside the repository read 69.6 dB at tt and 70.4 dB at fs_hot on the schematic, and `op` at fs_hot and
+a common mode of 0.2 V had the D sink 10 mV into triode. M1C's gate now follows S through a pMOS diode
+(XMDP, XMDN) that carries a constant current from a weak-inversion sink (XGSP, XGSN), so M1 keeps 0.09 to
+0.13 V of Vsd at every common mode.
+
+## Output conductance of the cascode gate sink
+
+The first cut ran the diode at 0.3 uA from a 20/2 um sink. `ac` at ff_hot then read 2.98 % of gain error
+in the 40 dB range against 0.61 % before (`signoff sim signoff/abocfia.toml ac --corner ff_hot --schematic
+--samples 0`). The diode's current is drawn from S, so the sink's output conductance (62 nS at ff_hot)
+sits in parallel with R_fb, whose 2 uS it raised by about 1.5 %. In gm_in the same conductance is lost
+against R_in. Replacing the sinks with ideal current sources took back 0.44 % in the same run. The sink
+is now 40/8 um at 150 nA, the smallest current that keeps the diode's noise low (below).
+
+## Narrow cascode gate diode
+
+A diode 0.42 um wide, sized for 60 nA at M1's current density ratio, set the cascode gate only 35 mV
+below the input at fs_hot, and `op` found M1 23 mV into triode at a common mode of 0.2 V. The
+narrow-width effect lowers the threshold of such a device. The diode is 7 um wide, and its density and
+0.5 um length set the shift.
+
+## Cascode gate sink at the edge of saturation
+
+With M1C a copy of M1 (0.35 um), the cascode gate sat 0.08 V above VSS at fs_hot and a common mode of
+0.2 V, about 2.5 U_T. The sink's current then still moved with its drain voltage, the gate followed S by
+about 0.9, and `ac` at ff_hot read 1.28 % in the 40 dB range, worst at 0.2 V. M1C is now 0.3 um long, so
+its gate sits about 35 mV higher for the same Vsd of M1, and the sink keeps 50 mV above its Vdsat at
+every corner.
+
+## A capacitor at the cascode gate
+
+The gate node couples to M1C's source through M1C's gate capacitance (1.0 pF, all of it to C since the
+body is at C), and the diode's 1/g_m is near a megohm, so the gate followed S at low frequency and C at
+high frequency. `ssf` at fs_hot read 8.6 % overshoot of gm_fb's follower in the 40 dB range with the
+0.3 uA diode. A 22 um MIM plate from the gate to VSS took it to 1.9 %, but `ac` at ff_hot then read
+95.7 kHz of 40 dB bandwidth, since the plate loads gm_fb's S through the diode. The plate was dropped.
+With the diode at 150 nA the overshoot is below 7 % at every corner.
+
+## Noise of the cascode gate diode
+
+At 43 nA the diode and its sink added 15.8 nV/rtHz to the input at tt (`noise_devices`), and `noise`
+read 39.7 nV/rtHz at tt and 43.9 nV/rtHz at ff_hot. Their noise moves the gate, M1C's source follows it,
+and M1 turns it into current through its r_ds (g_m·r_ds about 13 at 0.12 V of Vsd). The diode's flicker
+was half of it, the sink's shot noise through the diode the other half. At 150 nA and 7/0.5 um the pair
+adds 6.9 nV/rtHz, and the gain error in the 40 dB range at ff_hot rose from 0.36 to 0.76 % for the
+sink's larger conductance.
+
+## Nodeset at the cascode gate
+
+Nodesets on the new gate nodes, and on C at its new level, made the DC common-mode sweep zig-zag by
+0.1 mV at OUT between points, which a scratch sweep at tt read as 91.4 dB of CMRR without mismatch
+against 130.7 dB with the old nodeset. With tighter tolerances (reltol 1e-5) the sweep with the new
+nodeset was smooth as well. The nodeset names only nets that the previous circuit had, with D at its new level.
+
+## M1C's room at the bottom of the common mode
+
+`cmrr_rds` at fs_hot read 77.6 dB with M1C 44 mV above its Vdsat at a common mode of 0.2 V, where
+its own g_m·r_ds is least (`signoff sim signoff/abocfia.toml cmrr_rds --corner fs_hot --schematic
+--samples 0`). The scratch sweep with the offset held at the input read 92.6 dB on the same netlist, so
+the trimmed circuit, with the DAC's current in one fold node, is the one to design for. With D 0.1 V
+lower (the former seven-segment shift) the same run read 88.8 dB, but that takes 0.1 V from the sink
+cascode, which had 43 mV above its Vdsat at ff_hot. D and the sink cascode's gate were lowered together
+as far as the sink cascode allows at ff_hot, which gave M1C 55 mV and 79.9 dB at fs_hot.
