@@ -35,6 +35,10 @@ over 20 fixed-seed mismatch samples at each corner. signoff's own lines say "on 
 row, because five of the seven blocks are still schematics. Its note lists them, and its netlist folder
 holds the extracted gm_in and gm_fb.
 
+The transconductors' schematics have since changed their D path (M1C's gate now follows S, see D path
+below). The table and the drawn layouts are of the previous circuit until gm_in and gm_fb are redrawn, and
+the figures of the new circuit, from the schematic, are in that section.
+
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
 | gain_err_20db | at most 1.5 % | 0.7272 | 0.8005 (ff_hot g40=0 sample 7) | met |
@@ -207,26 +211,90 @@ follower, and g_S is the conductance that one follower presents at S.
 
 | vcm (V) | S in | D in | M2 gate in | F1 | S fb | D fb | M2 gate fb | F2 | g_S in (S) | g_S fb (S) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 0.950 | 0.469 | 0.877 | 0.280 | 1.090 | 0.467 | 0.875 | 0.279 | 0.077 | 0.092 |
-| 0.35 | 1.097 | 0.467 | 0.875 | 0.280 | 1.090 | 0.467 | 0.875 | 0.279 | 0.086 | 0.092 |
-| 0.5 | 1.244 | 0.466 | 0.874 | 0.280 | 1.090 | 0.467 | 0.875 | 0.279 | 0.091 | 0.092 |
+| 0.2 | 0.953 | 0.545 | 0.874 | 0.278 | 1.096 | 0.543 | 0.872 | 0.277 | 0.057 | 0.072 |
+| 0.35 | 1.102 | 0.543 | 0.872 | 0.278 | 1.095 | 0.543 | 0.872 | 0.277 | 0.066 | 0.072 |
+| 0.5 | 1.252 | 0.542 | 0.871 | 0.278 | 1.095 | 0.543 | 0.872 | 0.277 | 0.074 | 0.072 |
 
-The feedback top source moves by 0.004 nA and 0.005 nA as SENSE goes from 0.35 V to 0.19 V and 0.49 V, a
-chord output resistance of 30 Gohm. At sf_cold the same run reads 0.02 nA and 0.23 nA, 0.64 Gohm
-(`--corner sf_cold`).
+g_S is read at 1 kHz, where the D node's plates already take part of the loop gain. The feedback top
+source moves by 0.004 nA and 0.005 nA as SENSE goes from 0.35 V to 0.19 V and 0.49 V, a chord output
+resistance of 30 Gohm. At sf_cold the same run reads 0.02 nA and 0.35 nA, 0.43 Gohm (`--corner sf_cold
+--at vcm=0.35`).
 
 Supply current by block at tt, same run (the bias block draws only its 5 uA reference from IBIAS):
 
 | block | uA |
 |---|---|
-| gm_in | 50.31 |
-| gm_fb | 50.31 |
-| summer | 18.26 |
+| gm_in | 50.81 |
+| gm_fb | 50.81 |
+| summer | 18.79 |
 | outstage | 33.94 |
 | trim_dac | 6.29 |
 | ctrl | 0.00 |
 | bias (IBIAS) | 5.00 |
-| total from VDD | 164.1 |
+| total from VDD | 165.6 |
+
+## D path
+
+M1's drain C is held by the cascode M1C, and M1C's gate follows S, so M1's source-drain voltage does not
+move with the common mode and the rejection no longer rests on the match of M1's output conductance. The
+gate is driven from S through a pMOS diode (XMDP, XMDN, 7/0.5 um, body at S) that carries 150 nA from a
+weak-inversion sink (XGSP, XGSN, biased by the diode XB6 and fed by XB5 from IB). The diode runs at a
+higher current density than M1 and has a longer channel, so M1 keeps 0.09 V of Vsd at -40 C and 0.13 V
+at 105 C. The diode's current leaves S, so the sink's output conductance appears in parallel with R_fb in
+gm_fb, and its noise moves M1C's gate, which M1 turns into current through its r_ds. 150 nA balances the
+two. M1C is 0.3 um long, which puts its gate about 35 mV higher than a copy of M1 would and keeps the gate
+sink saturated at the bottom of the common mode. The sink cascodes are twice as wide for a lower Vdsat,
+their gate is 0.17 V above the sink diode, and the level shift has five segments, which leaves D near
+0.48 V at the hot corners. gm_fb is changed alike, with its diodes on the Kelvin sense nodes (ssp, ssn).
+
+Saturation margin (|Vds| - |Vdsat|, in mV) of the D path of gm_in's P side, from `benches/op.sp`
+(`signoff sim signoff/abocfia.toml op --corner CORNER --schematic --samples 0 --at vcm=0.2,0.5`, and
+`crossings/abocfia.toml` for the crossings), schematic, no mismatch. fs_hot_rlow of the crossings is the
+locked fs_hot. The gate sink is the cascode gate's current sink.
+
+| corner | vcm (V) | M1 | M1C | sink cascode | sink | gate sink |
+|---|---|---|---|---|---|---|
+| tt | 0.2 | 71 | 245 | 188 | 94 | 78 |
+| tt | 0.5 | 80 | 538 | 185 | 94 | 375 |
+| ss_cold | 0.2 | 57 | 352 | 335 | 120 | 106 |
+| ss_cold | 0.5 | 66 | 645 | 332 | 120 | 403 |
+| sf_cold | 0.2 | 61 | 447 | 285 | 108 | 105 |
+| sf_cold | 0.5 | 70 | 740 | 282 | 108 | 402 |
+| fs_hot | 0.2 | 75 | 55 | 90 | 57 | 52 |
+| fs_hot | 0.5 | 86 | 347 | 87 | 57 | 349 |
+| ff_hot | 0.2 | 76 | 92 | 38 | 107 | 53 |
+| ff_hot | 0.5 | 87 | 384 | 35 | 107 | 350 |
+| ss_cold_rlow | 0.2 | 60 | 393 | 327 | 83 | 104 |
+| ss_cold_rlow | 0.5 | 68 | 687 | 324 | 83 | 402 |
+| sf_cold_rhigh | 0.2 | 60 | 425 | 289 | 127 | 106 |
+| sf_cold_rhigh | 0.5 | 69 | 718 | 287 | 127 | 403 |
+| ss_cold_highv | 0.2 | 57 | 348 | 337 | 121 | 106 |
+| ss_cold_highv | 0.5 | 66 | 641 | 335 | 121 | 403 |
+| ff_hot_lowv | 0.2 | 79 | 126 | 44 | 63 | 51 |
+| ff_hot_lowv | 0.5 | 90 | 418 | 41 | 63 | 348 |
+
+Every device is in saturation. The least margins are the sink cascode at ff_hot (35 mV) and M1C at
+fs_hot and a common mode of 0.2 V (55 mV). D cannot go lower without taking the sink cascode out of
+saturation at ff_hot, where the resistor-set cascode gate sits highest. gm_fb's devices have at least as
+much, its sink cascode 36 mV at ff_hot and its sink 57 mV at fs_hot. The same bench prints the margins of
+both blocks as `sat_*` figures and their least as `sat_least_mv`.
+
+CMRR in the 40 dB range, schematic, no mismatch, from the `cmrr` bench (trimmed at 27 C, read at the
+corner's temperature, OUT read directly) and the `cmrr_rds` bench (the same, with gm_in's INP-side M1 1 %
+longer), `signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 0 --at g40=1` and
+`... cmrr_rds ...`:
+
+| corner | cmrr (dB) | cmrr_rds (dB) |
+|---|---|---|
+| tt | 122.3 | 92.2 |
+| ss_cold | 113.4 | 95.3 |
+| sf_cold | 119.2 | 94.9 |
+| fs_hot | 104.5 | 79.9 |
+| ff_hot | 110.5 | 85.8 |
+
+With M1C's gate at VSS the previous circuit read 66.9 dB in `cmrr_rds` at tt with gm_in extracted. The hot
+corners hold the least. At fs_hot the figure rose with M1C's margin at a common mode of 0.2 V, by about
+2 dB for 12 mV, so the D level is a trade between `cmrr_rds` at fs_hot and the sink cascode at ff_hot.
 
 ## Crossings
 
@@ -268,7 +336,8 @@ for this README:
 ## Noise
 
 Input-referred noise contributions at 10 kHz, 40 dB range, tt, schematic, from `.noise` in
-`benches/noise_devices.sp` (`signoff sim signoff/abocfia.toml noise_devices --corner tt --schematic`).
+`benches/noise_devices.sp` (`signoff sim signoff/abocfia.toml noise_devices --corner tt --schematic
+--samples 0`).
 Each device's output noise is divided by the gain of 100 and grouped by block, and the total is their
 root sum of squares. The bench groups devices by name, so it runs on the schematic, and it fails where it
 finds none of them. The D sinks of gm_in dominate, because a current at D reaches M2's source one to one
@@ -276,20 +345,24 @@ and is weighted again by 1/gm of M1 against R_in.
 
 | source | nV/rtHz |
 |---|---|
-| gm_in D sinks | 24.0 |
-| gm_in M1 pair | 13.5 |
-| gm_fb top sources, boosters, bias | 10.5 |
-| gm_in top sources, boosters, bias | 10.5 |
-| R_in (16 units) | 9.3 |
-| summer | 8.2 |
-| gm_fb D sinks | 7.5 |
-| gm_in level shift and its degeneration | 5.3 |
+| gm_in D sinks | 25.8 |
+| gm_in M1 pair | 13.3 |
+| gm_in top sources, boosters, bias | 10.2 |
+| gm_fb top sources, boosters, bias | 10.2 |
+| R_in (16 units) | 9.1 |
+| summer | 8.1 |
+| gm_fb D sinks | 7.8 |
+| gm_in cascode gate diodes and sinks | 6.9 |
+| gm_in level shift and its degeneration | 5.8 |
 | bridge model | 4.1 |
-| gm_in other | 2.8 |
-| gm_fb other | 1.8 |
-| total (root sum of squares) | 35.3 |
+| gm_fb other | 1.7 |
+| gm_fb cascode gate diodes and sinks | 0.9 |
+| R_fb | 0.9 |
+| gm_in other | 0.8 |
+| total (root sum of squares) | 36.9 |
 
-The extracted run of `noise` at tt reads 35.3 nV/rtHz as well (the results table above).
+The previous D path, with M1C's gate at VSS, read 35.3 nV/rtHz in the same run, and its extracted run of
+`noise` at tt as well (the results table above).
 
 ## Use
 
