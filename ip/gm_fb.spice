@@ -3,7 +3,7 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB1 vnc vnm1 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; 137k in three segments, sink cascode gate 0.17 V above the diode, leaves the sink 55 mV out of triode at fs_hot
+XRB1 vnc vnm1 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; 137k in three segments, sink cascode gate 0.17 V above the diode, leaves the sink 57 mV out of triode at fs_hot
 XRB2 vnm1 vnm2 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; segment
 XRB3 vnm2 vn VSS sky130_fd_pr__res_high_po_0p35 L=45 ; segment
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
@@ -21,13 +21,13 @@ XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58
 XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverts the booster current onto the cascode gate
 XM1P cp SENSE ssp ssp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
 XM1CP dp gcp cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate follows S, so M1's Vsd no longer moves with the common mode; shorter than M1 for a gate 35 mV higher
-XMDP gcp gcp ssp ssp sky130_fd_pr__pfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; diode from S, puts the cascode gate 0.1 V below the input at -40 C and 0.13 V at 105 C; area for flicker, since its noise reaches M1 through r_ds
+XMDP gcp gcp ssp ssp sky130_fd_pr__pfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; diode from S at three times M1's current per square and a longer channel, leaves M1 0.09 V of Vsd at -40 C and 0.13 V at 105 C; area for flicker, since its noise reaches M1 through r_ds
 XGSP gcp vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 150 nA, a copy of XB6, saturated at 0.1 V at 105 C; no more, since its output conductance adds to 1/R at S
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
-XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.5 uA through the level shift
+XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.6 uA through the level shift
 XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=33 ; 34k, sets the shift current to about n*UT*ln(4) over it, so the shift no longer scales with the resistor corner
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 210k in five segments, 0.34 V up from D to the M2 gate at tt, puts D near 0.48 V at both hot corners
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 210k in five segments, 0.33 V up from D to the M2 gate at tt, puts D near 0.48 V at both hot corners
 XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
 XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
