@@ -136,10 +136,11 @@ a common mode of 0.2 V had the D sink 10 mV into triode. M1C's gate now follows 
 
 The first cut ran the diode at 0.3 uA from a 20/2 um sink. `ac` at ff_hot then read 2.98 % of gain error
 in the 40 dB range against 0.61 % before (`signoff sim signoff/abocfia.toml ac --corner ff_hot --schematic
---samples 0`). The diode's current is drawn from S, so the sink's output conductance (62 nS at ff_hot)
-sits in parallel with R_fb, whose 2 uS it raised by about 1.5 %. In gm_in the same conductance is lost
-against R_in. Replacing the sinks with ideal current sources took back 0.44 % in the same run. The sink
-is now 40/8 um at 150 nA, the smallest current that keeps the diode's noise low (below).
+--samples 0`). The diode's current is drawn from S, so the sink's output conductance (62 nS, read by
+`op` at fs_hot) sits in parallel with R_fb, whose 2 uS it raised by about 1.5 %. In gm_in the same
+conductance is lost against R_in. With the sink 8 um long at 150 nA, replacing gm_fb's sinks with ideal
+current sources still took back 0.44 % in the same bench. The sink is now 40/8 um at 150 nA, the least
+current that keeps the diode's noise low (below).
 
 ## Narrow cascode gate diode
 
