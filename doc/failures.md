@@ -136,16 +136,16 @@ a common mode of 0.2 V had the D sink 10 mV into triode. M1C's gate now follows 
 
 The first cut ran the diode at 0.3 uA from a 20/2 um sink. `ac` at ff_hot then read 2.98 % of gain error
 in the 40 dB range against 0.61 % before (`signoff sim signoff/abocfia.toml ac --corner ff_hot --schematic
---samples 0`). The diode's current is drawn from S, so the sink's output conductance (62 nS, read by
-`op` at fs_hot) sits in parallel with R_fb, whose 2 uS it raised by about 1.5 %. In gm_in the same
-conductance is lost against R_in. With the sink 8 um long at 150 nA, replacing gm_fb's sinks with ideal
+--samples 0`). The diode's current is drawn from S, so the sink's output conductance (62 nS in a
+scratch operating point at fs_hot) sits in parallel with R_fb, whose 2 uS it raised by about 1.5 %. In
+gm_in the same conductance is lost against R_in. With the sink 8 um long at 150 nA, replacing gm_fb's sinks with ideal
 current sources still took back 0.44 % in the same bench. The sink is now 40/8 um at 150 nA, the least
 current that keeps the diode's noise low (below).
 
 ## Narrow cascode gate diode
 
-A diode 0.42 um wide, sized for 60 nA at M1's current density ratio, set the cascode gate only 35 mV
-below the input at fs_hot, and `op` found M1 23 mV into triode at a common mode of 0.2 V. The
+A diode 0.42 um wide at 60 nA left M1 only 35 mV of Vsd at fs_hot, and a scratch operating point found
+M1 23 mV into triode at a common mode of 0.2 V. The
 narrow-width effect lowers the threshold of such a device. The diode is 7 um wide, and its density and
 0.5 um length set the shift.
 
