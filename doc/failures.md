@@ -127,8 +127,8 @@ and fold voltages, the servo's correction included, and the model agrees within 
 With M1C's gate at VSS, M1's source-drain voltage followed the common mode one to one, so the rejection
 rested on the match of g_m·r_ds between the two M1, which the kit's mismatch never draws. With gm_in's
 INP-side M1 1 % longer and the offset held at the input from a 27 C servo run, a scratch DC sweep
-outside the repository read 69.6 dB at tt and 70.4 dB at fs_hot on the schematic, and `op` at fs_hot and
-a common mode of 0.2 V had the D sink 10 mV into triode. M1C's gate now follows S through a pMOS diode
+outside the repository read 69.6 dB at tt and 70.4 dB at fs_hot on the schematic, and a scratch operating
+point at fs_hot and a common mode of 0.2 V had the D sink 10 mV into triode. M1C's gate now follows S through a pMOS diode
 (XMDP, XMDN) that carries a constant current from a weak-inversion sink (XGSP, XGSN), so M1 keeps 0.09 to
 0.13 V of Vsd at every common mode.
 
@@ -144,9 +144,8 @@ current that keeps the diode's noise low (below).
 
 ## Narrow cascode gate diode
 
-A diode 0.42 um wide at 60 nA left M1 only 35 mV of Vsd at fs_hot, and a scratch operating point found
-M1 23 mV into triode at a common mode of 0.2 V. The
-narrow-width effect lowers the threshold of such a device. The diode is 7 um wide, and its density and
+A diode 0.42 um wide at 60 nA left M1 only 35 mV of Vsd at fs_hot and a common mode of 0.2 V, 23 mV
+into triode (a scratch operating point). The narrow-width effect lowers the threshold of such a device. The diode is 7 um wide, and its density and
 0.5 um length set the shift.
 
 ## Cascode gate sink at the edge of saturation
