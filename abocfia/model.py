@@ -38,7 +38,9 @@ R_IN_UNITS = 4
 VCM = 0.35
 FREQUENCY = 1e-9
 
-TERMS = ("gm", "rds", "rs", "rd", "summer")
+# the summer stays fifth, and the cascode, its gate share and M2 follow it
+MISMATCHES = ("gm", "rds", "rs", "rd", "gmc", "rdsc", "kc", "gm2", "rds2")
+TERMS = ("gm", "rds", "rs", "rd", "summer", "gmc", "rdsc", "kc", "gm2", "rds2")
 MODEL = "build/model/cfia.osdi"
 
 
@@ -358,13 +360,16 @@ def halves(op_values, common, differential, tag):
         leaving = (common[f"i(v.x{tag}.vmodel_m1{side})"].real + common[f"i(v.x{tag}.vmodel_r{side})"].real
                    + common[f"i(vio{side}_{tag})"].real)
         into_d = common[f"i(v.x{tag}.vmodel_c{side})"].real
-        if leaving == 0 or into_d == 0:
+        if leaving == 0 or into_d == 0 or v_s == 0:
             raise ModelError(f"block run {tag}: no common-mode current at S or D on side {side}")
+        share = common[f"v(x{tag}.gc{side})"].real / v_s
+        if not 0 < share <= 1:
+            raise ModelError(f"block run {tag}: M1C's gate follows S by {share:.6g} on side {side}")
         result[side] = {
             "gm": op["m1"]["gm"], "rds": 1 / op["m1"]["gds"],
             "gmc": op["m1c"]["gm"], "rdsc": 1 / op["m1c"]["gds"],
             # the share of S's move that reaches M1C's gate through its diode
-            "kc": common[f"v(x{tag}.gc{side})"].real / v_s,
+            "kc": share,
             "gm2": op["m2"]["gm"], "rds2": 1 / op["m2"]["gds"],
             # the rest of S's current goes to AC ground, so it is the negative of what leaves
             "rs": v_s / -leaving, "rd": v_d / into_d,
@@ -388,10 +393,12 @@ def feedback(op_values, differential):
     taps = (differential["v(xfb.ssp)"] - differential["v(xfb.ssn)"]).real
     if through == 0 or differential["v(xfb.ssp)"].real == 0:
         raise ModelError("block run fb: no differential output current")
+    share = differential["v(xfb.gcp)"].real / differential["v(xfb.ssp)"].real
+    if not 0 < share <= 1:
+        raise ModelError(f"block run fb: M1C's gate follows S by {share:.6g}")
     return {"gm_fb": mean("m1", "gm"), "rds_fb": 1 / mean("m1", "gds"), "gmc_fb": mean("m1c", "gm"),
             "rdsc_fb": 1 / mean("m1c", "gds"), "gm2_fb": mean("m2", "gm"), "rds2_fb": 1 / mean("m2", "gds"),
-            "kc_fb": differential["v(xfb.gcp)"].real / differential["v(xfb.ssp)"].real,
-            "r_fb": taps / through}
+            "kc_fb": share, "r_fb": taps / through}
 
 
 def sigmas(sides):
@@ -405,9 +412,12 @@ def sigmas(sides):
             "rds": (two["rds"] - one["rds"]) / mean("rds"),
             "rs": (one["rs"] - two["rs"]) / mean("rs"),
             "rd": (two["rd"] - one["rd"]) / mean("rd"),
-            # M1C's own gain sets what of S's move reaches M1's drain once its gate follows S
+            # M1C's own gain and its gate's share set what of S's move reaches M1's drain
             "gmc": (two["gmc"] - one["gmc"]) / mean("gmc"),
-            "rdsc": (two["rdsc"] - one["rdsc"]) / mean("rdsc")}
+            "rdsc": (two["rdsc"] - one["rdsc"]) / mean("rdsc"),
+            "kc": (two["kc"] - one["kc"]) / mean("kc"),
+            "gm2": (two["gm2"] - one["gm2"]) / mean("gm2"),
+            "rds2": (two["rds2"] - one["rds2"]) / mean("rds2")}
 
 
 def nominal(sides):
@@ -469,10 +479,10 @@ def model_cases(stage, factors, fb, fold_gains):
     base = dict(stage)
     base.update(fb)
     cases = {"dm": dict(base, a1=ideal, a2=-ideal)}
-    for term in ("gm", "rds", "rs", "rd"):
+    for term in MISMATCHES:
         cases[term] = dict(base, a1=ideal, a2=-ideal, **{f"sigma_{term}": factors[term]})
     cases["summer"] = dict(base, a1=a1, a2=a2)
-    cases["total"] = dict(base, a1=a1, a2=a2, **{f"sigma_{term}": value for term, value in factors.items()})
+    cases["total"] = dict(base, a1=a1, a2=a2, **{f"sigma_{term}": factors[term] for term in MISMATCHES})
     return cases
 
 

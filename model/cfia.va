@@ -7,16 +7,22 @@
 //
 // mapping of one super source follower onto the generalized input stage (Fig. 2)
 // M1 is the input device and S its source node. The two S nodes are joined by R, the top source is
-// the source network r_s, and M1's r_ds returns to its drain C, which the cascode M1C holds. M1C's
-// gate follows S through a diode at constant current, kc of S's move (below 1 by the gate sink's
-// output conductance), so C follows S and M1's r_ds sees only what kc and M1C's own g_m*r_ds leave. M1C carries M1's current to D, whose own resistance r_d is the cascoded
-// sink and the level-shift source. M2 senses D and feeds its current back into S, so the feedback is at the
-// source (eta = 1), but each side closes its own loop. M1's current is therefore held by its own
-// side, as if r_s were infinite, and the g_m and r_ds lines of Table 1 both become
-// sigma/(R*(1 + g_m*r_ds)). The current of r_s does not pass M1. It leaves S through M2 into the
-// fold node, which gives the r_s line of Table 2, sigma_rs/(2*r_s), and makes the common-mode
-// current of both sides an input of the summer. D moves with the common mode only by what M2
-// needs, so the r_d line is small.
+// the source network r_s, and M1's r_ds returns to its drain C, which the cascode M1C holds. M1C carries
+// M1's current to D, whose own resistance r_d is the cascoded sink and the level-shift source. M2
+// senses D and feeds its current back into S, so the feedback is at the source (eta = 1), but each side
+// closes its own loop. M1's current is therefore held by its own side, as if r_s were infinite, and the
+// g_m and r_ds lines of Table 1 both become sigma/(R*(1 + g_m*r_ds)). The current of r_s does not pass
+// M1. It leaves S through M2 into the fold node, which gives the r_s line of Table 2,
+// sigma_rs/(2*r_s), and makes the common-mode current of both sides an input of the summer.
+//
+// bootstrapped cascode gate
+// M1C's gate follows S through a diode at constant current, by the share kc that the gate sink's
+// output conductance leaves, kc = g_diode/(g_diode + g_sink). C then follows S by
+// kc*g_mc*r_dsc/(1 + g_mc*r_dsc), and the g_m and r_ds lines above are scaled by 1 less that. What
+// is left is a few per cent, so a difference of kc between the sides of 1e-5 carries about a third of
+// the total, and sigma_kc is a term of its own. The sink's conductance moves with the gate's DC
+// level, which follows S, so the DC difference that the imbalance and the offset leave between the two
+// S nodes sets sigma_kc.
 
 module cfia(inp, inn, out);
     inout inp, inn, out;
@@ -42,6 +48,9 @@ module cfia(inp, inn, out);
     (* type="instance" *) parameter real sigma_rd = 0 from (-1:1);
     (* type="instance" *) parameter real sigma_gmc = 0 from (-1:1);
     (* type="instance" *) parameter real sigma_rdsc = 0 from (-1:1);
+    (* type="instance" *) parameter real sigma_kc = 0 from (-1:1);
+    (* type="instance" *) parameter real sigma_gm2 = 0 from (-1:1);
+    (* type="instance" *) parameter real sigma_rds2 = 0 from (-1:1);
 
     // feedback transconductor, balanced
     (* type="instance" *) parameter real gm_fb = 3e-4 from (0:inf);
@@ -64,6 +73,7 @@ module cfia(inp, inn, out);
     (* type="instance" *) parameter real av = 1e3 from (0:inf);
 
     real gm_1, gm_2, rds_1, rds_2, rs_1, rs_2, rd_1, rd_2, gmc_1, gmc_2, rdsc_1, rdsc_2;
+    real kc_1, kc_2, gm2_1, gm2_2, rds2_1, rds2_2;
     real fold1_in, fold2_in, fold1_fb, fold2_fb;
 
     analog begin
@@ -80,6 +90,12 @@ module cfia(inp, inn, out);
         gmc_2 = gmc * (1 + sigma_gmc / 2);
         rdsc_1 = rdsc * (1 - sigma_rdsc / 2);
         rdsc_2 = rdsc * (1 + sigma_rdsc / 2);
+        kc_1 = kc * (1 - sigma_kc / 2);
+        kc_2 = kc * (1 + sigma_kc / 2);
+        gm2_1 = gm2 * (1 - sigma_gm2 / 2);
+        gm2_2 = gm2 * (1 + sigma_gm2 / 2);
+        rds2_1 = rds2 * (1 - sigma_rds2 / 2);
+        rds2_2 = rds2 * (1 + sigma_rds2 / 2);
 
         // input pair, KCL at S as in (1) and (2), M2's current standing for i_fs
         I(s1) <+ V(s1) / rs_1;
@@ -87,14 +103,14 @@ module cfia(inp, inn, out);
         I(s1, s2) <+ V(s1, s2) / r;
         I(s1, c1) <+ gm_1 * (V(s1) - V(inp)) + V(s1, c1) / rds_1;
         I(s2, c2) <+ gm_2 * (V(s2) - V(inn)) + V(s2, c2) / rds_2;
-        fold1_in = gm2 * V(d1) + V(s1) / rds2;
-        fold2_in = gm2 * V(d2) + V(s2) / rds2;
+        fold1_in = gm2_1 * V(d1) + V(s1) / rds2_1;
+        fold2_in = gm2_2 * V(d2) + V(s2) / rds2_2;
         I(s1) <+ fold1_in;
         I(s2) <+ fold2_in;
 
         // drain network, KCL at C and D as in (3) and (4)
-        I(c1, d1) <+ gmc_1 * (V(c1) - kc * V(s1)) + V(c1, d1) / rdsc_1;
-        I(c2, d2) <+ gmc_2 * (V(c2) - kc * V(s2)) + V(c2, d2) / rdsc_2;
+        I(c1, d1) <+ gmc_1 * (V(c1) - kc_1 * V(s1)) + V(c1, d1) / rdsc_1;
+        I(c2, d2) <+ gmc_2 * (V(c2) - kc_2 * V(s2)) + V(c2, d2) / rdsc_2;
         I(d1) <+ V(d1) / rd_1;
         I(d2) <+ V(d2) / rd_2;
 

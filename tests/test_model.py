@@ -53,8 +53,9 @@ def test_garbled_table_fails():
 
 # block parameters
 
-def block_run(tag="bal"):
-    """One side's currents and voltages of a common-mode and a differential run, both sides equal."""
+def block_run(tag="bal", shares=(0.99, 0.99)):
+    """One side's currents and voltages of a common-mode and a differential run, both sides equal but
+    for the share of S at M1C's gate."""
     op_values = {}
     for side in model.SIDES:
         for device, kind in model.DEVICES:
@@ -62,13 +63,13 @@ def block_run(tag="bal"):
             for item, value in zip(model.ITEMS, values):
                 op_values[model.device_vector(f"x{tag}", f"{device}{side}", kind, item)] = value
     common, differential = {}, {}
-    for side, sign in zip(model.SIDES, (1, -1)):
+    for side, sign, share in zip(model.SIDES, (1, -1), shares):
         s, d = ("sp", "dp") if side == "p" else ("sn", "dn")
         # S rises 0.98 V, M1 takes 0.5 nA less, M2 0.44 nA more, so 0.06 nA leaves to ground
         common[f"v(x{tag}.{s})"] = 0.98
         common[f"v(x{tag}.{d})"] = -0.008
         # the cascode gate follows S through its diode, 0.99 of the way
-        common[f"v(x{tag}.gc{side})"] = 0.98 * 0.99
+        common[f"v(x{tag}.gc{side})"] = 0.98 * share
         common[f"i(v.x{tag}.vmodel_m1{side})"] = -0.5e-9
         common[f"i(v.x{tag}.vmodel_r{side})"] = 0.0
         common[f"i(vio{side}_{tag})"] = 0.44e-9
@@ -87,6 +88,26 @@ def test_halves_known_answer():
     assert sides["r"] == pytest.approx(5e3)
 
 
+def test_gate_share_of_each_side():
+    sides = model.halves(*block_run(shares=(0.99, 0.9901)), "bal")
+    assert sides["p"]["kc"] == pytest.approx(0.99, abs=1e-9)
+    assert sides["n"]["kc"] == pytest.approx(0.9901, abs=1e-9)
+    assert model.sigmas(sides)["kc"] == pytest.approx(1e-4 / 0.99005, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [1.2, -0.5, 0.0])
+def test_gate_share_out_of_range_fails(share):
+    with pytest.raises(model.ModelError, match="gate follows S"):
+        model.halves(*block_run(shares=(0.99, share)), "bal")
+
+
+def test_gate_without_a_vector_fails():
+    op_values, common, differential = block_run()
+    del common["v(xbal.gcn)"]
+    with pytest.raises(KeyError):
+        model.halves(op_values, common, differential, "bal")
+
+
 def test_halves_without_current_fail():
     op_values, common, differential = block_run()
     common["i(v.xbal.vmodel_cn)"] = 0.0
@@ -98,8 +119,10 @@ def test_halves_without_current_fail():
 
 
 def test_sigmas_follow_section_2():
-    one = {"gm": 1.0, "rds": 2.0, "rs": 10.0, "rd": 4.0, "gmc": 1.0, "rdsc": 3.0}
-    two = {"gm": 1.1, "rds": 1.8, "rs": 9.0, "rd": 4.4, "gmc": 0.9, "rdsc": 3.3}
+    one = {"gm": 1.0, "rds": 2.0, "rs": 10.0, "rd": 4.0, "gmc": 1.0, "rdsc": 3.0, "kc": 0.99, "gm2": 2.0,
+           "rds2": 5.0}
+    two = {"gm": 1.1, "rds": 1.8, "rs": 9.0, "rd": 4.4, "gmc": 0.9, "rdsc": 3.3, "kc": 0.98, "gm2": 2.2,
+           "rds2": 4.0}
     factors = model.sigmas({"p": one, "n": two})
     assert factors["gm"] == pytest.approx(0.1 / 1.05)
     assert factors["rds"] == pytest.approx(-0.2 / 1.9)
@@ -108,6 +131,10 @@ def test_sigmas_follow_section_2():
     assert factors["rd"] == pytest.approx(0.4 / 4.2)
     assert factors["gmc"] == pytest.approx(-0.1 / 0.95)
     assert factors["rdsc"] == pytest.approx(0.3 / 3.15)
+    assert factors["kc"] == pytest.approx(-0.01 / 0.985)
+    assert factors["gm2"] == pytest.approx(0.2 / 2.1)
+    assert factors["rds2"] == pytest.approx(-1.0 / 4.5)
+    assert set(factors) == set(model.MISMATCHES)
     swapped = model.sigmas({"p": two, "n": one})
     for term in factors:
         assert swapped[term] == pytest.approx(-factors[term])
@@ -135,21 +162,27 @@ def test_db_and_error():
         model.cmrr_db(100.0, 0.0)
 
 
+def small_gains(**large):
+    gains = dict.fromkeys(model.TERMS, 1e-9)
+    gains.update(large)
+    return gains
+
+
 @pytest.mark.parametrize("first,second,expected", [(2e-5, -3e-5, 2), (-3e-5, 2e-5, 1)])
 def test_dominant_term_both_orders(first, second, expected):
-    gains = {"gm": first, "rds": second, "rs": 1e-9, "rd": -1e-8, "summer": 1e-7}
-    assert model.dominant(gains) == expected
+    assert model.dominant(small_gains(gm=first, rds=second, rd=-1e-8, summer=1e-7)) == expected
 
 
-def test_dominant_term_summer_last():
-    gains = {"gm": 1e-9, "rds": 1e-9, "rs": 1e-9, "rd": 1e-9, "summer": -1e-6}
-    assert model.dominant(gains) == 5
+def test_dominant_term_summer_and_gate_share():
+    assert model.dominant(small_gains(summer=-1e-6)) == 5
+    assert model.dominant(small_gains(kc=-1e-6)) == 8
 
 
 def test_model_cases_put_one_factor_in_each_term():
-    factors = {"gm": 0.01, "rds": -0.02, "rs": 0.03, "rd": 0.04}
+    factors = {term: 0.01 * (index + 1) for index, term in enumerate(model.MISMATCHES)}
     cases = model.model_cases({"gm": 1e-4}, factors, {"r_fb": 5e5}, (0.9, -0.8))
-    assert cases["rds"]["sigma_rds"] == -0.02 and "sigma_gm" not in cases["rds"]
+    assert cases["rds"]["sigma_rds"] == 0.02 and "sigma_gm" not in cases["rds"]
+    assert cases["kc"]["sigma_kc"] == 0.07 and "sigma_kc" not in cases["gmc"]
     assert cases["rds"]["a1"] == pytest.approx(0.85) and cases["rds"]["a2"] == pytest.approx(-0.85)
     assert cases["summer"]["a1"] == 0.9 and cases["summer"]["a2"] == -0.8
     assert all(cases["total"][f"sigma_{term}"] == value for term, value in factors.items())
@@ -227,23 +260,36 @@ Vp dp 0 0.5
 Vn dn 0 -0.5
 Ngm cm cm out_gm cfiam {stage} sigma_gm=0.02
 Nboot cm cm out_boot cfiam {stage} kc=1 sigma_gm=0.02
+Nshare cm cm out_share cfiam {stage} kc=0.9 sigma_gm=0.02
+Nkc cm cm out_kc cfiam {stage} kc=0.9 sigma_kc=0.01
 Nrs cm cm out_rs cfiam {stage} sigma_rs=0.1
 Ndm dp dn out_dm cfiam {stage}
+Ndmshare dp dn out_dmshare cfiam {stage} kc=0.9
 .control
 pre_osdi {osdi}
 op
-print v(out_gm) v(out_boot) v(out_rs) v(out_dm)
+print v(out_gm) v(out_boot) v(out_share) v(out_kc) v(out_rs) v(out_dm) v(out_dmshare)
 .endc
 .end
 """
     (tmp_path / "known.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    out = model.printed(result.stdout, ["v(out_gm)", "v(out_boot)", "v(out_rs)", "v(out_dm)"])
-    gains = model.terms({"dm": out["v(out_dm)"], "gm": out["v(out_gm)"], "rs": out["v(out_rs)"]})
+    names = ("gm", "boot", "share", "kc", "rs", "dm", "dmshare")
+    out = model.printed(result.stdout, [f"v(out_{name})" for name in names])
+    gains = model.terms({name: out[f"v(out_{name})"] for name in ("gm", "boot", "rs", "dm")})
+    # the gate share raises the differential gain as well, so those cases have their own reference
+    gains.update(model.terms({name: out[f"v(out_{name})"] for name in ("share", "kc")}
+                             | {"dm": out["v(out_dmshare)"]}))
     assert out["v(out_dm)"] == pytest.approx(100.0, rel=0.02)
-    # Table 1, g_m line with r_s infinite: sigma/(1 + g_m r_ds), input-referred
-    assert abs(gains["gm"]) == pytest.approx(0.02 / (1 + 1.8e-4 * 2.7e5), rel=0.01)
+    # Table 1, g_m line with r_s infinite: sigma/(1 + g_m r_ds), input-referred; a higher g_m on side 2
+    # leaves S2 nearer its gate, so the sign is that of S1 falling against S2
+    intrinsic = 1.8e-4 * 2.7e5
+    assert gains["gm"] == pytest.approx(-0.02 / (1 + intrinsic), rel=0.01)
+    # gate at kc of S: M1's drain follows S by kc, and the g_m line keeps 1 - kc of itself
+    assert gains["share"] == pytest.approx(-0.02 * 0.1 / (intrinsic + 0.1), rel=0.01)
+    # the share's own mismatch: kc sigma_kc of S's move reaches one drain and not the other
+    assert gains["kc"] == pytest.approx(-0.9 * 0.01 / (intrinsic + 0.1), rel=0.01)
     # with the gate following S and M1C ideal, M1's Vsd holds and the g_m line all but vanishes
     assert abs(out["v(out_boot)"] / out["v(out_dm)"]) < 0.01 * abs(gains["gm"])
     # Table 2, r_s line: sigma/(2 r_s), times R to the input
