@@ -19,7 +19,7 @@
 // M1C's gate follows S through a diode at constant current, by the share kc that the gate sink's
 // output conductance leaves, kc = g_diode/(g_diode + g_sink). C then follows S by
 // kc*g_mc*r_dsc/(1 + g_mc*r_dsc), and the g_m and r_ds lines above are scaled by 1 less that. What
-// is left is a few per cent, so a difference of kc between the sides of 1e-5 carries about a third of
+// is left is a few per cent, so a difference of kc between the sides of 1e-5 carries up to a third of
 // the total, and sigma_kc is a term of its own. The sink's conductance moves with the gate's DC
 // level, which follows S, so the DC difference that the imbalance and the offset leave between the two
 // S nodes sets sigma_kc.

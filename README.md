@@ -83,18 +83,22 @@ without `--schematic`). The gain error at ff_hot did not move (0.64 % in both).
 ## Behavioural model
 
 `model/cfia.va` is a small-signal Verilog-A model of the whole amplifier, compiled by OpenVAF at build
-time. It writes out the KCL equations of "On the Generalization of Common-Mode Rejection Analysis in
-CMOS Current Feedback Instrumentation Amplifiers" (Sections 2 and 3) for the followers of gm_in and
-gm_fb, with the summer's fold-to-output current gains and the output stage closing the loop. The
-command bench `model` (`abocfia/model.py`) takes every parameter from block runs at the corner of the
-comparison (gm_in and gm_fb extracted, the summer as its schematic), then compares the model's CMRR with
-the transistors' under one stated imbalance: the INP-side device of each pair on gm_in's signal path 2 %
-wider and 1 mV lower in threshold magnitude, applied to a copy of the netlist. The figure is the DC
-small-signal CMRR at a common mode of 0.35 V in the 40 dB range. The bench prints the term of each
-mismatch parameter (gm, rds, r_s, r_d and the summer) and the dominant one. The gm and rds terms are
-each about 63 dB and of opposite sign, because g_m·r_ds of M1 in weak inversion does not depend on its
-current, so the total lies far above either. `model/README.md` gives the mapping of the follower onto
-the analysis and the parameters, and `doc/attempts/model_agree.md` the two attempts.
+time. It writes out the KCL equations of "On the Generalization of Common-Mode Rejection Analysis in CMOS
+Current Feedback Instrumentation Amplifiers" (Sections 2 and 3) for the followers of gm_in and gm_fb,
+extended to M1C's gate following S by the share kc, with the summer's fold-to-output current gains and
+the output stage closing the loop. The command bench `model` (`abocfia/model.py`) takes every parameter
+from block runs at the corner of the comparison, then compares the model's CMRR with the transistors'
+under one stated imbalance: the INP-side device of each pair on gm_in's signal path 2 % wider and 1 mV
+lower in threshold magnitude, applied to a copy of the netlist. The figure is the DC small-signal CMRR at
+a common mode of 0.35 V in the 40 dB range. The bench prints the term of each mismatch factor (M1's g_m
+and r_ds, r_s, r_d, the summer, M1C's g_m and r_ds, kc, and M2's g_m and r_ds) and the dominant one. The
+g_m and r_ds terms of M1 are each 86 to 89 dB and of opposite sign, because g_m·r_ds in weak inversion
+does not depend on the current, and M1C's pair cancels alike, so the total lies between 109 and 119 dB. A
+difference of kc between the sides of about 1e-5, which the DC levels of the two S nodes leave through
+the gate sinks' output conductance, carries 10 to 37 % of it. On the schematic (`signoff sim
+signoff/abocfia.toml model --corner CORNER --schematic`) the model agrees with the transistors within
+0.03 dB at every locked corner. `model/README.md` gives the mapping of the follower onto the analysis and
+the parameters, and `doc/attempts/model_agree.md` the four attempts.
 
 ## Control logic
 

@@ -190,3 +190,19 @@ the trimmed circuit, with the DAC's current in one fold node, is the one to desi
 lower (the former seven-segment shift) the same run read 88.8 dB, but that takes 0.1 V from the sink
 cascode, which had 43 mV above its Vdsat at ff_hot. D and the sink cascode's gate were lowered together
 as far as the sink cascode allows at ff_hot, which gave M1C 55 mV and 79.9 dB at fs_hot.
+
+## Model without the mismatch of the cascode gate share
+
+After M1C's gate was made to follow S, the model took the gate's share kc of S as the mean of the two
+sides and read 123.18 dB of CMRR at tt against 119.07 dB from the transistors, a 4.10 dB miss of
+`model_agree` (`signoff sim signoff/abocfia.toml model --corner tt --schematic`), and 0.93 to 2.20 dB at
+the other corners. A scratch solve of the model's KCL with every parameter of each side taken on its own
+matched the gm_in block run within 0.01 dB, and the same solve with kc averaged moved by 4.3 dB at tt and
+0.9 to 2.2 dB elsewhere, while averaging M2's g_m and r_ds together moved it by less than 0.02 dB. kc is
+set by the diode's conductance against the gate sink's output conductance, and the sink's conductance
+falls as its drain (the gate) rises. The imbalance and the offset correction leave S about 1 mV apart on
+the two sides, so the gate sinks sat at 0.2690 and 0.2680 V with output conductances of 17.93 and 17.96 nS
+(a scratch operating point of the model's block deck at tt), which is a difference of kc of 1.1e-5. C
+follows S by all but 3 %, so that difference carries about a third of the total. The model now gives each
+side its own kc, and M2 its own g_m and r_ds, by the mismatch factors of Section 2, and agrees within 0.03
+dB at every corner on the schematic (the same bench with `--corner CORNER`).

@@ -15,6 +15,7 @@ operating point is its DC small-signal answer.
 | source node s and R_1 | S, joined to the other side by R_in |
 | source network r_s | everything at S but M1, M2 and R_in (the regulated top source and the junctions) |
 | drain node | C, M1's drain, held by the cascode M1C, whose gate follows S through a diode (XMDP, XMDN) |
+| cascode gate share kc | the diode against the gate sink's output conductance (XGSP, XGSN) |
 | drain network r_d | D, the cascoded sink and the level-shift source, fed by M1C |
 | amplifier A and i_fs | M2, from D (through the level shift) back into S, source feedback (eta = 1) |
 
@@ -24,24 +25,37 @@ M2 into the fold node, which gives the r_s line of Table 2, sigma_rs/(2 r_s). D 
 mode only as far as M2 needs, so the r_d term is small. The summer turns the common-mode current of both
 followers into an output current by its gains a1 (from F1) and a2 (from F2), whose sum is the summer term.
 
+M1C's gate follows S by kc = g_diode/(g_diode + g_sink), and C follows S by
+kc·g_mc·r_dsc/(1 + g_mc·r_dsc), so M1's Vsd moves by only about 3 % of the common mode at tt and the g_m
+and r_ds lines shrink by that factor. The cascode's own g_mc and r_dsc enter the same factor and give a
+pair of terms of their own. kc is close to 1, and a difference of kc between the sides moves the two
+drains apart by kc·sigma_kc of S's move, which M1 turns into current through its r_ds. That is the kc
+term. The gate sink's output conductance depends on its drain voltage, so the DC difference that the
+imbalance and the offset leave between the two S nodes gives the sides different kc even though the
+diodes and sinks are not unbalanced.
+
 ## Parameters
 
 The `model` bench (`abocfia/model.py`) takes every parameter from block runs at the corner of the
-comparison, with gm_in and gm_fb as their extracted netlists and the summer as its schematic:
+comparison, with gm_in and gm_fb as in the run (extracted, or schematics with `--schematic`) and the
+summer as its schematic:
 
 | parameter | block run |
 |---|---|
 | g_m, r_ds of M1, g_m and r_ds of M1C and M2 | operating point of the device, found in the netlist by its nets |
 | r_s | common-mode run, S's voltage over the current that S sends to AC ground |
 | r_d | common-mode run, D's voltage over the current that M1C delivers into D |
+| kc | common-mode run, M1C's gate voltage over S's |
 | R | differential run, the S difference over the current through R_in |
 | R_fb | differential run of gm_fb, the Kelvin taps' difference over the current through R_fb |
+| kc_fb | differential run of gm_fb, M1C's gate voltage over the Kelvin tap's on the SENSE side |
 | a1, a2 | summer with the trim DAC at code 16, O held at its operating point, a current into F1 and into F2 |
 
 The mismatch factors sigma are those of the two sides of gm_in as simulated, by the definitions of
-Section 2 (side 1 is INP). The block runs put each transconductor at the input and fold voltages of the
-whole circuit, the servo's correction included. That DC difference sets M1's Vsd on each side, and the
-common-mode error rests on it (see `doc/attempts/model_agree.md`).
+Section 2 (side 1 is INP), for g_m, r_ds, r_s and r_d of the analysis and for g_mc, r_dsc, kc, and M2's
+g_m and r_ds. A share kc outside 0 to 1 fails the bench. The block runs put each transconductor at the
+input and fold voltages of the whole circuit, the servo's correction included. That DC difference sets
+M1's Vsd on each side, and the common-mode error rests on it (see `doc/attempts/model_agree.md`).
 
 ## Stated imbalance
 
@@ -66,25 +80,26 @@ The model is loaded with `pre_osdi` in the model's own deck, not through the con
 
 ## Results
 
-`signoff sim signoff/abocfia.toml model --corner CORNER`, gm_in and gm_fb extracted, the other blocks
-schematics. Each corner took 18 to 32 s of one core. The dominant term is gm at every corner, with rds
-within 0.4 dB of it and of the other sign.
+`signoff sim signoff/abocfia.toml model --corner CORNER --schematic` on commit fbe315b, every block as
+its schematic, since the drawn gm_in and gm_fb are still of the previous D path. The five corners took 18
+s on four cores. The dominant term is gm at every corner.
 
 | corner | model (dB) | transistors (dB) | error (dB) | balanced, model (dB) | balanced, transistors (dB) |
 |---|---|---|---|---|---|
-| tt | 117.59 | 117.38 | 0.22 | 116.20 | 116.17 |
-| ss_cold | 91.76 | 91.76 | 0.003 | 118.73 | 118.70 |
-| sf_cold | 92.48 | 92.48 | 0.002 | 118.53 | 118.47 |
-| fs_hot | 113.74 | 113.07 | 0.67 | 116.90 | 117.20 |
-| ff_hot | 103.28 | 103.22 | 0.06 | 111.97 | 112.11 |
+| tt | 119.10 | 119.07 | 0.022 | 131.85 | 131.94 |
+| ss_cold | 108.75 | 108.73 | 0.021 | 117.47 | 117.57 |
+| sf_cold | 110.19 | 110.18 | 0.019 | 123.94 | 124.07 |
+| fs_hot | 110.82 | 110.81 | 0.011 | 127.19 | 127.26 |
+| ff_hot | 110.58 | 110.57 | 0.010 | 127.11 | 127.20 |
 
-In weak inversion g_m r_ds of M1 does not depend on its current. The imbalance raises M1P's current by
-about 3.5 %, which moves g_m and r_ds by nearly equal and opposite factors, so the gm and rds terms
-(62 to 64 dB each) cancel, and the total lies 29 to 54 dB below either. What is left, and the balanced
-figure, is the difference of g_m r_ds between the two M1 that the DC difference nulling the offset,
-and the layout's own asymmetry, leave. The r_s, r_d and summer terms lie between 109 and 201 dB. The
-bench prints each term as the CMRR it would give alone (`term_NAME_db`) and as the error current in nA
-per volt of common mode (`term_NAME_na`), signed, with the other figures of the table above.
+In weak inversion g_m r_ds of a device does not depend on its current. The imbalance raises M1P's and
+M1CP's currents by about 3.5 %, which moves g_m and r_ds of each by nearly equal and opposite factors, so
+the gm and rds terms (86 to 89 dB each) cancel, as do the gmc and rdsc terms (88 to 92 dB each), and the
+total lies 22 to 31 dB below them. The kc term (124 to 130 dB) is 10 to 37 % of the total, and the r_s,
+r_d, summer and M2 terms lie between 127 and 162 dB. The bench prints each term as the CMRR it would give
+alone (`term_NAME_db`) and as the error current in nA per volt of common mode (`term_NAME_na`), signed,
+with the other figures of the table above. The previous circuit, with M1C's gate at VSS, agreed within
+0.67 dB with gm_in and gm_fb extracted (`doc/attempts/model_agree.md`).
 
 ## Planted fault
 

@@ -1,9 +1,10 @@
 # model_agree
 
 The row holds the behavioural model (`model/cfia.va`) to the transistors within 4 dB of CMRR under the
-stated imbalance of `model/README.md`, at every locked corner. Each attempt below was run with
+stated imbalance of `model/README.md`, at every locked corner. Attempts 1 and 2 were run with
 `signoff sim signoff/abocfia.toml model --corner CORNER`, gm_in and gm_fb extracted and the other
-blocks as schematics.
+blocks as schematics. Attempts 3 and 4 are of the circuit whose cascode gate follows S, and were run
+with `--schematic` added, because the drawn layouts were still of the previous D path.
 
 ## Attempt 1: block runs at the nominal inputs
 
@@ -33,3 +34,39 @@ unbalanced), the servo's correction included, and its fold nodes at that circuit
 | ff_hot | 103.28 | 103.22 | 0.06 |
 
 Met at every corner.
+
+## Attempt 3: cascode gate share kc and M1C's mismatch
+
+With M1C's gate following S, the model took the share kc of S that reaches the gate (from the
+common-mode block run, the mean of the two sides) and M1C's own mismatch factors, with M2 balanced.
+
+| corner | model (dB) | transistors (dB) | error (dB) |
+|---|---|---|---|
+| tt | 123.18 | 119.07 | 4.10 |
+| ss_cold | 109.66 | 108.73 | 0.93 |
+| sf_cold | 111.15 | 110.18 | 0.97 |
+| fs_hot | 112.42 | 110.81 | 1.61 |
+| ff_hot | 112.77 | 110.57 | 2.20 |
+
+Missed at tt. The gm and rds terms were 86 to 89 dB each, and the cascode's gmc and rdsc terms 88 to
+92 dB, all cancelling in pairs to a total 22 to 31 dB below them, so the model had to be right to
+about 1 % of a term. The model was always on the high side.
+
+## Attempt 4: each side's own kc, and M2's mismatch
+
+kc differs between the sides by 7e-6 to 1.9e-5 of itself, because the gate sink's output
+conductance follows its drain voltage and the two gates sit about 1 mV apart at tt (`doc/failures.md`).
+C follows S by all but 3 %, so that difference is a term of its own. The model now takes sigma_kc,
+and sigma_gm2 and sigma_rds2 for M2, from the same block run, and prints each term. The run is
+`signoff sim signoff/abocfia.toml model --corner CORNER --schematic` on commit fbe315b.
+
+| corner | model (dB) | transistors (dB) | error (dB) | kc term (dB) | sigma_kc |
+|---|---|---|---|---|---|
+| tt | 119.10 | 119.07 | 0.022 | 127.62 | -1.11e-5 |
+| ss_cold | 108.75 | 108.73 | 0.021 | 128.90 | -8.03e-6 |
+| sf_cold | 110.19 | 110.18 | 0.019 | 129.93 | -7.34e-6 |
+| fs_hot | 110.82 | 110.81 | 0.011 | 126.28 | -1.45e-5 |
+| ff_hot | 110.58 | 110.57 | 0.010 | 123.67 | -1.91e-5 |
+
+Met at every corner on the schematic. The balanced circuit agrees within 0.13 dB. M2's two terms
+are 146 to 155 dB each and cancel, as M1's do.
