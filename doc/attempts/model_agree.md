@@ -70,3 +70,9 @@ and sigma_gm2 and sigma_rds2 for M2, from the same block run, and prints each te
 
 Met at every corner on the schematic. The balanced circuit agrees within 0.13 dB. M2's two terms
 are 146 to 155 dB each and cancel, as M1's do.
+
+Two other imbalances were tried with the same bench in a scratch edit of its constants that was not
+kept, on the schematic at the five corners. With the gate diode and the gate sink of the INP side
+unbalanced as well, the transistors read 94.3 to 103.0 dB and the model agreed within 0.006 dB. With
+the threshold step alone at 3 mV and no width step, they read 90.0 to 95.8 dB and the model agreed
+within 0.003 dB.
