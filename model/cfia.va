@@ -13,12 +13,13 @@
 // closes its own loop. M1's current is therefore held by its own side, as if r_s were infinite, and the
 // g_m and r_ds lines of Table 1 both become sigma/(R*(1 + g_m*r_ds)). The current of r_s does not pass
 // M1. It leaves S through M2 into the fold node, which gives the r_s line of Table 2,
-// sigma_rs/(2*r_s), and makes the common-mode current of both sides an input of the summer.
+// sigma_rs/(2*r_s), and makes the common-mode current of both sides an input of the summer. D moves
+// with the common mode only by what M2 needs, so the r_d line is small.
 //
 // bootstrapped cascode gate
 // M1C's gate follows S through a diode at constant current, by the share kc that the gate sink's
 // output conductance leaves, kc = g_diode/(g_diode + g_sink). C then follows S by
-// kc*g_mc*r_dsc/(1 + g_mc*r_dsc), and the g_m and r_ds lines above are scaled by 1 less that. What
+// kc*g_mc*r_dsc/(1 + g_mc*r_dsc), and the g_m and r_ds lines above are scaled by 1 minus that. What
 // is left is a few per cent, so a difference of kc between the sides of 1e-5 carries up to a third of
 // the total, and sigma_kc is a term of its own. The sink's conductance moves with the gate's DC
 // level, which follows S, so the DC difference that the imbalance and the offset leave between the two
