@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, with worked cases at the
 worst corner (rows 1 to 11). The first whole circuit was read again in the same way once it met every
 binding row on the schematic, and the cases were simulated on a copy of the design (rows 12 to 19).
-Row 20 was found while the first circuit was built. Every fault that could be shown is listed below
+Row 1a was found while the first circuit was built. The drawn core was read a third time, with its
+waveforms and the cases rerun on the extracted transconductors (rows 20 to 27 and 30 to 35, numbered as
+found). Every fault that could be shown is listed below
 with its fix and the run that covers it. No limit was eased to close one.
 
 .. list-table::
@@ -23,6 +25,15 @@ with its fix and the run that covers it. No limit was eased to close one.
      - M1 short and very wide in deep weak inversion (0.93 to 0.96 V at 1000/0.35 um), a weak-inversion
        top source in the rest, and sf_cold among the corners.
      - ``func`` at vcm 0.2 and 0.5 V, the ``cmrr`` sweep to 0.5 V, the operating-point table in the README.
+   * - 1a
+     - gm_fb's top source at SENSE = 0.5 V, sf_cold, 1.62 V has about 0.15 V. A 9 nA change of its 20 uA is
+       1.5 % gain error in the 40 dB range, and the ``ac`` bench sits at OUT = REF where it does not show.
+       The case held: the first cut lost 54 nA and gave 4.4 % amplitude error at sf_cold.
+     - serious
+     - Regulated cascode on the top source of both transconductors, so the mirror keeps a fixed drop while
+       the cascode works near triode.
+     - ``func`` (full-scale amplitude in both ranges) at sf_cold and ss_cold; the ``op`` bench prints the
+       top-current shift from SENSE = 0.35 V to both ends of the output swing.
    * - 2
      - Skew corners named the wrong way round. In this PDK ``sf`` is the slower pMOS (1.17 V against
        1.14 V at ss, -40 C), so neither headroom case was checked at its worst.
@@ -153,11 +164,90 @@ with its fix and the run that covers it. No limit was eased to close one.
      - ``en_lf_uv`` and ``en_1hz_nv`` of the ``noise`` bench at every corner, the noise section and plot of
        ``doc/datasheet.md``.
    * - 20
-     - gm_fb's top source at SENSE = 0.5 V, sf_cold, 1.62 V has about 0.15 V. A 9 nA change of its 20 uA is
-       1.5 % gain error in the 40 dB range, and the ``ac`` bench sits at OUT = REF where it does not show.
-       The case held: the first cut lost 54 nA and gave 4.4 % amplitude error at sf_cold.
+     - The CMRR row read a circuit held at OUT = REF by the bench servo, which corrects the input, and
+       OUT wandered by 16 to 30 nV between sweep points, so the worst sample of 85.1 dB was solver noise.
+       Read as used, the same design gave 78.6 to 80.0 dB at tt.
      - serious
-     - Regulated cascode on the top source of both transconductors, so the mirror keeps a fixed drop while
-       the cascode works near triode.
-     - ``func`` (full-scale amplitude in both ranges) at sf_cold and ss_cold; the ``op`` bench prints the
-       top-current shift from SENSE = 0.35 V to both ends of the output swing.
+     - The ``cmrr`` command bench trims the sample at 27 C with the trim procedure, takes the servo out,
+       sweeps the common mode at the corner's temperature and reads OUT itself (near a millivolt of
+       change, far above the solver's tolerance). It fails where OUT leaves REF by more than 150 mV.
+     - ``cmrr_40db``, ``cmrr_40db_goal`` and ``cmrr_20db`` over the five corners and 20 samples;
+       ``tests/test_cmrr.py`` (known slope in both orders, a zig-zag, the bottom window, OUT outside the
+       swing, a missing point, a garbled value).
+   * - 21
+     - M1C's gate sat at VSS, so M1's source-drain voltage followed the common mode and CMRR rested on
+       the match of M1's output conductance, which the PDK's mismatch never draws. With M1P 1 % longer the
+       transistors read 66.9 dB at tt.
+     - serious
+     - M1C's gate follows S through a pMOS diode (XMDP, XMDN) carrying 150 nA from a weak-inversion sink,
+       so M1 keeps a fixed source-drain voltage, in gm_in and gm_fb alike.
+     - ``cmrr_rds`` (the ``cmrr`` bench on a copy of the netlist with gm_in's INP-side M1 1 % longer, at
+       least 76 dB at every locked corner); the planted fault ``gm_in_cascode_gate_wrong_side``.
+   * - 22
+     - At fs_hot and 0.2 V the D sink was 9.5 mV into triode and M1C kept 121 mV; at ff_hot the sink
+       cascode kept 17.6 mV.
+     - serious
+     - The bootstrapped cascode gate, a twice wider sink cascode with its gate 0.17 V above the sink
+       diode, and a five-segment level shift that puts D near 0.48 V hot. Every D-path device is in
+       saturation at 0.2 and 0.5 V at the locked corners and the crossings. The sink cascode keeps 35 mV at
+       ff_hot, below the 50 mV aim, because D cannot fall further without taking M1C's room at fs_hot.
+     - The ``op`` bench's ``sat_*`` figures and the margin table of the README.
+   * - 23
+     - About 35 ohm of wiring sat in series with each end of R_in (single-cut vias, a long narrow m2
+       track), so the drawn core read 1.83 % of gain error at tt with wire resistance extracted.
+     - serious
+     - Kelvin terminals on R_in and R_fb: M1's source (through its own sense bus) and M2's drain (the force
+       bus) meet each resistor terminal separately, with wide multi-cut straps and R_in beside the M1 row.
+     - ``wires_rin`` (at most 5 ohm) and ``wires_rfb`` (at most 50 ohm) from the ``wires`` bench on Magic's
+       resistance extraction; ``make gain-rc``; ``tests/test_wires.py``.
+   * - 24
+     - gm_fb routed other nets over its matched devices, unevenly (dp to vnc 31.8 fF against dn to vnc
+       4.7 fF).
+     - serious
+     - gm_fb redrawn in rows and channels mirrored about its centre, with no other net over the M1, M1C
+       and top rows.
+     - ``make balance`` (``abocfia/balance.py``), its table in the README; ``tests/test_balance.py``.
+   * - 25
+     - gm_in was placed from a width formula, had no pins at its edge, its dummies shielded nothing, its
+       inputs saw unequal neighbours (INP to VDD 4.36 fF against 0.16 fF) and its M1 wells were 75 um from
+       a substrate tap.
+     - serious
+     - Placement from each cell's own box mirrored about x = 0, dummy fingers inside the matched wells,
+       ports on the block's edge with INP and INN routed alike between ground shields, a substrate ring
+       round the M1 and M1C rows.
+     - ``make balance``, DRC and LVS of ``signoff/gm_in.toml``.
+   * - 26
+     - The finger merge put every finger's drain area on the group's drain, even for fingers written the
+       other way round, and dropped parameters that it did not know. Its test agreed with the error.
+     - serious
+     - Areas and perimeters follow the net that they sit on, and an unknown parameter or a multi-finger
+       input is refused.
+     - ``tests/test_merge_fingers.py`` (both orders, the corrected split, unknown parameters).
+   * - 27
+     - The model was checked on one branch only and took its operating point from the whole-circuit run
+       that it is compared with.
+     - serious
+     - Open for the operating point and the comparison cases. The model now carries the bootstrapped
+       cascode gate (its share kc of S and M1C's own mismatch).
+     - ``model_agree``; ``doc/attempts/model_agree.md``.
+   * - 30
+     - The gain margin sat at a crossing outside CI (ff, 1.62 V, 105 C, passives low: 1.34 % over 20
+       samples).
+     - moderate
+     - The follower conductance and D headroom of rows 21 and 22; the crossings are run with mismatch.
+     - ``make crossings-gain``, recorded in the README.
+   * - 34
+     - A cascode gate that holds M1's Vsd must sit near 0.02 to 0.04 V at fs_hot and 0.2 V, below what a
+       shift ending in a current sink can reach.
+     - serious
+     - The gate is taken from S through a diode at a higher current density and a longer channel than
+       M1, and M1C is shorter (0.3 um), which lifts the gate by about 35 mV, so its weak-inversion sink
+       keeps at least 51 mV of margin.
+     - The ``op`` bench's ``sat_*`` figures (gate sink), the margin table of the README.
+   * - 35
+     - At the mid code the CMRR sweep left the output swing (OUT 147 mV from REF at 27 C and about 40 mV
+       more at a hot corner), so the output stage compressed and the row read high.
+     - moderate
+     - The ``cmrr`` bench reads the trimmed amplifier only and fails where OUT leaves REF by more than
+       150 mV.
+     - ``cmrr_40db``; ``tests/test_cmrr.py`` (OUT outside the swing fails).
