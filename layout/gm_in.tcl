@@ -7,7 +7,7 @@ set top_cascode    {20 1 8}
 set booster        {20 1 1}
 set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
-set sink_cascode   {4 1 3}
+set sink_cascode   {8 1 3}
 set sink           {4 20 1}
 set shift_source   {20 2 2}
 set output         {10 0.5 5}
@@ -15,15 +15,20 @@ set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
 set bias_sink      {4 20 1}
+set weak_feed      {4 4 1}
+set gate_sink      {40 8 1}
+set gate_diode     {7 0.5 1}
 
 # followers: 20 fingers with a dummy finger at each end inside the part's own well, so every
 # active finger has a gate on either side at the same pitch
 set follower       {25 0.35 22}
+set follower_cascode {25 0.3 22}
 
 # resistor and capacitor units
 set r_in_length    42.64
 set shift_length   41.28
-set bias_r_length  49.52
+set degeneration_length 33
+set bias_r_length  45
 set cap_side       22
 
 set ports {VDD VSS INP INN IOP ION IB}
@@ -159,8 +164,8 @@ proc mos {type size x y width mirror d g s b dummies} {
         prect m1 [expr {$cu - 0.115}] [expr {$y + 0.5}] [expr {$cu + 0.115}] $level
         via 1 [px $cu] $level
     }
-    strap [px -0.4] [px $width] $sy
-    strap [px -0.4] [px $width] $dy
+    strap [px -0.4] [px [expr {max($width, 2.6)}]] $sy
+    strap [px -0.4] [px [expr {max($width, 2.6)}]] $dy
     terminal $s [px 1.4] $sy
     terminal $d [px 2.2] $dy
 
@@ -172,15 +177,17 @@ proc mos {type size x y width mirror d g s b dummies} {
     }
 }
 
-# a row of parts {name size drain gate source body}, mirrored about x = 0, bounding boxes
-# bottom-aligned and gap apart, with its channel below
+# a row of parts {name size drain gate source body ?type?}, mirrored about x = 0, bounding boxes
+# bottom-aligned and gap apart, with its channel below; one-finger parts carry no dummies
 proc row {type parts {dummies 0}} {
     set names {}
     set height 0
     foreach part $parts {
-        lassign $part name sizename
+        lassign $part name sizename d g s b kind
+        if {$kind eq ""} {set kind $type}
+        set kinds($name) $kind
         lassign [set ::$sizename] w l nf
-        set size($name) [generate $name sky130_fd_pr__${type}_01v8 w $w l $l nf $nf botc 0 \
+        set size($name) [generate $name sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf botc 0 \
             viagl 100 viagr 100]
         set height [expr {max($height, [lindex $size($name) 1])}]
         lappend names $name
@@ -215,7 +222,8 @@ proc row {type parts {dummies 0}} {
         lassign $part name sizename d g s b
         lassign [move_to $name $left($name) $bottom] ax ay ax2
         set mirror [expr {$left($name) + [lindex $size($name) 0] / 2.0 > 0.01}]
-        mos $type [set ::$sizename] $ax $ay [expr {$ax2 - $ax}] $mirror $d $g $s $b $dummies
+        set extra [expr {[lindex [set ::$sizename] 2] > 1 ? $dummies : 0}]
+        mos $kinds($name) [set ::$sizename] $ax $ay [expr {$ax2 - $ax}] $mirror $d $g $s $b $extra
         lappend y $ay
     }
     set ::xmax [expr {max($::xmax, $reach)}]
@@ -402,10 +410,11 @@ row pfet {
 }
 
 # level-shift sources abba, centred under the bias diode, since their current is set by the
-# vgs difference between them and the diode
+# vgs difference between them and the diode; the gate sinks' feed sits between them
 row pfet {
     {XLPa shift_source gp IB slp VDD}
     {XLNa shift_source gn IB sln VDD}
+    {XB5 weak_feed vw IB VDD VDD}
     {XLNb shift_source gn IB sln VDD}
     {XLPb shift_source gp IB slp VDD}
 }
@@ -479,25 +488,39 @@ set input_y(INP) [expr {$shield_top - 2 * $pitch}]
 set shield_bottom [expr {$shield_top - 3 * $pitch}]
 set ycur [expr {$shield_bottom - 0.8}]
 
-# followers abba, each part in its own well
-set held {INP INN}
+# followers abba, each part in its own well, with the cascode-gate diodes beside them, so their
+# sources land on M1's source track, the gate sinks at the ends and the sinks' diode at the centre
+set held {INP INN gcp gcn}
 row pfet {
+    {XGSP gate_sink gcp vw VSS VSS nfet}
+    {XMDP gate_diode gcp gcp sp sp}
     {XM1Pa follower cp INP sp sp}
     {XM1Na follower cn INN sn sn}
+    {XB6 gate_sink vw vw VSS VSS nfet}
     {XM1Nb follower cn INN sn sn}
     {XM1Pb follower cp INP sp sp}
+    {XMDN gate_diode gcn gcn sn sn}
+    {XGSN gate_sink gcn vw VSS VSS nfet}
 } 1
-set held {}
 set sense(sp) [lindex $tracks(sp) end]
 set sense(sn) [lindex $tracks(sn) end]
 set follower_reach $reach
 
+# cascode gates: gcp above gcn between two shields, so each track has one shield and its
+# partner for neighbours
+set gate_shields [list $ycur [expr {$ycur - 3 * $pitch}]]
+set gate_y(gcp) [expr {$ycur - $pitch}]
+set gate_y(gcn) [expr {$ycur - 2 * $pitch}]
+set ycur [expr {$ycur - 3 * $pitch - 0.8}]
+
+set held {gcp gcn}
 row pfet {
-    {XM1CPa follower dp VSS cp cp}
-    {XM1CNa follower dn VSS cn cn}
-    {XM1CNb follower dn VSS cn cn}
-    {XM1CPb follower dp VSS cp cp}
+    {XM1CPa follower_cascode dp gcp cp cp}
+    {XM1CNa follower_cascode dn gcn cn cn}
+    {XM1CNb follower_cascode dn gcn cn cn}
+    {XM1CPb follower_cascode dp gcp cp cp}
 } 1
+set held {}
 
 set ring_x [expr {max($follower_reach, $reach) + 1.4}]
 set ring_bottom [expr {$ycur + 0.4}]
@@ -510,7 +533,7 @@ foreach x [list [lindex $r_in 0] [lindex $r_in 5]] {
 }
 
 # shields tie to the ring at its sides and reach the VSS spine as tracks
-foreach y [list $shield_top $shield_bottom] {
+foreach y [list $shield_top $shield_bottom {*}$gate_shields] {
     strap [expr {-$ring_x}] $ring_x $y
     foreach x [list [expr {-$ring_x}] $ring_x] {
         via 1 $x $y
@@ -525,6 +548,24 @@ foreach net {INP INN} {
         via 2 $x $y
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $input_y($net)
         via 2 $x $input_y($net)
+    }
+}
+
+# the gate tracks reach the outermost tap of either net, so both are equally long
+set gate_reach 0
+foreach net {gcp gcn} {
+    foreach t $taps($net) {
+        set gate_reach [expr {max($gate_reach, abs([lindex $t 0]) + 0.3)}]
+    }
+}
+foreach net {gcp gcn} {
+    strap [expr {-$gate_reach}] $gate_reach $gate_y($net)
+    tag $net m2 0 $gate_y($net)
+    foreach t $taps($net) {
+        lassign $t x y
+        via 2 $x $y
+        rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $gate_y($net)
+        via 2 $x $gate_y($net)
     }
 }
 
@@ -585,32 +626,37 @@ row nfet {
 # level shift and bias resistors: twelve tracks above the arrays, tops aligned
 set top [expr {$ycur - 12 * $pitch - 1.9}]
 
-# level shift: degeneration on units 1 (p) and 2 (n), the p chain on units 4 5 8 9 12 13 16,
-# the n chain on the others; the chains' centroids lie 1/7 of a unit (0.12 um) apart
-set shift [res_array RL 0p35 $shift_length 18 0 $top]
+# level shift: the p chain on units 2 3 6 7 10, the n chain on 1 4 5 8 9; the chains' centroids
+# lie 1/5 of a unit (0.17 um) apart
+set shift [res_array RL 0p35 $shift_length 12 0 $top]
 set shift_left [lindex $shift 0]
 set shift_right [lindex $shift 5]
-exit_top $shift 1 VDD
-exit_top $shift 2 VDD
-exit_bottom $shift 1 slp m1 [expr {$shift_left - 0.8}]
-exit_bottom $shift 2 sln m2 [expr {$shift_left - 1.6}]
-exit_top $shift 3 gn
-exit_top $shift 4 gp
-exit_bottom $shift 16 dp m1 [expr {$shift_right + 0.8}]
-exit_bottom $shift 15 dn m2 [expr {$shift_right + 1.6}]
-foreach group {4 8 12} {
-    set k [expr {$group / 2 - 1}]
+exit_top $shift 1 gn
+exit_top $shift 2 gp
+exit_bottom $shift 10 dp m1 [expr {$shift_right + 0.8}]
+exit_bottom $shift 9 dn m2 [expr {$shift_right + 1.6}]
+foreach group {2 6} {
+    set k [expr {$group / 2}]
     link $shift bottom $group [expr {$group + 1}] lp$k
     link $shift top [expr {$group + 1}] [expr {$group + 4}] lp[expr {$k + 1}]
     link $shift bottom [expr {$group - 1}] [expr {$group + 2}] ln$k
     link $shift top [expr {$group + 2}] [expr {$group + 3}] ln[expr {$k + 1}]
 }
 
+# degeneration, shorter than the shift units, in an array of its own at the left
+set degeneration [res_array RD 0p35 $degeneration_length 4 [expr {$shift_left - 8.0}] $top]
+set degeneration_left [lindex $degeneration 0]
+exit_top $degeneration 1 VDD
+exit_top $degeneration 2 VDD
+exit_bottom $degeneration 1 slp m1 [expr {$degeneration_left - 0.8}]
+exit_bottom $degeneration 2 sln m2 [expr {$degeneration_left - 1.6}]
+
 # bias resistors
-set bias_r [res_array RB 0p35 $bias_r_length 4 [expr {$shift_right + 8.0}] $top]
+set bias_r [res_array RB 0p35 $bias_r_length 5 [expr {$shift_right + 8.0}] $top]
 exit_top $bias_r 1 vnc
-link $bias_r bottom 1 2 vnm
-exit_top $bias_r 2 vn
+link $bias_r bottom 1 2 vnm1
+link $bias_r top 2 3 vnm2
+exit_bottom $bias_r 3 vn m1 [expr {[lindex $bias_r 5] + 0.8}]
 
 if {[channel [expr {$top + 1.7}] 1] > $ycur} {
     error "resistor tracks run into the row above"
@@ -634,7 +680,7 @@ set tracks(sn) [list $feed(sn) $force(sn)]
 set index(-1) 0
 set index(1) 0
 foreach {net side} {VDD -1 VSS 1 IB -1 vx 1 vn -1 vnc 1 xp -1 xn 1 kp -1 kn 1 gp -1 gn 1
-                    slp -1 sln 1 ap -1 an 1 sp -1 sn 1 cp -1 cn 1 dp -1 dn 1 bp -1 bn 1} {
+                    slp -1 sln 1 ap -1 an 1 sp -1 sn 1 cp -1 cn 1 dp -1 dn 1 bp -1 bn 1 vw 1} {
     if {[info exists tracks($net)] && [llength $tracks($net)] > 1} {
         spine $net $side $index($side) $tracks($net)
         incr index($side)
