@@ -179,7 +179,7 @@ proc mos {type size x y width mirror d g s b dummies} {
 
 # a row of parts {name size drain gate source body ?type?}, mirrored about x = 0, bounding boxes
 # bottom-aligned and gap apart, with its channel below; one-finger parts carry no dummies
-proc row {type parts {dummies 0}} {
+proc row {type parts {dummies 0} {order {}}} {
     set names {}
     set height 0
     foreach part $parts {
@@ -228,15 +228,19 @@ proc row {type parts {dummies 0}} {
     }
     set ::xmax [expr {max($::xmax, $reach)}]
     set ::reach $reach
-    set ::ycur [expr {[channel [expr {[tcl::mathfunc::min {*}$y] - 2.9}] -1] - 1.2}]
+    set ::ycur [expr {[channel [expr {[tcl::mathfunc::min {*}$y] - 2.9}] -1 $order] - 1.2}]
 }
 
 # one track per net, stepping from y in direction step; every pending terminal drops onto its track
-proc channel {y step} {
-    set nets {}
+# order, where given, names every net of the channel, p and n partners nested about its middle
+proc channel {y step {order {}}} {
+    set nets $order
     foreach t $::pending {
         set net [lindex $t 0]
         if {$net ni $nets} {lappend nets $net}
+    }
+    if {$order ne "" && $nets ne $order} {
+        error "channel order leaves out [lrange $nets [llength $order] end]"
     }
     set i 0
     foreach net $nets {
@@ -364,7 +368,7 @@ proc exit_bottom {array unit net lane column} {
 }
 
 # kelvin head of an R_in unit: a wide metal1 finger carries the current up to the force track,
-# and a via stack in the middle of the pad leaves for the sense bus on its own metal
+# and a via stack in the middle of the pad rises on its own metal to the sense bus
 proc head {array unit net} {
     set top [lindex $array 2]
     set ux [unit_x $array $unit]
@@ -381,19 +385,21 @@ proc head {array unit net} {
         rect m3 [expr {$ux - 0.3}] [expr {$level - 0.3}] [expr {$ux + 0.3}] [expr {$level + 0.3}]
     }
     rect $::sense_layer($net) [expr {$ux - 0.2}] $level [expr {$ux + 0.2}] $::sense_bus($net)
+    if {$::sense_layer($net) eq "m4"} {via 3 $ux $::sense_bus($net)}
 }
 
-# mim capacitor: top plate and bottom plate leave downwards
+# mim capacitor: top plate and bottom plate leave downwards, right of the centre mirrored
 # the top plate's via to metal3 sits 2 um below the cap, outside the plate spacing rules
 proc cap {name x y top bottom} {
     generate $name sky130_fd_pr__cap_mim_m3_1 w $::cap_side l $::cap_side
-    lassign [move_to $name $x $y] x y
-    set tx [expr {$x + 2.2}]
+    lassign [move_to $name $x $y] x y x2
+    set ::part [list $x [expr {$x2 - $x}] [expr {$x + $x2 > 0}]]
+    set tx [px 2.2]
     rect m4 [expr {$tx - 0.22}] [expr {$y - 2.2}] [expr {$tx + 0.22}] [expr {$y + 1.0}]
     via 3 $tx [expr {$y - 2.0}]
     rect m3 [expr {$tx - 0.2}] [expr {$y - 2.6}] [expr {$tx + 0.2}] [expr {$y - 2.0}]
     terminal $top $tx [expr {$y - 2.6}] m3
-    set bx [expr {$x + $::cap_side - 2.0}]
+    set bx [px [expr {$::cap_side - 2.0}]]
     rect m3 [expr {$bx - 0.2}] [expr {$y - 2.6}] [expr {$bx + 0.2}] [expr {$y + 1.0}]
     terminal $bottom $bx [expr {$y - 2.6}] m3
 }
@@ -407,7 +413,7 @@ row pfet {
     {XTN1b top_source xn IB VDD VDD}
     {XTP1b top_source xp IB VDD VDD}
     {XB3 booster_ref vx vx VDD VDD}
-}
+} 0 {IB xp VDD xn vnc vx}
 
 # level-shift sources abba, centred under the bias diode, since their current is set by the
 # vgs difference between them and the diode; the gate sinks' feed sits between them
@@ -429,7 +435,7 @@ row pfet {
     {XTP2b top_cascode sp kp xp VDD}
     {XTN3 booster an vx xn VDD}
     {XTN4 booster_load kn IB VDD VDD}
-}
+} 0 {ap kp xp sp IB VDD vx sn xn kn an}
 set feed(sp) [lindex $tracks(sp) end]
 set feed(sn) [lindex $tracks(sn) end]
 
@@ -439,13 +445,14 @@ row nfet {
     {XM2Na output sn gn ION VSS}
     {XM2Nb output sn gn ION VSS}
     {XM2Pb output sp gp IOP VSS}
-}
+} 0 {gp IOP ION gn VSS sp sn}
 set force(sp) [lindex $tracks(sp) end]
 set force(sn) [lindex $tracks(sn) end]
 
 # r_in: four strings of four, strings three and four mirrored so sp and sn share one centroid,
 # every string end on the top edge under the force buses
-# sense buses between the array and the force buses: sp on metal3, sn on metal4 above it
+# sense buses on metal3 between the array and the force buses, sn above sp, so both lie alike
+# over the array; sn's heads rise on metal4 across the sp bus
 set top [expr {$ycur - 2.3}]
 set sense_layer(sp) m3
 set sense_layer(sn) m4
@@ -574,12 +581,12 @@ set sense_x(sn) [expr {$ring_x + 1.5}]
 set sense_x(sp) [expr {$ring_x + 2.5}]
 foreach net {sp sn} {
     set sx $sense_x($net)
-    rect $sense_layer($net) [expr {-$sx - 0.22}] [expr {$sense_bus($net) - 0.22}] \
+    rect m3 [expr {-$sx - 0.22}] [expr {$sense_bus($net) - 0.22}] \
         [expr {$sx + 0.22}] [expr {$sense_bus($net) + 0.22}]
     lassign $sense($net) ty
     strap [expr {-$sx}] $sx $ty
     foreach x [list [expr {-$sx}] $sx] {
-        if {$sense_layer($net) eq "m3"} {via 3 $x $sense_bus($net)}
+        via 3 $x $sense_bus($net)
         rect m4 [expr {$x - 0.22}] [expr {$ty - 0.22}] [expr {$x + 0.22}] [expr {$sense_bus($net) + 0.22}]
         via 2 $x $ty
         via 3 $x $ty
@@ -658,7 +665,7 @@ link $bias_r bottom 1 2 vnm1
 link $bias_r top 2 3 vnm2
 exit_bottom $bias_r 3 vn m1 [expr {[lindex $bias_r 5] + 0.8}]
 
-if {[channel [expr {$top + 1.7}] 1] > $ycur} {
+if {[channel [expr {$top + 1.7}] 1 {VSS gp dp dn gn slp sln VDD vnc vn}] > $ycur} {
     error "resistor tracks run into the row above"
 }
 set ycur [expr {$top - max($shift_length, $bias_r_length) - 5.29 - 2.0}]
@@ -670,7 +677,7 @@ foreach {name top bottom} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1
     set x [expr {$x + $cap_side + 3.5}]
 }
 set xmax [expr {max($xmax, 3 * ($cap_side + 3.5) + 0.5)}]
-channel [expr {$ycur - $cap_side - 0.4 - 3.2}] -1
+channel [expr {$ycur - $cap_side - 0.4 - 3.2}] -1 {dp gp VSS gn dn}
 
 # spines: p side nets on the left, n side nets on the right
 # sp and sn join only the top cascodes' drains to the force bus; M1's sources reach R_in by the
@@ -679,8 +686,10 @@ set tracks(sp) [list $feed(sp) $force(sp)]
 set tracks(sn) [list $feed(sn) $force(sn)]
 set index(-1) 0
 set index(1) 0
-foreach {net side} {VDD -1 VSS 1 IB -1 vx 1 vn -1 vnc 1 xp -1 xn 1 kp -1 kn 1 gp -1 gn 1
-                    slp -1 sln 1 ap -1 an 1 sp -1 sn 1 cp -1 cn 1 dp -1 dn 1 bp -1 bn 1 vw 1} {
+# the nets that pair with nothing go outermost, where only the short bp and bn spines lie beside
+# them, since their spines differ in length between the sides
+foreach {net side} {xp -1 xn 1 kp -1 kn 1 gp -1 gn 1 slp -1 sln 1 ap -1 an 1 sp -1 sn 1
+                    cp -1 cn 1 dp -1 dn 1 bp -1 bn 1 vn -1 vnc 1 IB -1 vx 1 VDD -1 VSS 1 vw -1} {
     if {[info exists tracks($net)] && [llength $tracks($net)] > 1} {
         spine $net $side $index($side) $tracks($net)
         incr index($side)
