@@ -164,6 +164,7 @@ proc mos {type size x y width mirror d g s b dummies} {
         prect m1 [expr {$cu - 0.115}] [expr {$y + 0.5}] [expr {$cu + 0.115}] $level
         via 1 [px $cu] $level
     }
+    # on a narrow part the straps run past its box to reach the drain terminal
     strap [px -0.4] [px [expr {max($width, 2.6)}]] $sy
     strap [px -0.4] [px [expr {max($width, 2.6)}]] $dy
     terminal $s [px 1.4] $sy
@@ -232,7 +233,7 @@ proc row {type parts {dummies 0} {order {}}} {
 }
 
 # one track per net, stepping from y in direction step; every pending terminal drops onto its track
-# order, where given, names every net of the channel, p and n partners nested about its middle
+# order, where given, names every net of the channel, nearest first
 proc channel {y step {order {}}} {
     set nets $order
     foreach t $::pending {
@@ -630,7 +631,7 @@ row nfet {
     {XSCP3 sink_cascode dp vnc bp VSS}
 }
 
-# level shift and bias resistors: twelve tracks above the arrays, tops aligned
+# resistor arrays: twelve tracks above them, tops aligned
 set top [expr {$ycur - 12 * $pitch - 1.9}]
 
 # level shift: the p chain on units 2 3 6 7 10, the n chain on 1 4 5 8 9; the chains' centroids
