@@ -130,23 +130,24 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 78,487 um2 | no error | match | 0.58 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_in | 83,010 um2 | no error | match | 0.52 % at fs_hot | `doc/gm_in_layout.png` |
 | gm_fb | 140,278 um2 | no error | match | 0.12 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 1067614, and the
+The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit a1fe502, and the
 gm_fb figures from `signoff run signoff/gm_fb.toml` on the redrawn layout in a working copy. Both end
 SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
 Antenna and density rules are not run by signoff.
 
 gm_in is built in rows mirrored about x = 0. Each generated cell is placed by the bounding box that
-Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on
-the left. From the top, the rows hold the top sources with the bias diode at the centre, the
-level-shift sources, the top cascodes with the boosters and booster loads, M2, R_in, the followers M1
-and their cascodes M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks,
-the sink cascodes, the level-shift and bias resistors, and the capacitors. The devices of the D path
-(M1C, the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their
-own, so that path can be redrawn without moving the rest. Other nets reach the side spines through one
-channel of tracks below each row.
+Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on the
+left. From the top, the rows hold the top sources with the bias diode at the centre, the level-shift
+sources with the gate sinks' feed XB5 between them, the top cascodes with the boosters and booster
+loads, M2, R_in, the followers M1 (with the cascode-gate diodes and the gate sinks) and their cascodes
+M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks, the sink cascodes,
+the level-shift, degeneration and bias resistors, and the capacitors. The devices of the D path (M1C,
+the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their own, so
+that path can be redrawn without moving the rest. Other nets reach the side spines through one channel
+of tracks below each row.
 
 The matching follows the common-mode rejection, which rests on gm_in's two followers. M1P and M1N, and
 M1CP and M1CN, are two parts each in ABBA order, every part in an n-well of its own because its body is
@@ -157,10 +158,19 @@ sources sit centred under the bias diode that sets their current. The one-finger
 loads and booster mirrors sit in mirror positions about the centre line. The D sinks are nine
 one-finger parts a side over three rows, and the sink cascodes three parts a side. R_in's 16 units lie
 in one array with a dummy at each end, and its third and fourth strings are mirrored, so the sp and sn
-ends share one centroid. The level-shift segments and their degeneration segments of both sides are
-interleaved in one array of 0.35 um units with end dummies. INP and INN enter at the left and right
-edges on two metal2 tracks that span the whole block between two ground shields, so both inputs see the
-same neighbours.
+ends share one centroid. The level-shift segments of both sides are interleaved in one array of
+0.35 um units with end dummies, and the shorter degeneration segments lie in an array of their own.
+INP and INN enter at the left and right edges on two metal2 tracks that span the whole block between
+two ground shields, so both inputs see the same neighbours.
+
+M1C's gates are driven by XMDP and XMDN, which sit in the M1 row next to the followers, each in an
+n-well of its own at S. Their sources drop onto M1's source track, the sense side of R_in's Kelvin
+connection, and never touch the force bus. The gate sinks XGSP and XGSN stand at the ends of that row,
+with their diode XB6 at its centre. gcp and gcn run on two metal2 tracks of equal length between two
+ground shields above the M1C row, so each track has one shield and its partner as neighbours, and only
+the partner's drops cross them. Where the script gives a channel's order, it is chosen so that each p
+net and its n partner have like neighbours, and the spines of the nets that pair with nothing lie
+outermost, because their lengths differ between the sides.
 
 gm_fb is drawn in rows and channels that are mirrored about its centre line. Every cell is placed from
 its own bounding box, and every part right of the line is the flipped image of its partner on the
@@ -190,8 +200,9 @@ current flows between the two landings.
 Both ends of R_in are Kelvin connections. Every string ends in a unit head on the array's top edge.
 A metal1 finger as wide as the head carries the current from each head to M2's drain track (the force
 bus), which the top cascodes' drains join on a wire of their own. A via stack in the middle of each
-head leaves for a sense bus (sp on metal3, sn on metal4), which passes the substrate ring on both sides
-and falls to M1's source track, so only M1's bias current flows in the wire that M1 senses through.
+head rises to a sense bus on metal3 (sn's heads on metal4, across the sp bus), which passes the
+substrate ring on both sides and falls to M1's source track, so only M1's bias current and the
+cascode-gate diode's 150 nA flow in the wire that M1 senses through.
 
 The command bench `wires` (`abocfia/wires.py`, `make wires`) checks this on Magic's resistance
 extraction (`extresist`) of each drawn block. It injects 1 A at M2's drain terminals, split equally over
@@ -209,8 +220,9 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | gm_fb, R_fb's 20 dB taps (`rfb`) | to be read on the redrawn gm_fb | | 50 ohm |
 
 These figures are from `python3 -m abocfia.wires` on the layouts of commit 1067614, whose gm_fb is
-unchanged since commit 768612e. The previous gm_in layout (commit 768612e) read 35.0 and 35.5 ohm by the
-same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the head's metal, which the
+unchanged since commit 768612e. The redrawn gm_in of commit a1fe502 reads the same (1.277 and 1.292 ohm,
+`signoff sim signoff/abocfia.toml wires`), and the gm_in layout of commit 768612e read 35.0 and 35.5 ohm by
+the same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the head's metal, which the
 figure includes, although the kit's model of the unit already counts its contacts in the end
 resistance (rcon).
 
@@ -231,6 +243,9 @@ pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partn
 From `make balance` on the present layout, every pair of gm_fb agrees within 2 % and no coupling
 differs by more than 5 fF, except that the level-shift joints lp1 to lp6 and ln1 to ln6 differ by up
 to 0.8 fF of their 1 to 2 fF.
+On gm_in's layout of commit a1fe502, every pair agrees within 2 % (gcp and gcn read 96.1 and 96.5 fF),
+except the level-shift joints lp1 to lp4 and ln1 to ln4, which differ by 0.8 fF of their 1.2 to 2.0 fF,
+since each side's joints alternate between a metal1 link of neighbouring units and a metal2 link.
 
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
