@@ -7,13 +7,17 @@ set booster        {20 1 1}
 set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
 set follower       {25 0.35 20}
-set sink_cascode   {4 1 3}
+set cascode        {25 0.3 20}
+set cascode_diode  {7 0.5 1}
+set gate_sink      {40 8 1}
+set sink_cascode   {8 1 3}
 set sink           {4 20 1}
 set shift_source   {20 2 2}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
+set gate_feed      {4 4 1}
 set bias_sink      {4 20 1}
 set force_switch   {10 0.15 5}
 set sense_switch   {10 0.15 10}
@@ -21,7 +25,8 @@ set sense_switch   {10 0.15 10}
 # resistor and capacitor units
 set rfb_length     42.64
 set shift_length   41.28
-set bias_r_length  49.52
+set degen_length   33
+set bias_r_length  45
 set cap_side       22
 
 # spacing: between cell boxes, channel tracks, spines
@@ -36,8 +41,8 @@ set channels 0
 set ycur 0
 
 # p and n nets of the two halves
-set mirror_pairs {xp xn kp kn ap an sp sn ssp ssn cp cn dp dn bp bn gp gn slp sln
-                  SENSE REF IOP ION lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6}
+set mirror_pairs {xp xn kp kn ap an sp sn ssp ssn cp cn dp dn bp bn gp gn slp sln gcp gcn
+                  SENSE REF IOP ION lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4}
 foreach {p n} $mirror_pairs {
     set side($p) P
     set side($n) N
@@ -45,6 +50,10 @@ foreach {p n} $mirror_pairs {
     set partner($n) $p
 }
 set ports {VDD VSS SENSE REF IOP ION G40 G40B IB}
+
+# M1C's gate nodes go last in their channel, between ground tracks, so no drop of another net
+# crosses them and both see the same neighbours
+set quiet {gcp gcn}
 
 load gm_fb
 
@@ -96,12 +105,7 @@ proc terminal {net x y {layer m2}} {
 
 # part frame: offsets are measured from the cell's left edge as generated; a flipped part
 # (every part right of the centre line) takes them from its right edge
-proc frame {x1 x2 y flip} {
-    set ::fx1 $x1
-    set ::fx2 $x2
-    set ::fy $y
-    set ::flip $flip
-}
+proc frame {x1 x2 y flip} { lassign [list $x1 $x2 $y $flip] ::fx1 ::fx2 ::fy ::flip }
 proc px {offset} { expr {$::flip ? $::fx2 - $offset : $::fx1 + $offset} }
 proc prect {layer o1 y1 o2 y2} { rect $layer [px $o1] $y1 [px $o2] $y2 }
 proc pstrap {o1 o2 y} { strap [px $o1] [px $o2] $y }
@@ -139,8 +143,9 @@ proc put {name x y flip} {
 # mos parts
 # the generator puts fingers at l + 0.29 um, the first column 0.57 um inside the ring and the gate
 # contacts about 0.64 um above the diffusion
-# with dummies, the outer finger at each end has its gate, source and drain on the part's source,
-# which is also its well, so the matched fingers see the same poly and diffusion on both sides
+# with dummies, the outer finger at each end has its gate and both sides on one net, the part's
+# source (its well) or, after an odd finger count, the drain at the right end, so the matched
+# fingers see the same poly and diffusion on both sides
 proc mos {type size d g s b dummies} {
     lassign $size w l nf
     set p [expr {$l + 0.29}]
@@ -166,11 +171,7 @@ proc mos {type size d g s b dummies} {
     # source and drain columns
     for {set k 0} {$k <= $drawn} {incr k} {
         set cx [expr {0.57 + $k * $p}]
-        if {$dummies} {
-            set source [expr {$k == 0 || $k == $drawn || $k % 2}]
-        } else {
-            set source [expr {$k % 2 == 0}]
-        }
+        set source [expr {$dummies ? $k == 0 || ($k == $drawn ? ($k - 1) % 2 : $k % 2) : $k % 2 == 0}]
         set level [expr {$source ? $sy : $dy}]
         prect m1 [expr {$cx - 0.115}] [expr {$y + 0.5}] [expr {$cx + 0.115}] $level
         via 1 [px $cx] $level
@@ -293,6 +294,7 @@ proc channel {y step} {
 
     set outer {}
     set middle {}
+    set last {}
     set done {}
     foreach net $nets {
         if {$net in $done} continue
@@ -306,7 +308,7 @@ proc channel {y step} {
             set hi [tcl::mathfunc::max {*}$xs]
             set span($p) [list $lo $hi]
             set span($n) [list [expr {-$hi}] [expr {-$lo}]]
-            if {$hi < -1.0} { lappend middle [list $p $n] } else { lappend outer [list $p $n] }
+            lappend [expr {$p in $::quiet ? "last" : $hi < -1.0 ? "middle" : "outer"}] [list $p $n]
         } else {
             lappend done $net
             set xs [extent $net]
@@ -345,6 +347,7 @@ proc channel {y step} {
     lappend slots {*}$centre
     foreach pair $outer { lappend slots [list [lindex $pair $far]] }
     lappend slots {*}[lreverse $joined] {*}[lrange $single $split end]
+    foreach pair $last { lappend slots VSS [list [lindex $pair $near]] [list [lindex $pair $far]] VSS }
 
     set i 0
     set copies {}
@@ -412,17 +415,14 @@ proc spine {net sx} {
 # substrate ring: tap, contacts, local interconnect and metal1 on a centre line
 proc ring {x1 y1 x2 y2} {
     foreach {ax ay bx by} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        set horizontal [expr {$ay == $by}]
-        set inset [expr {$horizontal ? 0.4 : 0.0}]
-        set ax1 [expr {$horizontal ? $ax + $inset : $ax - 0.085}]
-        set ax2 [expr {$horizontal ? $bx - $inset : $ax + 0.085}]
-        set ay1 [expr {$horizontal ? $ay - 0.085 : $ay + 0.4}]
-        set ay2 [expr {$horizontal ? $ay + 0.085 : $by - 0.4}]
-        rect psubdiff [expr {min($ax, $bx) - 0.085}] [expr {min($ay, $by) - 0.085}] [expr {max($ax, $bx) + 0.085}] [expr {max($ay, $by) + 0.085}]
-        rect li [expr {min($ax, $bx) - 0.085}] [expr {min($ay, $by) - 0.085}] [expr {max($ax, $bx) + 0.085}] [expr {max($ay, $by) + 0.085}]
-        rect psubdiffcont $ax1 $ay1 $ax2 $ay2
-        rect viali $ax1 $ay1 $ax2 $ay2
-        rect m1 [expr {min($ax, $bx) - 0.115}] [expr {min($ay, $by) - 0.115}] [expr {max($ax, $bx) + 0.115}] [expr {max($ay, $by) + 0.115}]
+        foreach layer {psubdiff li m1} grow {0.085 0.085 0.115} {
+            rect $layer [expr {$ax - $grow}] [expr {$ay - $grow}] [expr {$bx + $grow}] [expr {$by + $grow}]
+        }
+        # contacts stop 0.4 um short of the corners
+        lassign [expr {$ay == $by ? {0.4 -0.085} : {-0.085 0.4}}] ix iy
+        foreach layer {psubdiffcont viali} {
+            rect $layer [expr {$ax + $ix}] [expr {$ay + $iy}] [expr {$bx - $ix}] [expr {$by - $iy}]
+        }
     }
 }
 
@@ -439,12 +439,7 @@ proc res_array {name type length units x top} {
         rect m1 $x [expr {$level - 0.2}] [expr {$x + $padx}] [expr {$level + 0.2}]
         rect m1 [expr {$right - ($p - $padx) - 0.65}] [expr {$level - 0.2}] $right [expr {$level + 0.2}]
     }
-    foreach side [list $x $right] {
-        rect m1 [expr {$side - 0.115}] [expr {$top - 0.1}] [expr {$side + 0.115}] [expr {$top + 0.7}]
-        via 1 $side [expr {$top + 0.7}]
-        rect m2 [expr {$side - 0.19}] [expr {$top + 0.7}] [expr {$side + 0.19}] [expr {$top + 1.3}]
-        terminal VSS $side [expr {$top + 1.3}]
-    }
+    foreach side [list $x $right] { rise $side $top 0.1 VSS }
     return [list $x $y $top $p $padx]
 }
 
@@ -477,14 +472,15 @@ proc link {array end a b {net ""}} {
     if {$net ne ""} { tag $net $layer [expr {($xa + $xb) / 2.0}] $level }
 }
 
-proc exit_top {array unit net} {
-    set top [lindex $array 2]
-    set ux [unit_x $array $unit]
-    rect m1 [expr {$ux - 0.115}] [expr {$top - 1.0}] [expr {$ux + 0.115}] [expr {$top + 0.7}]
-    via 1 $ux [expr {$top + 0.7}]
-    rect m2 [expr {$ux - 0.19}] [expr {$top + 0.7}] [expr {$ux + 0.19}] [expr {$top + 1.3}]
-    terminal $net $ux [expr {$top + 1.3}]
+# a metal1 lead from depth below an array's top edge up to a terminal above it
+proc rise {x top depth net} {
+    rect m1 [expr {$x - 0.115}] [expr {$top - $depth}] [expr {$x + 0.115}] [expr {$top + 0.7}]
+    via 1 $x [expr {$top + 0.7}]
+    rect m2 [expr {$x - 0.19}] [expr {$top + 0.7}] [expr {$x + 0.19}] [expr {$top + 1.3}]
+    terminal $net $x [expr {$top + 1.3}]
 }
+
+proc exit_top {array unit net} { rise [unit_x $array $unit] [lindex $array 2] 1.0 $net }
 
 # a bottom end leaves on metal2 past the end of the array and rises on metal3 at column,
 # clear of any top exit in the unit's own column
@@ -533,7 +529,7 @@ set edge [expr {$rfb_width / 2.0 + 1.7}]
 # spines: nets of both halves on both sides, p nets on the left and n nets on the right;
 # supplies and bias at the block's edge
 set index 0
-foreach net {vnc vn vx xp kp ap sp ssp cp dp bp gp slp} {
+foreach net {vnc vn vx xp kp ap sp ssp cp dp bp gp slp vw} {
     set x [expr {$inner_spine + $index * $spine_pitch}]
     if {[info exists side($net)]} {
         set spines($net) [list [expr {-$x}]]
@@ -557,6 +553,7 @@ below [row {
     {XTN1b pfet top_source xn IB VDD VDD}
     {XTP1b pfet top_source xp IB VDD VDD}
     {XB3 pfet booster_ref vx vx VDD VDD}
+    {XB5 pfet gate_feed vw IB VDD VDD}
 }]
 
 # top cascodes abba, boosters mirrored about the centre
@@ -572,7 +569,8 @@ below [row {
 }]
 
 # followers and their cascodes: each part in its own well, abba, a dummy finger at each end
-# of every part; a substrate ring round both rows
+# of every part; the cascode gate diodes and their sinks beside the cascodes, mirrored, with
+# the sinks' reference diode at the centre; a substrate ring round both rows
 set ring_top [expr {$ycur - 0.2}]
 set ycur [expr {$ring_top - 1.0}]
 set y [row {
@@ -581,14 +579,20 @@ set y [row {
     {XM1Nb pfet follower cn REF ssn ssn 1}
     {XM1Pb pfet follower cp SENSE ssp ssp 1}
 }]
-set ring_x [expr {$half + 1.8}]
+set ring_x $half
 below $y
 set y [row {
-    {XM1CPa pfet follower dp VSS cp cp 1}
-    {XM1CNa pfet follower dn VSS cn cn 1}
-    {XM1CNb pfet follower dn VSS cn cn 1}
-    {XM1CPb pfet follower dp VSS cp cp 1}
+    {XGSP nfet gate_sink gcp vw VSS VSS}
+    {XMDP pfet cascode_diode gcp gcp ssp ssp 1}
+    {XM1CPa pfet cascode dp gcp cp cp 1}
+    {XM1CNa pfet cascode dn gcn cn cn 1}
+    {XB6 nfet gate_sink vw vw VSS VSS}
+    {XM1CNb pfet cascode dn gcn cn cn 1}
+    {XM1CPb pfet cascode dp gcp cp cp 1}
+    {XMDN pfet cascode_diode gcn gcn ssn ssn 1}
+    {XGSN nfet gate_sink gcn vw VSS VSS}
 }]
+set ring_x [expr {max($ring_x, $half) + 1.8}]
 set ring_bottom [expr {$y - 2.5}]
 ring [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
 foreach x [list [expr {-$ring_x}] $ring_x] {
@@ -641,42 +645,48 @@ below [row {
 # level shift and bias divider with the capacitors beside them, tracks above the arrays
 set top [expr {$ycur - 14 * $pitch - 1.9}]
 
-# level shift: degeneration on units 1 (p) and 2 (n), the p chain on units 4 5 8 9 12 13 16,
-# the n chain on the others; the chains' centroids lie 1/7 of a unit (0.12 um) apart
-set shift_width [expr {18 * 0.83 + 0.65}]
+# level shift: the p chain on units 2 3 6 7 10, the n chain on the others; the chains'
+# centroids lie 1/5 of a unit (0.17 um) apart
+set shift_width [expr {12 * 0.83 + 0.65}]
 set shift_left [expr {-$shift_width / 2.0}]
 set shift_right [expr {$shift_left + $shift_width}]
-set shift [res_array RL 0p35 $shift_length 18 $shift_left $top]
-exit_top $shift 1 VDD
-exit_top $shift 2 VDD
-exit_bottom $shift 1 slp m1 [expr {$shift_left - 0.8}]
-exit_bottom $shift 2 sln m2 [expr {$shift_left - 1.6}]
-exit_top $shift 3 gn
-exit_top $shift 4 gp
-exit_bottom $shift 16 dp m1 [expr {$shift_right + 0.8}]
-exit_bottom $shift 15 dn m2 [expr {$shift_right + 1.6}]
-foreach group {4 8 12} {
-    set k [expr {$group / 2 - 1}]
+set shift [res_array RL 0p35 $shift_length 12 $shift_left $top]
+exit_top $shift 1 gn
+exit_top $shift 2 gp
+exit_bottom $shift 10 dp m1 [expr {$shift_right + 0.8}]
+exit_bottom $shift 9 dn m2 [expr {$shift_right + 1.6}]
+foreach group {2 6} {
+    set k [expr {$group / 2}]
     link $shift bottom $group [expr {$group + 1}] lp$k
     link $shift top [expr {$group + 1}] [expr {$group + 4}] lp[expr {$k + 1}]
     link $shift bottom [expr {$group - 1}] [expr {$group + 2}] ln$k
     link $shift top [expr {$group + 2}] [expr {$group + 3}] ln[expr {$k + 1}]
 }
 
-set bias_r [res_array RB 0p35 $bias_r_length 4 [expr {$shift_right + 4.0}] $top]
-exit_top $bias_r 1 vnc
-link $bias_r bottom 1 2 vnm
-exit_top $bias_r 2 vn
+# degeneration left of the level shift and bias divider right of it, the same distance out
+set degen_right [expr {$shift_left - 4.0}]
+set degen [res_array RD 0p35 $degen_length 4 [expr {$degen_right - 4 * 0.83 - 0.65}] $top]
+exit_top $degen 1 VDD
+exit_top $degen 2 VDD
+exit_bottom $degen 2 slp m1 [expr {$degen_right + 0.8}]
+exit_bottom $degen 1 sln m2 [expr {$degen_right + 1.6}]
+
+set bias_left [expr {$shift_right + 4.0}]
+set bias_r [res_array RB 0p35 $bias_r_length 5 $bias_left $top]
+exit_top $bias_r 3 vnc
+link $bias_r bottom 2 3 vnm1
+link $bias_r top 1 2 vnm2
+exit_bottom $bias_r 1 vn m1 [expr {$bias_left - 0.8}]
 
 if {[channel [expr {$top + 1.7}] 1] > $ycur} {
     error "resistor tracks run into the row above"
 }
-set array_bottom [expr {$top - max($shift_length, $bias_r_length) - 5.29}]
+set array_bottom [expr {$top - max($shift_length, $degen_length, $bias_r_length) - 5.29}]
 
 # capacitors, p side on the left, clear of the bias divider on the right and mirrored; their
 # tracks run below them and only VSS crosses the arrays, between their end lanes
 set cap_box [expr {$cap_side + 1.86}]
-set inner [expr {[lindex $bias_r 0] + 4 * 0.83 + 0.65 + $gap}]
+set inner [expr {$bias_left + 5 * 0.83 + 0.65 + $gap}]
 set y [expr {$top - $cap_side - 1.4}]
 set x [expr {-$inner - 3 * $cap_box - 2 * $gap}]
 foreach {name plate base} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {
