@@ -131,10 +131,10 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
 | gm_in | 78,487 um2 | no error | match | 0.58 % at fs_hot | `doc/gm_in_layout.png` |
-| gm_fb | 140,278 um2 | no error | match | 0.12 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
+| gm_fb | 146,698 um2 | no error | match | 6.43 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
 The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 1067614, and the
-gm_fb figures from `signoff run signoff/gm_fb.toml` on the redrawn layout in a working copy. Both end
+gm_fb figures from `signoff run signoff/gm_fb.toml` on the layout of commit 4750b7a. Both end
 SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
 Antenna and density rules are not run by signoff.
 
@@ -163,15 +163,22 @@ edges on two metal2 tracks that span the whole block between two ground shields,
 same neighbours.
 
 gm_fb is drawn in rows and channels that are mirrored about its centre line. Every cell is placed from
-its own bounding box, and every part right of the line is the flipped image of its partner on the
-left. M1P and M1N, and M1CP and M1CN, are two parts each in ABBA order, each part in a well of its own
-with a dummy finger at either end inside that well (gate, source and drain on the part's source), and
-a substrate ring runs round the M1 and M1C rows. The top sources, top cascodes, level-shift sources and
-M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and the sinks and sink
-cascodes are one-finger and three-finger parts in rows that read P N N P P N. The D path (M1C, the
-sink cascodes, the sinks, the level shift and its capacitors) has rows of its own. R_fb's 100 units
-lie in one row with a dummy at each end, the ten units between the 20 dB taps at its centre and the
-two arms mirrored. Each range switch sits above the R_fb terminal that it serves.
+its own bounding box, and every part right of the line is the flipped image of its partner on the left.
+M1P and M1N, and M1CP and M1CN, are two parts each in ABBA order, each part in a well of its own with a
+dummy finger at either end inside that well (gate, source and drain on the part's source), and a
+substrate ring runs round the M1 and M1C rows. The M1C row also holds the cascode gate diodes XMDP and
+XMDN, each in a well of its own at S with a dummy finger at either end, and outside them the gate sinks
+XGSP and XGSN, all in mirror positions, with the sinks' reference diode XB6 at the centre. The gate
+nodes gcp and gcn take the last two tracks of that row's channel between two ground tracks, so no drop
+of another net crosses them and both have the same neighbours. The top sources, top cascodes,
+level-shift sources and M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and
+the sinks and sink cascodes are one-finger and three-finger parts in rows that read P N N P P N. The D
+path (M1C, the sink cascodes, the sinks, the level shift and its capacitors) has rows of its own. The
+two five-segment level-shift chains are interleaved in one array of 0.35 um units, with their
+degeneration resistors in an array of their own on its left and the three bias divider segments in one
+on its right. R_fb's 100 units lie in one row with a dummy at each end, the ten units between the 20 dB
+taps at its centre and the two arms mirrored. Each range switch sits above the R_fb terminal that it
+serves.
 
 The terminals of each row drop on metal3 to a channel of metal2 tracks below the row, and metal4 spines
 at the sides join the tracks of one net, so no wire of another net runs over a device. A p net's track
@@ -206,13 +213,13 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | figure | p side | n side | limit |
 |---|---|---|---|
 | gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
-| gm_fb, R_fb's 20 dB taps (`rfb`) | to be read on the redrawn gm_fb | | 50 ohm |
+| gm_fb, R_fb's 20 dB taps (`rfb`) | 2.52 ohm | 2.52 ohm | 50 ohm |
 
-These figures are from `python3 -m abocfia.wires` on the layouts of commit 1067614, whose gm_fb is
-unchanged since commit 768612e. The previous gm_in layout (commit 768612e) read 35.0 and 35.5 ohm by the
-same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the head's metal, which the
-figure includes, although the kit's model of the unit already counts its contacts in the end
-resistance (rcon).
+The gm_in figures are from `python3 -m abocfia.wires` on the layouts of commit 1067614, and the gm_fb
+figures from `signoff sim signoff/abocfia.toml wires` on the layout of commit 4750b7a. The previous
+gm_in layout (commit 768612e) read 35.0 and 35.5 ohm by the same bench. Magic gives each 2.85 um unit
+about 5.2 ohm from its terminal to the head's metal, which the figure includes, although the kit's model
+of the unit already counts its contacts in the end resistance (rcon).
 
 With gm_in extracted with wire resistance (`parasitics = "rc"`, fingers not merged, gm_fb merged and
 capacitance only, as in the design review's case), `ac` at tt without mismatch reads 0.51 % of gain
@@ -228,9 +235,9 @@ The p net's coupling to a net is compared with the n net's coupling to that net'
 against dn to bp). A name whose last letter before any trailing digits is p or P pairs with the same
 name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by name, vn (the nMOS bias)
 pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
-From `make balance` on the present layout, every pair of gm_fb agrees within 2 % and no coupling
-differs by more than 5 fF, except that the level-shift joints lp1 to lp6 and ln1 to ln6 differ by up
-to 0.8 fF of their 1 to 2 fF.
+From `make balance` on the gm_fb layout of commit 4750b7a, every pair of gm_fb agrees within 2 %
+(gcp and gcn 101.3 and 102.8 fF) and no coupling differs by more than 5 fF, except that the level-shift
+joints lp1 to lp4 and ln1 to ln4 differ by up to 0.8 fF of their 1 to 2 fF.
 
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
