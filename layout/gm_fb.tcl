@@ -349,19 +349,18 @@ proc channel {y step} {
     lappend slots {*}[lreverse $joined] {*}[lrange $single $split end]
     foreach pair $last { lappend slots VSS [list [lindex $pair $near]] [list [lindex $pair $far]] VSS }
 
+    # drops land on a net's first track; the spines join its copies
     set i 0
-    set copies {}
     foreach slot $slots {
         foreach net $slot {
             set height [expr {$y + $step * (0.22 + $i * $::pitch)}]
-            if {[info exists ty($net)]} { lappend copies $net $height } else { set ty($net) $height }
+            if {![info exists ty($net)]} { set ty($net) $height }
+            if {![info exists span($net)]} continue
+            lassign $span($net) x1 x2
+            strap [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $height
+            lappend ::tracks($net) [list $height [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
         }
         incr i
-    }
-    foreach {net height} $copies {
-        lassign $span($net) x1 x2
-        strap [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $height
-        lappend ::tracks($net) [list $height [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
     }
     foreach t $::pending {
         lassign $t net x yt layer
@@ -374,12 +373,8 @@ proc channel {y step} {
     foreach net [array names ty] {
         if {![info exists span($net)]} continue
         lassign $span($net) x1 x2
-        set x1 [expr {$x1 - 0.3}]
-        set x2 [expr {$x2 + 0.3}]
-        strap $x1 $x2 $ty($net)
-        lappend ::tracks($net) [list $ty($net) $x1 $x2]
         if {$net in $::ports && ![info exists ::spines($net)]} {
-            set x [expr {[info exists ::side($net)] && $::side($net) eq "N" ? $x2 - 0.3 : $x1 + 0.3}]
+            set x [expr {[info exists ::side($net)] && $::side($net) eq "N" ? $x2 : $x1}]
             tag $net m2 $x $ty($net)
         } elseif {![info exists ::tagged($net)]} {
             tag $net m2 [expr {($x1 + $x2) / 2.0}] $ty($net)
