@@ -80,6 +80,23 @@ at ff_hot without mismatch went from 128.2 kHz to 117.9 kHz of 40 dB bandwidth a
 62.1 to 58.2 degrees (`signoff sim signoff/abocfia.toml BENCH --corner CORNER --samples 0`, with and
 without `--schematic`). The gain error at ff_hot did not move (0.64 % in both).
 
+## Common-mode rejection as used
+
+The `cmrr` command bench (`abocfia/cmrr.py`) reads the amplifier as it is used. It trims the sample at
+27 C with the trim procedure, whose offsets the bench servo reads, then takes the servo out, so nothing
+corrects the input. At the corner's temperature it sweeps the common mode from 0.2 to 0.5 V in 25 mV
+steps at the chosen code and reads OUT itself. The figure is the least of 20·log10(G·ΔVcm/ΔOUT) over
+the span and over each 0.1 V window, each window taken against its own common-mode change. A sweep on
+which OUT leaves REF by more than 150 mV fails, since a compressed output would read as rejection.
+`cmrr_rds` runs the same bench on a copy of the netlist with gm_in's INP-side M1 1 % longer, a stated
+probe of output-conductance mismatch, which the PDK's mismatch never draws.
+
+OUT moves by 0.7 to 2.0 mV over the sweep in a mismatch run, far above the solver's tolerance. The same
+four tt samples with both transconductors extracted read 82.439 to 91.332 dB at ngspice's default
+tolerances and 82.439 to 91.335 dB with reltol 1e-6, vntol 1 nV and abstol 1 fA (`signoff sim
+signoff/abocfia.toml cmrr --corner tt --samples 4 --at g40=1`, the second with those options added to the
+sweep on a working copy, commit 2c35528).
+
 ## Behavioural model
 
 `model/cfia.va` is a small-signal Verilog-A model of the whole amplifier, compiled by OpenVAF at build
