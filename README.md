@@ -80,6 +80,23 @@ at ff_hot without mismatch went from 128.2 kHz to 117.9 kHz of 40 dB bandwidth a
 62.1 to 58.2 degrees (`signoff sim signoff/abocfia.toml BENCH --corner CORNER --samples 0`, with and
 without `--schematic`). The gain error at ff_hot did not move (0.64 % in both).
 
+## Common-mode rejection as used
+
+The `cmrr` command bench (`abocfia/cmrr.py`) reads the amplifier as it is used. It trims the sample at
+27 C with the trim procedure, whose offsets the bench servo reads, then takes the servo out, so nothing
+corrects the input. At the corner's temperature it sweeps the common mode from 0.2 to 0.5 V in 25 mV
+steps at the chosen code and reads OUT itself. The figure is the least of 20·log10(G·ΔVcm/ΔOUT) over
+the span and over each 0.1 V window, each window taken against its own common-mode change. A sweep on
+which OUT leaves REF by more than 150 mV fails, since a compressed output would read as rejection.
+`cmrr_rds` runs the same bench on a copy of the netlist with gm_in's INP-side M1 1 % longer, a stated
+probe of output-conductance mismatch, which the PDK's mismatch never draws.
+
+OUT moves by 0.7 to 2.0 mV over the sweep in a mismatch run, far above the solver's tolerance. The same
+four tt samples with both transconductors extracted read 82.439 to 91.332 dB at ngspice's default
+tolerances and 82.439 to 91.335 dB with reltol 1e-6, vntol 1 nV and abstol 1 fA (`signoff sim
+signoff/abocfia.toml cmrr --corner tt --samples 4 --at g40=1`, the second with those options added to the
+sweep on a working copy, commit 2c35528).
+
 ## Behavioural model
 
 `model/cfia.va` is a small-signal Verilog-A model of the whole amplifier, compiled by OpenVAF at build
@@ -134,23 +151,24 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 78,487 um2 | no error | match | 0.58 % at fs_hot | `doc/gm_in_layout.png` |
-| gm_fb | 140,278 um2 | no error | match | 0.12 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
+| gm_in | 83,010 um2 | no error | match | 0.52 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_fb | 146,698 um2 | no error | match | 6.43 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 1067614, and the
-gm_fb figures from `signoff run signoff/gm_fb.toml` on the redrawn layout in a working copy. Both end
+The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit a1fe502, and the
+gm_fb figures from `signoff run signoff/gm_fb.toml` on the layout of commit 4750b7a. Both end
 SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
 Antenna and density rules are not run by signoff.
 
 gm_in is built in rows mirrored about x = 0. Each generated cell is placed by the bounding box that
-Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on
-the left. From the top, the rows hold the top sources with the bias diode at the centre, the
-level-shift sources, the top cascodes with the boosters and booster loads, M2, R_in, the followers M1
-and their cascodes M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks,
-the sink cascodes, the level-shift and bias resistors, and the capacitors. The devices of the D path
-(M1C, the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their
-own, so that path can be redrawn without moving the rest. Other nets reach the side spines through one
-channel of tracks below each row.
+Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on the
+left. From the top, the rows hold the top sources with the bias diode at the centre, the level-shift
+sources with the gate sinks' feed XB5 between them, the top cascodes with the boosters and booster
+loads, M2, R_in, the followers M1 (with the cascode-gate diodes and the gate sinks) and their cascodes
+M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks, the sink cascodes,
+the level-shift, degeneration and bias resistors, and the capacitors. The devices of the D path (M1C,
+the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their own, so
+that path can be redrawn without moving the rest. Other nets reach the side spines through one channel
+of tracks below each row.
 
 The matching follows the common-mode rejection, which rests on gm_in's two followers. M1P and M1N, and
 M1CP and M1CN, are two parts each in ABBA order, every part in an n-well of its own because its body is
@@ -161,21 +179,37 @@ sources sit centred under the bias diode that sets their current. The one-finger
 loads and booster mirrors sit in mirror positions about the centre line. The D sinks are nine
 one-finger parts a side over three rows, and the sink cascodes three parts a side. R_in's 16 units lie
 in one array with a dummy at each end, and its third and fourth strings are mirrored, so the sp and sn
-ends share one centroid. The level-shift segments and their degeneration segments of both sides are
-interleaved in one array of 0.35 um units with end dummies. INP and INN enter at the left and right
-edges on two metal2 tracks that span the whole block between two ground shields, so both inputs see the
-same neighbours.
+ends share one centroid. The level-shift segments of both sides are interleaved in one array of
+0.35 um units with end dummies, and the shorter degeneration segments lie in an array of their own.
+INP and INN enter at the left and right edges on two metal2 tracks that span the whole block between
+two ground shields, so both inputs see the same neighbours.
+
+M1C's gates are driven by XMDP and XMDN, which sit in the M1 row next to the followers, each in an
+n-well of its own at S. Their sources drop onto M1's source track, the sense side of R_in's Kelvin
+connection, and never touch the force bus. The gate sinks XGSP and XGSN stand at the ends of that row,
+with their diode XB6 at its centre. gcp and gcn run on two metal2 tracks of equal length between two
+ground shields above the M1C row, so each track has one shield and its partner as neighbours, and only
+the partner's drops cross them. Where the script gives a channel's order, it is chosen so that each p
+net and its n partner have like neighbours, and the spines of the nets that pair with nothing lie
+outermost, because their lengths differ between the sides.
 
 gm_fb is drawn in rows and channels that are mirrored about its centre line. Every cell is placed from
-its own bounding box, and every part right of the line is the flipped image of its partner on the
-left. M1P and M1N, and M1CP and M1CN, are two parts each in ABBA order, each part in a well of its own
-with a dummy finger at either end inside that well (gate, source and drain on the part's source), and
-a substrate ring runs round the M1 and M1C rows. The top sources, top cascodes, level-shift sources and
-M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and the sinks and sink
-cascodes are one-finger and three-finger parts in rows that read P N N P P N. The D path (M1C, the
-sink cascodes, the sinks, the level shift and its capacitors) has rows of its own. R_fb's 100 units
-lie in one row with a dummy at each end, the ten units between the 20 dB taps at its centre and the
-two arms mirrored. Each range switch sits above the R_fb terminal that it serves.
+its own bounding box, and every part right of the line is the flipped image of its partner on the left.
+M1P and M1N, and M1CP and M1CN, are two parts each in ABBA order, each part in a well of its own with a
+dummy finger at either end inside that well (gate, source and drain on the part's source), and a
+substrate ring runs round the M1 and M1C rows. The M1C row also holds the cascode gate diodes XMDP and
+XMDN, each in a well of its own at S with a dummy finger at either end, and outside them the gate sinks
+XGSP and XGSN, all in mirror positions, with the sinks' reference diode XB6 at the centre. The gate
+nodes gcp and gcn take the last two tracks of that row's channel between two ground tracks, so no drop
+of another net crosses them and both have the same neighbours. The top sources, top cascodes,
+level-shift sources and M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and
+the sinks and sink cascodes are one-finger and three-finger parts in rows that read P N N P P N. The D
+path (M1C, the sink cascodes, the sinks, the level shift and its capacitors) has rows of its own. The
+two five-segment level-shift chains are interleaved in one array of 0.35 um units, with their
+degeneration resistors in an array of their own on its left and the three bias divider segments in one
+on its right. R_fb's 100 units lie in one row with a dummy at each end, the ten units between the 20 dB
+taps at its centre and the two arms mirrored. Each range switch sits above the R_fb terminal that it
+serves.
 
 The terminals of each row drop on metal3 to a channel of metal2 tracks below the row, and metal4 spines
 at the sides join the tracks of one net, so no wire of another net runs over a device. A p net's track
@@ -194,8 +228,9 @@ current flows between the two landings.
 Both ends of R_in are Kelvin connections. Every string ends in a unit head on the array's top edge.
 A metal1 finger as wide as the head carries the current from each head to M2's drain track (the force
 bus), which the top cascodes' drains join on a wire of their own. A via stack in the middle of each
-head leaves for a sense bus (sp on metal3, sn on metal4), which passes the substrate ring on both sides
-and falls to M1's source track, so only M1's bias current flows in the wire that M1 senses through.
+head rises to a sense bus on metal3 (sn's heads on metal4, across the sp bus), which passes the
+substrate ring on both sides and falls to M1's source track, so only M1's bias current and the
+cascode-gate diode's 150 nA flow in the wire that M1 senses through.
 
 The command bench `wires` (`abocfia/wires.py`, `make wires`) checks this on Magic's resistance
 extraction (`extresist`) of each drawn block. It injects 1 A at M2's drain terminals, split equally over
@@ -210,13 +245,13 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | figure | p side | n side | limit |
 |---|---|---|---|
 | gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
-| gm_fb, R_fb's 20 dB taps (`rfb`) | to be read on the redrawn gm_fb | | 50 ohm |
+| gm_fb, R_fb's 20 dB taps (`rfb`) | 2.52 ohm | 2.52 ohm | 50 ohm |
 
-These figures are from `python3 -m abocfia.wires` on the layouts of commit 1067614, whose gm_fb is
-unchanged since commit 768612e. The previous gm_in layout (commit 768612e) read 35.0 and 35.5 ohm by the
-same bench. Magic gives each 2.85 um unit about 5.2 ohm from its terminal to the head's metal, which the
-figure includes, although the kit's model of the unit already counts its contacts in the end
-resistance (rcon).
+The gm_in figures are from `signoff sim signoff/abocfia.toml wires` on the layout of commit a1fe502,
+and the gm_fb figures from the same bench on the layout of commit 4750b7a. The gm_in layout of commit
+768612e read 35.0 and 35.5 ohm by the same bench. Magic gives each 2.85 um unit about 5.2 ohm from its
+terminal to the head's metal, which the figure includes, although the kit's model of the unit already
+counts its contacts in the end resistance (rcon).
 
 With gm_in extracted with wire resistance (`parasitics = "rc"`, fingers not merged, gm_fb merged and
 capacitance only, as in the design review's case), `ac` at tt without mismatch reads 0.51 % of gain
@@ -232,9 +267,11 @@ The p net's coupling to a net is compared with the n net's coupling to that net'
 against dn to bp). A name whose last letter before any trailing digits is p or P pairs with the same
 name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by name, vn (the nMOS bias)
 pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
-From `make balance` on the present layout, every pair of gm_fb agrees within 2 % and no coupling
-differs by more than 5 fF, except that the level-shift joints lp1 to lp6 and ln1 to ln6 differ by up
-to 0.8 fF of their 1 to 2 fF.
+From `make balance` on the gm_fb layout of commit 4750b7a, every pair of gm_fb agrees within 2 %
+(gcp and gcn 101.3 and 102.8 fF) and no coupling differs by more than 5 fF. On gm_in's layout of commit
+a1fe502, every pair agrees within 2 % (gcp and gcn 96.1 and 96.5 fF). In both blocks the level-shift
+joints lp1 to lp4 and ln1 to ln4 differ by up to 0.8 fF of their 1 to 2 fF, since each side's joints
+alternate between a metal1 link of neighbouring units and a metal2 link.
 
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
