@@ -38,6 +38,10 @@ R_IN_UNITS = 4
 VCM = 0.35
 FREQUENCY = 1e-9
 
+# The common-mode error rests on M1's Vsd to about a microvolt, which is ngspice's default node
+# tolerance, so the operating points of the whole circuit and of the blocks are converged to 10 nV.
+TOLERANCE = ".options vntol=1e-8"
+
 # the summer stays fifth, and the cascode, its gate share and M2 follow it
 MISMATCHES = ("gm", "rds", "rs", "rd", "gmc", "rdsc", "kc", "gm2", "rds2")
 TERMS = ("gm", "rds", "rs", "rd", "summer", "gmc", "rdsc", "kc", "gm2", "rds2")
@@ -206,6 +210,7 @@ def whole_deck(root, netlist):
 .include {root}/benches/fixture.sp
 .include {root}/benches/nodeset.sp
 .param vcm={VCM} g40=1
+{TOLERANCE}
 
 Vsup vdd 0 {{vdd}}
 * both sources raise INN and lower INP, a pure differential drive
@@ -300,6 +305,7 @@ def block_deck(probe_file, points):
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {probe_file}",
+             TOLERANCE,
              "",
              "Vsup vdd 0 {vdd}",
              "Ibias vdd ibias 5u",
