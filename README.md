@@ -112,10 +112,11 @@ and r_ds, r_s, r_d, the summer, M1C's g_m and r_ds, kc, and M2's g_m and r_ds) a
 g_m and r_ds terms of M1 are each 86 to 89 dB and of opposite sign, because g_m·r_ds in weak inversion
 does not depend on the current, and M1C's pair cancels alike, so the total lies between 109 and 119 dB. A
 difference of kc between the sides of about 1e-5, which the DC levels of the two S nodes leave through
-the gate sinks' output conductance, carries 10 to 37 % of it. On the schematic (`signoff sim
-signoff/abocfia.toml model --corner CORNER --schematic`) the model agrees with the transistors within
-0.03 dB at every locked corner. `model/README.md` gives the mapping of the follower onto the analysis and
-the parameters, and `doc/attempts/model_agree.md` the four attempts.
+the gate sinks' output conductance, carries 10 to 37 % of it. With gm_in and gm_fb extracted (`signoff
+sim signoff/abocfia.toml model --corner CORNER` on commit 371dc91), and on the schematic (the same with
+`--schematic`), the model agrees with the transistors within 0.03 dB at every locked corner.
+`model/README.md` gives the mapping of the follower onto the analysis and the parameters, and
+`doc/attempts/model_agree.md` the five attempts.
 
 ## Control logic
 

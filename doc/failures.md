@@ -206,3 +206,14 @@ the two sides, so the gate sinks sat at 0.2690 and 0.2680 V with output conducta
 follows S by all but 3 %, so that difference carries about a third of the total. The model now gives each
 side its own kc, and M2 its own g_m and r_ds, by the mismatch factors of Section 2, and agrees within 0.03
 dB at every corner on the schematic (the same bench with `--corner CORNER`).
+
+## Node tolerance of the model's transistor runs
+
+On the redrawn layouts the `model` bench read 0.66 dB of error at ss_cold (`signoff sim
+signoff/abocfia.toml model --corner ss_cold`), where the transistors read 108.12 dB against 108.73 dB on
+the schematic, and the model 108.78 dB. The common-mode error rests on M1's Vsd on each side to
+about a microvolt, which is ngspice's default node tolerance (`vntol`), so an operating point converged
+by the default is not converged for this figure. A scratch rerun of the whole-circuit deck with
+`vntol=1e-8` read 108.76 dB. A tighter `reltol` (1e-4 and below) took the servoed circuit to a false
+operating point, with INP at 0.30 V. The bench now sets `vntol=1e-8` in the whole-circuit and block
+decks, and the error at ss_cold is 0.021 dB.

@@ -74,23 +74,28 @@ open, and the servo divides both responses by the same loop gain. A DC figure is
 judges, and a small-signal one is exact where a difference of two operating points would be lost in the
 solver's tolerance. The model is run with the same parameters once with each mismatch factor alone
 (the terms), once with the summer's own gains and no mismatch, and once with everything (the total).
+The whole circuit and the gm_in and gm_fb block runs are converged to a node tolerance of 10 nV
+(`vntol`), because the common-mode error rests on M1's Vsd to about a microvolt, ngspice's default.
 
 The model is loaded with `pre_osdi` in the model's own deck, not through the configuration's
 `[spice] osdi` key, which would load it into every simulation of every bench.
 
 ## Results
 
-`signoff sim signoff/abocfia.toml model --corner CORNER --schematic` on commit fbe315b, every block as
-its schematic, since the drawn gm_in and gm_fb are still of the previous D path. The five corners took 18
-s on four cores. The dominant term is gm at every corner.
+`signoff sim signoff/abocfia.toml model --corner CORNER` on commit 371dc91, gm_in and gm_fb extracted,
+the other blocks schematics. The five corners took 34 s on four cores. The dominant term is gm at every
+corner.
 
 | corner | model (dB) | transistors (dB) | error (dB) | balanced, model (dB) | balanced, transistors (dB) |
 |---|---|---|---|---|---|
 | tt | 119.10 | 119.07 | 0.022 | 131.85 | 131.94 |
-| ss_cold | 108.75 | 108.73 | 0.021 | 117.47 | 117.57 |
-| sf_cold | 110.19 | 110.18 | 0.019 | 123.94 | 124.07 |
-| fs_hot | 110.82 | 110.81 | 0.011 | 127.19 | 127.26 |
-| ff_hot | 110.58 | 110.57 | 0.010 | 127.11 | 127.20 |
+| ss_cold | 108.78 | 108.76 | 0.021 | 117.46 | 117.56 |
+| sf_cold | 110.19 | 110.18 | 0.019 | 123.93 | 124.07 |
+| fs_hot | 110.82 | 110.81 | 0.010 | 127.16 | 127.26 |
+| ff_hot | 110.58 | 110.58 | 0.008 | 127.10 | 127.20 |
+
+The same run on the schematic (`--schematic`) reads within 0.03 dB of these figures at every corner,
+with errors of 0.010 to 0.022 dB.
 
 In weak inversion g_m r_ds of a device does not depend on its current. The imbalance raises M1P's and
 M1CP's currents by about 3.5 %, which moves g_m and r_ds of each by nearly equal and opposite factors, so

@@ -3,8 +3,9 @@
 The row holds the behavioural model (`model/cfia.va`) to the transistors within 4 dB of CMRR under the
 stated imbalance of `model/README.md`, at every locked corner. Attempts 1 and 2 were run with
 `signoff sim signoff/abocfia.toml model --corner CORNER`, gm_in and gm_fb extracted and the other
-blocks as schematics. Attempts 3 and 4 are of the circuit whose cascode gate follows S, and were run
-with `--schematic` added, because the drawn layouts were still of the previous D path.
+blocks as schematics. Attempts 3 to 5 are of the circuit whose cascode gate follows S. Attempts 3 and 4
+were run with `--schematic` added, because the drawn layouts were still of the previous D path, and
+attempt 5 on the redrawn layouts as well.
 
 ## Attempt 1: block runs at the nominal inputs
 
@@ -76,3 +77,23 @@ kept, on the schematic at the five corners. With the gate diode and the gate sin
 unbalanced as well, the transistors read 94.3 to 103.0 dB and the model agreed within 0.006 dB. With
 the threshold step alone at 3 mV and no width step, they read 90.0 to 95.8 dB and the model agreed
 within 0.003 dB.
+
+## Attempt 5: redrawn layouts, operating points to 10 nV
+
+On the redrawn gm_in and gm_fb, extracted (`signoff sim signoff/abocfia.toml model --corner CORNER` on
+commit 7b9fa46), the model read within 0.03 dB at four corners, and 0.66 dB at ss_cold, where the
+transistors read 108.12 dB against 108.73 dB on the schematic, while the model read 108.78 dB. A
+scratch rerun of that whole-circuit deck with a node tolerance of 10 nV in place of ngspice's 1 uV read
+108.76 dB, so the difference lay in the convergence of the transistors' operating point
+(`doc/failures.md`), not in the model. The bench now converges the whole circuit and the block runs to
+10 nV. The run is the same command on commit 371dc91, and `--schematic` added for the schematic.
+
+| corner | extracted, model (dB) | extracted, transistors (dB) | extracted, error (dB) | schematic, error (dB) |
+|---|---|---|---|---|
+| tt | 119.10 | 119.07 | 0.022 | 0.022 |
+| ss_cold | 108.78 | 108.76 | 0.021 | 0.021 |
+| sf_cold | 110.19 | 110.18 | 0.019 | 0.019 |
+| fs_hot | 110.82 | 110.81 | 0.010 | 0.011 |
+| ff_hot | 110.58 | 110.58 | 0.008 | 0.010 |
+
+Met at every corner on both netlists.
