@@ -20,6 +20,12 @@ COMMON_MODES = np.round(np.arange(0.2, 0.5 + 1e-9, 0.025), 6)
 SWING = 0.15
 GRID_TOLERANCE = 1e-6
 
+# At the default reltol OUT is converged to about 0.35 mV, which is the whole change of OUT at 100 dB
+# and depends on where each point's iteration starts (the nodeset). The sweep, with the servo out,
+# takes tight tolerances; the servo's operating points of the trim keep the defaults, since tighter
+# ones can send the servo loop to a false solution.
+SWEEP_TOLERANCES = "option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
 # probe of output-conductance mismatch: gm_in's INP-side M1 made 1 % longer
 PROBES = {"m1_length": ("gm_in", PFET, "INP", ("cp", "sp"), 1.01)}
 
@@ -56,7 +62,7 @@ def as_used(common_mode, out, ref, gain):
 def sweep(spice, code, g40, temp):
     """OUT and REF over the common mode at a trim code, servo out, at a temperature."""
     for command in (f"alterparam code={code}", f"alterparam g40={g40}", "alterparam servo=0",
-                    "reset", f"option temp={temp}"):
+                    "reset", f"option temp={temp}", SWEEP_TOLERANCES):
         spice.command(command)
     answer = spice.command("dc vexc 0.4 1.0 0.05")
     if any(trim.FAILURE.search(line) for line in answer):
