@@ -21,7 +21,7 @@ XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58
 XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverts the booster current onto the cascode gate
 XM1P cp INP sp sp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
 XM1CP dp gcp cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate follows S, so M1's Vsd no longer moves with the common mode; shorter than M1 for a gate 35 mV higher
-XMDP gcp gcp sp sp sky130_fd_pr__pfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; diode from S at three times M1's current per square and a longer channel, leaves M1 0.09 V of Vsd at -40 C and 0.13 V at 105 C; area for flicker, since its noise reaches M1 through r_ds
+XMDP gcp gcp sp sp sky130_fd_pr__pfet_01v8 W=120 L=2 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.7 ; diode from S, 240 um2 because its Vt offset sets M1's Vsd on each side and so the match of M1's r_ds at -40 C; W/L of 60 leaves M1 about 0.135 V of Vsd at 105 C and 0.075 V at -40 C
 XGSP gcp vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 150 nA, a copy of XB6, saturated at 0.1 V at 105 C; no more, since its output conductance adds to 1/R at S
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
@@ -46,7 +46,7 @@ XTN5 an an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58
 XTN6 kn an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP6
 XM1N cn INN sn sn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1P
 XM1CN dn gcn cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
-XMDN gcn gcn sn sn sky130_fd_pr__pfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; as XMDP
+XMDN gcn gcn sn sn sky130_fd_pr__pfet_01v8 W=120 L=2 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.7 ; as XMDP
 XGSN gcn vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XGSP
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP

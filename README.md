@@ -320,15 +320,18 @@ Supply current by block at tt, same run (the bias block draws only its 5 uA refe
 
 M1's drain C is held by the cascode M1C, and M1C's gate follows S, so M1's source-drain voltage does not
 move with the common mode and the rejection no longer rests on the match of M1's output conductance. The
-gate is driven from S through a pMOS diode (XMDP, XMDN, 7/0.5 um, body at S) that carries 150 nA from a
-weak-inversion sink (XGSP, XGSN, biased by the diode XB6 and fed by XB5 from IB). The diode runs at a
-higher current density than M1 and has a longer channel, so M1 keeps 0.09 V of Vsd at -40 C and 0.13 V
-at 105 C. The diode's current leaves S, so the sink's output conductance appears in parallel with R_fb in
-gm_fb, and its noise moves M1C's gate, which M1 turns into current through its r_ds. 150 nA balances the
-two. M1C is 0.3 um long, which puts its gate about 35 mV higher than a copy of M1 would and keeps the gate
-sink saturated at the bottom of the common mode. The sink cascodes are twice as wide for a lower Vdsat,
-their gate is 0.17 V above the sink diode, and the level shift has five segments, which leaves D near
-0.48 V at the hot corners. gm_fb is changed alike, with its diodes on the Kelvin sense nodes (ssp, ssn).
+gate is driven from S through a pMOS diode (XMDP, XMDN, 120/2 um in four fingers, body at S) that carries
+150 nA from a weak-inversion sink (XGSP, XGSN, biased by the diode XB6 and fed by XB5 from IB). The
+diode's long channel gives it a higher threshold than M1C, so M1 keeps about 0.135 V of Vsd at 105 C and
+0.075 V at -40 C. The diode's threshold offset shifts M1's Vsd on one side only, and at -40 C, where M1's
+output conductance changes steeply with its Vsd, that offset set the CMRR with a 7/0.5 um diode. At 240
+um2 its Vt sigma is about 0.4 mV. The diode's current leaves S, so the sink's output conductance appears
+in parallel with R_fb in gm_fb, and its noise moves M1C's gate, which M1 turns into current through its
+r_ds. 150 nA balances the two. M1C is 0.3 um long, which puts its gate about 35 mV higher than a copy of
+M1 would and keeps the gate sink saturated at the bottom of the common mode. The sink cascodes are twice
+as wide for a lower Vdsat, their gate is 0.17 V above the sink diode, and the level shift has five
+segments, which leaves D near 0.48 V at the hot corners. gm_fb is changed alike, with its diodes on the
+Kelvin sense nodes (ssp, ssn).
 
 Saturation margin (|Vds| - |Vdsat|, in mV) of the D path of gm_in's P side, from `benches/op.sp`
 (`signoff sim signoff/abocfia.toml op --corner CORNER --schematic --samples 0 --at vcm=0.2,0.5`, and
@@ -337,30 +340,31 @@ locked fs_hot. The gate sink is the cascode gate's current sink.
 
 | corner | vcm (V) | M1 | M1C | sink cascode | sink | gate sink |
 |---|---|---|---|---|---|---|
-| tt | 0.2 | 71 | 245 | 188 | 94 | 78 |
-| tt | 0.5 | 80 | 538 | 185 | 94 | 375 |
-| ss_cold | 0.2 | 57 | 352 | 335 | 120 | 106 |
-| ss_cold | 0.5 | 66 | 645 | 332 | 120 | 403 |
-| sf_cold | 0.2 | 61 | 447 | 285 | 108 | 105 |
-| sf_cold | 0.5 | 70 | 740 | 282 | 108 | 402 |
-| fs_hot | 0.2 | 75 | 55 | 90 | 57 | 52 |
-| fs_hot | 0.5 | 86 | 347 | 87 | 57 | 349 |
-| ff_hot | 0.2 | 76 | 92 | 38 | 107 | 53 |
+| tt | 0.2 | 59 | 258 | 188 | 94 | 91 |
+| tt | 0.5 | 68 | 551 | 185 | 94 | 388 |
+| ss_cold | 0.2 | 40 | 370 | 335 | 120 | 125 |
+| ss_cold | 0.5 | 49 | 663 | 332 | 120 | 422 |
+| sf_cold | 0.2 | 38 | 471 | 285 | 108 | 130 |
+| sf_cold | 0.5 | 47 | 764 | 282 | 108 | 427 |
+| fs_hot | 0.2 | 79 | 51 | 90 | 57 | 47 |
+| fs_hot | 0.5 | 90 | 343 | 87 | 57 | 344 |
+| ff_hot | 0.2 | 77 | 91 | 38 | 107 | 53 |
 | ff_hot | 0.5 | 87 | 384 | 35 | 107 | 350 |
-| ss_cold_rlow | 0.2 | 60 | 393 | 327 | 83 | 104 |
-| ss_cold_rlow | 0.5 | 68 | 687 | 324 | 83 | 402 |
-| sf_cold_rhigh | 0.2 | 60 | 425 | 289 | 127 | 106 |
-| sf_cold_rhigh | 0.5 | 69 | 718 | 287 | 127 | 403 |
-| ss_cold_highv | 0.2 | 57 | 348 | 337 | 121 | 106 |
-| ss_cold_highv | 0.5 | 66 | 641 | 335 | 121 | 403 |
-| ff_hot_lowv | 0.2 | 79 | 126 | 44 | 63 | 51 |
+| ss_cold_rlow | 0.2 | 42 | 412 | 327 | 83 | 123 |
+| ss_cold_rlow | 0.5 | 51 | 705 | 324 | 83 | 420 |
+| sf_cold_rhigh | 0.2 | 37 | 449 | 289 | 127 | 130 |
+| sf_cold_rhigh | 0.5 | 46 | 742 | 287 | 127 | 428 |
+| ss_cold_highv | 0.2 | 39 | 366 | 337 | 121 | 125 |
+| ss_cold_highv | 0.5 | 48 | 660 | 335 | 121 | 422 |
+| ff_hot_lowv | 0.2 | 80 | 125 | 44 | 63 | 50 |
 | ff_hot_lowv | 0.5 | 90 | 418 | 41 | 63 | 348 |
 
-Every device is in saturation. The least margins are the sink cascode at ff_hot (35 mV) and M1C at
-fs_hot and a common mode of 0.2 V (55 mV). D cannot go lower without taking the sink cascode out of
-saturation at ff_hot, where the resistor-set cascode gate sits highest. gm_fb's devices have at least as
-much, its sink cascode 36 mV at ff_hot and its sink 57 mV at fs_hot. The same bench prints the margins of
-both blocks as `sat_*` figures and their least as `sat_least_mv`.
+Every device is in saturation. The least margins are the sink cascode at ff_hot (35 mV), M1 at the cold
+corners (37 mV at sf_cold_rhigh), and the gate sink and M1C at fs_hot and a common mode of 0.2 V (47 and
+51 mV). D cannot go lower without taking the sink cascode out of saturation at ff_hot, where the
+resistor-set cascode gate sits highest. gm_fb's devices have at least as much, its sink cascode 36 mV at
+ff_hot and its sink 57 mV at fs_hot. The same bench prints the margins of both blocks as `sat_*` figures
+and their least as `sat_least_mv`.
 
 CMRR in the 40 dB range, schematic, no mismatch, from the `cmrr` bench (trimmed at 27 C, read at the
 corner's temperature, OUT read directly) and the `cmrr_rds` bench (the same, with gm_in's INP-side M1 1 %
@@ -369,15 +373,32 @@ longer), `signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --sa
 
 | corner | cmrr (dB) | cmrr_rds (dB) |
 |---|---|---|
-| tt | 122.3 | 92.2 |
-| ss_cold | 113.4 | 95.3 |
-| sf_cold | 119.2 | 94.9 |
-| fs_hot | 104.5 | 79.9 |
-| ff_hot | 110.5 | 85.8 |
+| tt | 104.1 | 88.9 |
+| ss_cold | 107.7 | 94.4 |
+| sf_cold | 111.5 | 93.3 |
+| fs_hot | 103.7 | 79.3 |
+| ff_hot | 110.5 | 86.3 |
 
 With M1C's gate at VSS the previous circuit read 66.9 dB in `cmrr_rds` at tt with gm_in extracted. The hot
 corners hold the least. At fs_hot the figure rose with M1C's margin at a common mode of 0.2 V, by about
 2 dB for 12 mV, so the D level is a trade between `cmrr_rds` at fs_hot and the sink cascode at ff_hot.
+
+With mismatch, the least CMRR over 20 samples in the 40 dB range is set at the cold corners by the
+threshold match of the cascode gate diodes, M1C and the gate sinks, which all shift M1's Vsd on one side
+(`signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 20 --at g40=1`, schematic):
+
+| corner | least cmrr (dB) | sample |
+|---|---|---|
+| tt | 90.39 | 8 |
+| ss_cold | 83.16 | 5 |
+| sf_cold | 82.81 | 5 |
+| fs_hot | 82.11 | 8 |
+| ff_hot | 88.59 | 8 |
+
+The same netlist read 0.84 % gain error and 218 kHz of bandwidth in the 40 dB range at fs_hot (`ac`),
+0.72 % and 127 kHz at ff_hot, 66.3 deg of phase margin in the 20 dB range at fs_hot (`loop`), 37.1
+nV/rtHz of noise at tt and 41.7 nV/rtHz at ff_hot, the worst corner (`noise`), and 7.3 % overshoot of
+gm_fb's follower at sf_cold (`ssf`), all on the schematic with `--samples 0`.
 
 ## Crossings
 

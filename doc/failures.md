@@ -217,3 +217,26 @@ by the default is not converged for this figure. A scratch rerun of the whole-ci
 `vntol=1e-8` read 108.76 dB. A tighter `reltol` (1e-4 and below) took the servoed circuit to a false
 operating point, with INP at 0.30 V. The bench now sets `vntol=1e-8` in the whole-circuit and block
 decks, and the error at ss_cold is 0.021 dB.
+
+## Threshold match of the cascode gate diode at the cold corners
+
+A whole run with both transconductors extracted read 74.34 dB of `cmrr_40db` at ss_cold and 75.82 dB at
+sf_cold (sample 6 in both, the window 0.2 to 0.3 V), against a limit of 76 dB, with the 7/0.5 um
+cascode gate diode. The mismatch budget (`signoff sim signoff/abocfia.toml budget --corner ss_cold`)
+gave the diode pair 80.6 dB alone against 80.3 dB for the total, with M1C next at 97.7 dB. The diode's
+Vt sigma is about 3 mV a device, and each side's diode sets that side's M1 Vsd. At -40 C M1 keeps
+only about 0.09 V of Vsd, where its output conductance changes steeply with Vsd, and C follows S by
+about 0.97, so M1's Vsd still moves with the common mode and the sides' conductance mismatch shows as
+common-mode error.
+
+The diode is now 120/2 um in four fingers (240 um2, Vt sigma about 0.4 mV) at the same 150 nA and with
+the same sink. A longer diode has a higher threshold, so the width was raised until M1's Vsd at 105 C
+was near its former value, because M1C's margin at fs_hot and a common mode of 0.2 V cannot give up
+more. Every shape that meets that bound leaves M1 less Vsd at -40 C (a scratch solve of M1, M1C and the
+diode at fixed currents gave 95 mV for 7/0.5 um and 72 to 78 mV for 120/2 um at the cold corners), so
+the gain from area is partly lost to the steeper conductance. On the schematic, `budget --corner
+ss_cold --schematic` then read 89.7 dB for the diode pair, 90.3 dB for M1C and 92.5 dB for the gate
+sinks, 85.6 dB in total, and `cmrr --samples 20 --at g40=1` read a least of 83.16 dB at ss_cold,
+82.81 dB at sf_cold, 82.11 dB at fs_hot, 88.59 dB at ff_hot and 90.39 dB at tt (all `signoff sim
+signoff/abocfia.toml ... --schematic`). The three terms near 90 dB each rest on M1's Vsd at -40 C, so a
+further gain must come from more Vsd at the cold corners rather than from a still larger diode.
