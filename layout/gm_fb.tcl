@@ -8,7 +8,7 @@ set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
 set follower       {25 0.35 20}
 set cascode        {25 0.3 20}
-set cascode_diode  {7 0.5 1}
+set cascode_diode  {30 2 4}
 set gate_sink      {40 8 1}
 set sink_cascode   {8 1 3}
 set sink           {4 20 1}
