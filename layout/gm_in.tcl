@@ -1,7 +1,7 @@
 # sizes of one drawn part: finger width, length, fingers
-# every finger is the schematic's: the bias diode is one part, the other even devices two equal
-# parts, one-finger devices one part, and the nine-finger sinks and sink cascodes nine and three
-# parts a side
+# every finger is the schematic's: the bias diode and the cascode-gate diodes are one part, the
+# other even devices two equal parts, one-finger devices one part, and the nine-finger sinks and
+# sink cascodes nine and three parts a side
 set top_source     {20.5 2 8}
 set top_cascode    {20 1 8}
 set booster        {20 1 1}
@@ -17,11 +17,11 @@ set booster_ref    {3 1 1}
 set bias_sink      {4 20 1}
 set weak_feed      {4 4 1}
 set gate_sink      {40 8 1}
-set gate_diode     {7 0.5 1}
 
-# followers: 20 fingers with a dummy finger at each end inside the part's own well, so every
-# active finger has a gate on either side at the same pitch
+# followers and cascode-gate diodes: a dummy finger at each end inside the part's own well, so
+# every active finger has a gate on either side at the same pitch
 set follower       {25 0.35 22}
+set gate_diode     {30 2 6}
 set follower_cascode {25 0.3 22}
 
 # resistor and capacitor units
