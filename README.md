@@ -152,10 +152,10 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 83,010 um2 | no error | match | 0.52 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_in | 83,010 um2 | no error | match | 0.49 % at fs_hot | `doc/gm_in_layout.png` |
 | gm_fb | 146,698 um2 | no error | match | 6.43 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit a1fe502, and the
+The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 7a6c892, and the
 gm_fb figures from `signoff run signoff/gm_fb.toml` on the layout of commit 4750b7a. Both end
 SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
 Antenna and density rules are not run by signoff.
@@ -248,7 +248,7 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
 | gm_fb, R_fb's 20 dB taps (`rfb`) | 2.52 ohm | 2.52 ohm | 50 ohm |
 
-The gm_in figures are from `signoff sim signoff/abocfia.toml wires` on the layout of commit a1fe502,
+The gm_in figures are from `signoff sim signoff/abocfia.toml wires` on the layout of commit 7a6c892,
 and the gm_fb figures from the same bench on the layout of commit 4750b7a. The gm_in layout of commit
 768612e read 35.0 and 35.5 ohm by the same bench. Magic gives each 2.85 um unit about 5.2 ohm from its
 terminal to the head's metal, which the figure includes, although the kit's model of the unit already
@@ -270,7 +270,7 @@ name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by na
 pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
 From `make balance` on the gm_fb layout of commit 4750b7a, every pair of gm_fb agrees within 2 %
 (gcp and gcn 101.3 and 102.8 fF) and no coupling differs by more than 5 fF. On gm_in's layout of commit
-a1fe502, every pair agrees within 2 % (gcp and gcn 96.1 and 96.5 fF). In both blocks the level-shift
+7a6c892, every pair agrees within 2 % (gcp and gcn 120.7 and 121.0 fF). In both blocks the level-shift
 joints lp1 to lp4 and ln1 to ln4 differ by up to 0.8 fF of their 1 to 2 fF, since each side's joints
 alternate between a metal1 link of neighbouring units and a metal2 link.
 
