@@ -479,6 +479,8 @@ The previous D path, with M1C's gate at VSS, read 35.3 nV/rtHz in the same run, 
 | `make balance` | prints the p against n capacitance table of each drawn block |
 | `make trim` | trims two fixed-seed mismatch samples at tt (signoff takes no fewer than two) and prints their codes, the offsets before and after trim and the drift |
 | `make crossings` | runs the short whole-circuit benches once at the crossings that the locked corners leave out |
+| `make crossings-gain` | runs `ac` over 20 mismatch samples in both ranges at the same crossings |
+| `make -j4 gain-rc` | runs `ac` at tt and ff_hot in both ranges with both transconductors extracted with wire resistance, fingers unmerged |
 | `make vgs` | prints the corner table above |
 | `make model` | runs the model bench at tt |
 | `make logic`, `make flow` | run the logic bench, and the flow of ctrl with its timing |

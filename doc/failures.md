@@ -240,3 +240,15 @@ sinks, 85.6 dB in total, and `cmrr --samples 20 --at g40=1` read a least of 83.1
 82.81 dB at sf_cold, 82.11 dB at fs_hot, 88.59 dB at ff_hot and 90.39 dB at tt (all `signoff sim
 signoff/abocfia.toml ... --schematic`). The three terms near 90 dB each rest on M1's Vsd at -40 C, so a
 further gain must come from more Vsd at the cold corners rather than from a still larger diode.
+
+## Operating points of the new D path fell back to gmin stepping
+
+With M1C's gate on gcp and gcn, the nodeset still put C at one |Vgs| above VSS, its level when the gate
+sat at VSS, and named neither gate node. Every operating point of the trim and every point of the
+`cmrr` sweep then needed gmin stepping (48 notes in one tt run), and the `cmrr` bench took 28 s a run
+in a whole run, about half of its CPU time. With C and the gate nodes at their new levels the same tt
+run needed two. The first such nodeset moved the tt figure without mismatch from 122.1 to 100.4 dB: at
+the default reltol OUT is converged to about 0.35 mV, and where each point's iteration starts decides
+where within that band it stops. The sweep now runs at reltol 1e-6 and vntol 1 nV, and both nodesets
+then read 122.2 and 122.3 dB (`signoff sim signoff/abocfia.toml cmrr --corner tt --samples 0 --at
+g40=1`, commit e80c92d and its parent with the new sweep options).
