@@ -180,7 +180,8 @@ with its fix and the run that covers it. No limit was eased to close one.
        transistors read 66.9 dB at tt.
      - serious
      - M1C's gate follows S through a pMOS diode (XMDP, XMDN) carrying 150 nA from a weak-inversion sink,
-       so M1 keeps a fixed source-drain voltage, in gm_in and gm_fb alike.
+       so M1 keeps a fixed source-drain voltage, in gm_in and gm_fb alike. The diode is 120/2 um, since
+       its threshold mismatch sets each side's Vsd, on which M1's conductance rests at -40 C.
      - ``cmrr_rds`` (the ``cmrr`` bench on a copy of the netlist with gm_in's INP-side M1 1 % longer, at
        least 76 dB at every locked corner); the planted fault ``gm_in_cascode_gate_wrong_side``.
    * - 22
@@ -189,8 +190,10 @@ with its fix and the run that covers it. No limit was eased to close one.
      - serious
      - The bootstrapped cascode gate, a twice wider sink cascode with its gate 0.17 V above the sink
        diode, and a five-segment level shift that puts D near 0.48 V hot. Every D-path device is in
-       saturation at 0.2 and 0.5 V at the locked corners and the crossings. The sink cascode keeps 35 mV at
-       ff_hot, below the 50 mV aim, because D cannot fall further without taking M1C's room at fs_hot.
+       saturation at 0.2 and 0.5 V at the locked corners and the crossings. Below the 50 mV aim are the
+       sink cascode at ff_hot (35 mV), because D cannot fall further without taking M1C's room at fs_hot,
+       M1 at the cold corners (37 mV least), since the 30/2 um gate diode leaves it about 75 mV of Vsd at
+       -40 C, and the gate sink at fs_hot (47 mV).
      - The ``op`` bench's ``sat_*`` figures and the margin table of the README.
    * - 23
      - About 35 ohm of wiring sat in series with each end of R_in (single-cut vias, a long narrow m2
@@ -240,9 +243,9 @@ with its fix and the run that covers it. No limit was eased to close one.
      - A cascode gate that holds M1's Vsd must sit near 0.02 to 0.04 V at fs_hot and 0.2 V, below what a
        shift ending in a current sink can reach.
      - serious
-     - The gate is taken from S through a diode at a higher current density and a longer channel than
-       M1, and M1C is shorter (0.3 um), which lifts the gate by about 35 mV, so its weak-inversion sink
-       keeps at least 51 mV of margin.
+     - The gate is taken from S through a diode (120/2 um, 150 nA) whose threshold and density set M1's
+       Vsd, and M1C is shorter (0.3 um), which lifts the gate by about 35 mV, so its weak-inversion sink
+       stays saturated (47 mV least, at fs_hot).
      - The ``op`` bench's ``sat_*`` figures (gate sink), the margin table of the README.
    * - 35
      - At the mid code the CMRR sweep left the output swing (OUT 147 mV from REF at 27 C and about 40 mV
