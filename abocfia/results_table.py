@@ -18,6 +18,7 @@ import tomllib
 from abocfia import measure, post, trim
 
 LIMITS = "signoff/abocfia.limits.toml"
+CONFIG = "signoff/abocfia.toml"
 PENDING = "signoff/pending"
 CORNERS = ("tt", "ss_cold", "sf_cold", "fs_hot", "ff_hot")
 GENERATOR = "python3 -m abocfia.results_table --datasheet"
@@ -36,8 +37,12 @@ def worst(values, spec):
 
 
 def load_specs():
-    with open(LIMITS, "rb") as handle:
-        return tomllib.load(handle)["spec"]
+    """The locked rows, then the project's own rows of its configuration."""
+    specs = []
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    return specs
 
 
 def load_values(path):
