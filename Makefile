@@ -120,6 +120,17 @@ build/rc/ac_%.log: signoff/abocfia.toml | build
 	  --at g40=$(lastword $(subst _, ,$*)) >$@.part 2>&1; status=$$?; mv $@.part $@; \
 	  grep -q "^ac " $@ && exit $$status; echo "ac printed nothing, see $@"; exit 1
 
+# the gain rows over 20 mismatch samples at the same crossings
+.PHONY: crossings-gain
+crossings-gain: build
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	  log=build/crossings/$$corner.ac.samples.log; \
+	  signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=0,1 >$$log 2>&1 || status=1; \
+	  grep -E "^row gain" $$log || { echo "ac at $$corner printed no gain row"; status=1; }; \
+	done; \
+	exit $$status
+
 .PHONY: logic flow
 logic:
 	signoff sim signoff/abocfia.toml logic
