@@ -125,9 +125,11 @@ build/rc/ac_%.log: signoff/abocfia.toml | build
 crossings-gain: build
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
-	  log=build/crossings/$$corner.ac.samples.log; \
-	  signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=0,1 >$$log 2>&1 || status=1; \
-	  grep -E "^row gain" $$log || { echo "ac at $$corner printed no gain row"; status=1; }; \
+	  for g40 in 0 1; do \
+	    log=build/crossings/$$corner.ac.g40_$$g40.samples.log; \
+	    signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=$$g40 >$$log 2>&1 || status=1; \
+	    grep -E "^row gain_err_$$((20 + 20 * g40))db" $$log || { echo "ac at $$corner printed no gain row"; status=1; }; \
+	  done; \
 	done; \
 	exit $$status
 
