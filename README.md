@@ -29,56 +29,57 @@ trim pins.
 gm_in and gm_fb are simulated from their extracted layout (Magic, capacitance only, parallel fingers
 merged) in every row below. bias, summer, outstage, trim_dac and ctrl are simulated from their schematics
 with junction areas and estimated wire loads. The run is `signoff run signoff/abocfia.toml` inside
-`.ci/run` in a clean clone of commit 3bfbe7d, in ngspice 45. The tt column is the nominal run, and the worst column is the
-worst over the locked corners tt, ss_cold, sf_cold, fs_hot and ff_hot and, where the row asks for it,
-over 20 fixed-seed mismatch samples at each corner. signoff's own lines say "on the schematic" for every
-row, because five of the seven blocks are still schematics. Its note lists them, and its netlist folder
-holds the extracted gm_in and gm_fb.
-
-The transconductors' schematics have since changed their D path (M1C's gate now follows S, see D path
-below). The table and the drawn layouts are of the previous circuit until gm_in and gm_fb are redrawn, and
-the figures of the new circuit, from the schematic, are in that section.
+`.ci/run` in a clean clone of commit 6c35b03 with an empty HOME, in ngspice 45. The tt column is the worst
+tt figure (the worst of the 20 tt samples where the row takes mismatch), and the worst column is the worst
+over the locked corners tt, ss_cold, sf_cold, fs_hot and ff_hot and, where the row asks for it, over 20
+fixed-seed mismatch samples at each corner. signoff's own lines say "on the schematic" for every row,
+because five of the seven blocks are still schematics. Its note lists them, and its netlist folder holds
+the extracted gm_in and gm_fb. The last three rows are the project's own (`signoff/abocfia.toml`).
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| gain_err_20db | at most 1.5 % | 0.7272 | 0.8005 (ff_hot g40=0 sample 7) | met |
-| gain_err_40db | at most 1.5 % | 0.5682 | 0.8015 (fs_hot g40=1 sample 19) | met |
-| bw_20db | at least 100 kHz | 1267 | 897.5 (ff_hot g40=0) | met |
-| bw_40db | at least 100 kHz | 157.7 | 117.9 (ff_hot g40=1) | met |
-| cmrr_40db | at least 76 dB | 85.14 | 85.14 (tt g40=1 sample 16) | met |
-| vos_trim | at most 0.3 mV | 0.1094 | 0.1381 (ss_cold temp=27 sample 8) | met |
-| noise_40db | at most 45 nV/√Hz | 35.28 | 40.33 (ff_hot g40=1) | met |
-| pm_20db | at least 50 deg | 76 | 58.22 (fs_hot g40=0) | met |
-| idd | at most 300 µA | 164.1 | 164.1 (tt) | met |
-| cmrr_40db_goal | at least 90 dB | 85.14 | 85.14 (tt g40=1 sample 16) | missed (stretch) |
-| noise_40db_goal | at most 30 nV/√Hz | 35.28 | 40.33 (ff_hot g40=1) | missed (stretch) |
-| cmrr_20db | reported dB | 85.23 to 100.9 | 85.23 to 123.8 (all corners) | reported (stretch) |
-| vos_raw | reported mV | 0.09716 to 1.281 | 0.06167 to 1.361 (all corners) | reported (stretch) |
-| vos_drift | reported µV/C | 0.2006 to 4.811 | 0.1642 to 5.608 (all corners) | reported (stretch) |
-| func_tt | at most 1.5 % | 0.4745 | 0.4745 (tt g40=0 vcm=0.5) | met |
-| func | at most 1.5 % | 0.4745 | 0.6129 (fs_hot g40=1 vcm=0.2) | met |
-| ssf_in_stable | at most 15 % | 0.2894 | 0.5553 (fs_hot) | met |
-| ssf_fb_stable | at most 15 % | 0.03747 | 0.1428 (ff_hot g40=0) | met |
-| startup | at most 100 µs | 13.37 | 15.22 (ss_cold) | met |
-| model_agree | at most 4 dB | 0.2153 | 0.67 (fs_hot) | met |
+| gain_err_20db | at most 1.5 % | 0.3371 | 0.6343 (fs_hot g40=0 sample 10) | met |
+| gain_err_40db | at most 1.5 % | 0.6765 | 1.05 (fs_hot g40=1 sample 10) | met |
+| bw_20db | at least 100 kHz | 1157 | 845.5 (ff_hot g40=0) | met |
+| bw_40db | at least 100 kHz | 148.5 | 112.8 (ff_hot g40=1) | met |
+| cmrr_40db | at least 76 dB | 87.81 | 78.36 (sf_cold g40=1 sample 12) | met |
+| vos_trim | at most 0.3 mV | 0.1025 | 0.1246 (ff_hot temp=27 sample 5) | met |
+| noise_40db | at most 45 nV/√Hz | 37.04 | 41.68 (ff_hot g40=1) | met |
+| pm_20db | at least 50 deg | 82.24 | 65.66 (fs_hot g40=0) | met |
+| idd | at most 300 µA | 165.7 | 165.7 (tt) | met |
+| cmrr_40db_goal | at least 90 dB | 87.81 | 78.36 (sf_cold g40=1 sample 12) | missed (stretch) |
+| noise_40db_goal | at most 30 nV/√Hz | 37.04 | 41.68 (ff_hot g40=1) | missed (stretch) |
+| cmrr_20db | reported dB | 87.78 to 107.2 | 78.33 to 112.2 (all corners) | reported (stretch) |
+| vos_raw | reported mV | 0.08386 to 1.711 | 0.02452 to 1.87 (all corners) | reported (stretch) |
+| vos_drift | reported µV/C | 0.2505 to 3.534 | 0.1927 to 4.206 (all corners) | reported (stretch) |
+| func_tt | at most 1.5 % | 0.4273 | 0.4273 (tt g40=1 vcm=0.2) | met |
+| func | at most 1.5 % | 0.4273 | 0.7877 (fs_hot g40=1 vcm=0.2) | met |
+| ssf_in_stable | at most 15 % | 0.3938 | 0.4627 (fs_hot) | met |
+| ssf_fb_stable | at most 15 % | 7.442 | 9.471 (sf_cold g40=1) | met |
+| startup | at most 100 µs | 26.57 | 32.91 (sf_cold) | met |
+| model_agree | at most 4 dB | 0.009807 | 0.03354 (fs_hot) | met |
 | logic_bench | at most 0  | 0 | 0 (tt) | met |
 | logic_setup | at least 0 ns | 7.05 | 7.05 (tt) | met |
 | logic_hold | at least 0 ns | 0.4776 | 0.4776 (tt) | met |
 | logic_route | at most 0  | 0 | 0 (tt) | met |
+| cmrr_rds | at least 76 dB | 92.5 | 79.34 (fs_hot g40=1) | met |
+| wires_rin | at most 5 ohm | 1.292 | 1.292 (tt) | met |
+| wires_rfb | at most 50 ohm | 2.523 | 2.523 (tt) | met |
 
 The table is printed by `python3 -m abocfia.results_table` from the run's
 `build/signoff/abocfia/spec/values.csv`. Every binding row is met with both transconductors extracted,
-and `signoff run` ends SIGNOFF PASS on all three configurations. The narrowest margins are `pm_20db` at
-fs_hot (58.2 degrees against 50) and `gain_err_40db` and `gain_err_20db` (0.80 % against 1.5 %). The
-stretch rows for CMRR (85.1 dB against 90 dB) and noise (40.3 nV/rtHz against 30 nV/rtHz) are missed,
-and `signoff/pending` is empty. `model_agree` compares the behavioural model with the transistors, and
-the logic rows come from the Icarus bench and the routed ctrl (the table's tt column holds their one
-run). `doc/datasheet.md` carries the same figures with the curves and the error budget.
+and `signoff run` ends SIGNOFF PASS on all three configurations. The narrowest margins are
+`cmrr_40db` at sf_cold (78.4 dB against 76 dB), `cmrr_rds` at fs_hot (79.3 dB against 76 dB) and
+`gain_err_40db` at fs_hot (1.05 % against 1.5 %). The stretch rows for CMRR (78.4 dB against 90 dB) and
+noise (41.7 nV/rtHz against 30 nV/rtHz) are missed, and `signoff/pending` is empty. `model_agree`
+compares the behavioural model with the transistors, and the logic rows come from the Icarus bench and
+the routed ctrl (the table's tt column holds their one run). `doc/datasheet.md` carries the same figures
+with the curves and the error budget.
 
-Between the schematic (without wire estimates in gm_in and gm_fb) and the extracted transconductors, `ac`
-at ff_hot without mismatch went from 128.2 kHz to 117.9 kHz of 40 dB bandwidth and `loop` at fs_hot from
-62.1 to 58.2 degrees (`signoff sim signoff/abocfia.toml BENCH --corner CORNER --samples 0`, with and
-without `--schematic`). The gain error at ff_hot did not move (0.64 % in both).
+With M1C's gate at VSS, as before the D path of the next section, the same definition of `cmrr_40db`
+read 79.8 dB least at tt over 20 samples with the transconductors extracted (`signoff sim
+signoff/abocfia.toml cmrr --corner tt --samples 20 --at g40=1`, commit b4c8601), and `cmrr_rds` read
+66.9 dB at tt.
 
 ## Common-mode rejection as used
 
@@ -155,8 +156,8 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 | gm_in | 83,010 um2 | no error | match | 0.49 % at fs_hot | `doc/gm_in_layout.png` |
 | gm_fb | 146,698 um2 | no error | match | 5.98 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The gm_in figures are from `signoff run signoff/gm_in.toml` on the layout of commit 7a6c892, and the
-gm_fb figures from `signoff run signoff/gm_fb.toml` on the layout of commit c0b251a. Both end
+The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in the same
+clean-clone CI run of commit 6c35b03. Both end
 SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
 Antenna and density rules are not run by signoff.
 
@@ -261,6 +262,10 @@ The previous layout read 1.83 % and 1.85 % in that case. Both runs are `signoff 
 commit 1067614, the first with a copy of `signoff/abocfia.toml` changed as stated (29 minutes on two
 cores) and the second with the configuration as committed. Within these figures the 10 Hz gain error
 rose by 0.12 to 0.15 % and the end-point error fell by 0.09 to 0.12 %, and the cause was not traced.
+`make -j4 gain-rc` (both blocks with wire resistance, tt and ff_hot) was not run to its end on the
+present layouts: one pass was stopped to free the cores when the D path changed, so the wire-resistance
+gain error of the final layouts is not recorded. Their Kelvin terminals are drawn as in commit 1067614,
+and `wires` reads the same shared resistance (1.29 and 2.52 ohm).
 
 `make balance` prints, for each drawn block, the wiring capacitance of every p net against its n net
 in Magic's capacitance-only extraction, and the other net whose coupling differs most between them.
@@ -492,9 +497,9 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
 checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and signoff, runs
-`make test` and prints `signoff/pending`. In a clean clone with an empty HOME, `.ci/run` took 1316 s of
-wall time on 8 cores, 1135 s of it in the `spec` check of `signoff/abocfia.toml` and 47 s in its three
-faults. That clone had no `../shared` beside it, so its lock check read N/A.
+`make test` and prints `signoff/pending`. In a clean clone of commit 6c35b03 with an empty HOME,
+`.ci/run` took 1437 s of wall time on 8 cores and 171 CPU-minutes (168.3 user and 3.0 sys, from
+`time`), 1236 s of it in the `spec` check of `signoff/abocfia.toml` and 48 s in its four faults. That clone had no `../shared` beside it, so its lock check read N/A.
 
 Every whole-circuit deck includes `benches/nodeset.sp`, which starts the operating point near the
 corner's solution. It cut the iterations of one operating point from about 1,700 to about 40 on the
