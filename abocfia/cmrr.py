@@ -1,9 +1,4 @@
-"""DC common-mode rejection of abocfia as it is used, run by signoff as the command bench `cmrr`.
-
-The sample is trimmed at 27 C by the trim procedure, whose offsets the bench servo reads. The
-servo is then taken out, and at the corner's temperature the common mode is swept with nothing
-correcting the input, so OUT itself carries the rejection.
-"""
+"""DC common-mode rejection of abocfia as it is used, run by signoff as the command bench `cmrr`."""
 
 import argparse
 import math
@@ -60,7 +55,10 @@ def as_used(common_mode, out, ref, gain):
 
 
 def sweep(spice, code, g40, temp):
-    """OUT and REF over the common mode at a trim code, servo out, at a temperature."""
+    """OUT and REF over the common mode at a trim code and a temperature.
+
+    The servo only reads the trim's offsets and is taken out here, so nothing corrects the input.
+    """
     for command in (f"alterparam code={code}", f"alterparam g40={g40}", "alterparam servo=0",
                     "reset", f"option temp={temp}", SWEEP_TOLERANCES):
         spice.command(command)
