@@ -407,12 +407,25 @@ gm_fb's follower at sf_cold (`ssf`), all on the schematic with `--samples 0`.
 
 ## Crossings
 
-The short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`, `cmrr`) were run once
-without mismatch, outside CI, at crossings of the ranges that the locked corners leave out, with gm_in and
-gm_fb extracted (`make crossings`, which runs `signoff sim crossings/abocfia.toml BENCH --corner NAME`).
-An earlier pass on the schematic found 97.8 kHz of 40 dB bandwidth with ff at 1.98 V and 105 C but
-resistors and capacitors high, and that case is now the locked ff_hot. Every binding row was met at every
-crossing of the last pass:
+The gain rows were run over 20 mismatch samples in both ranges, outside CI, at the crossings of the
+ranges that the locked corners leave out, with gm_in and gm_fb extracted (`make crossings-gain`, which
+runs `signoff sim crossings/abocfia.toml ac --corner NAME --samples 20 --at g40=G`, at commit facd170,
+whose circuits and layouts are those of 6c35b03). Every crossing keeps its gain error at 1.05 % or less,
+so 0.45 % of margin or more:
+
+| crossing | gain err, 20 dB, worst of 20 (%) | gain err, 40 dB, worst of 20 (%) |
+|---|---|---|
+| ss, 1.62 V, -40 C, passives low | 0.36 | 0.80 |
+| sf, 1.62 V, -40 C, passives high | 0.37 | 0.97 |
+| fs, 1.62 V, 105 C, passives low (the locked fs_hot) | 0.63 | 1.05 |
+| ss, 1.98 V, -40 C, passives high | 0.32 | 0.89 |
+| ff, 1.62 V, 105 C, passives low | 0.35 | 0.80 |
+
+The previous D path read 1.34 % at ff, 1.62 V, 105 C, passives low. The D-path margins at the crossings
+are in the D path section. The short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`,
+`tran`, `cmrr`) were last run once without mismatch at these crossings (`make crossings`) on the
+previous D path, with gm_in and gm_fb extracted, and every binding row was met there. They were not
+rerun on the present circuit:
 
 | crossing | gain err worst (%) | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | cmrr, no mismatch (dB) |
 |---|---|---|---|---|---|---|
@@ -422,11 +435,7 @@ crossing of the last pass:
 | ss, 1.98 V, -40 C, passives high | 0.51 | 123 | 92.5 | 35.4 | 0.43 | 110 |
 | ff, 1.62 V, 105 C, passives low | 1.03 | 205 | 56.6 | 35.7 | 1.02 | 105 |
 
-The fs crossing is the locked fs_hot since the corners changed. The narrowest case is ff at 1.62 V and
-105 C with passives low, where the gain error at a common mode of 0.2 V reads 1.03 % without mismatch
-against 0.64 % at the locked ff_hot. Its 20-sample run (`signoff sim crossings/abocfia.toml ac --corner
-ff_hot_lowv --samples 20`) gave at most 1.34 % in the 20 dB range and 1.25 % in the 40 dB range, met
-with 0.16 % to spare. CI does not hold this case.
+That table's cmrr column is the former servo deck's figure, not the present `cmrr` bench's.
 
 ## Corner devices
 
