@@ -237,7 +237,8 @@ with its fix and the run that covers it. No limit was eased to close one.
      - The gain margin sat at a crossing outside CI (ff, 1.62 V, 105 C, passives low: 1.34 % over 20
        samples).
      - moderate
-     - The follower conductance and D headroom of rows 21 and 22; the crossings are run with mismatch.
+     - The D headroom of row 22; the crossings are run with mismatch, and every crossing reads 1.05 % or
+       less over 20 samples.
      - ``make crossings-gain``, recorded in the README.
    * - 34
      - A cascode gate that holds M1's Vsd must sit near 0.02 to 0.04 V at fs_hot and 0.2 V, below what a
