@@ -508,7 +508,7 @@ listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scip
 checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and signoff, runs
 `make test` and prints `signoff/pending`. In a clean clone of commit 6c35b03 with an empty HOME,
 `.ci/run` took 1437 s of wall time on 8 cores and 171 CPU-minutes (168.3 user and 3.0 sys, from
-`time`), 1236 s of it in the `spec` check of `signoff/abocfia.toml` and 48 s in its four faults. That clone had no `../shared` beside it, so its lock check read N/A.
+`time`), 1236 s of it in the `spec` check of `signoff/abocfia.toml` and 48 s in its four faults. A second clean-clone run of commit 6341f58, whose circuits, layouts and benches are the same, took 1377 s and 166 CPU-minutes, and its `values.csv` equals the first's. That clone had no `../shared` beside it, so its lock check read N/A.
 
 Every whole-circuit deck includes `benches/nodeset.sp`, which starts the operating point near the
 corner's solution. It cut the iterations of one operating point from about 1,700 to about 40 on the
