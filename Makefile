@@ -9,7 +9,7 @@ all: results
 
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CROSSINGS := ss_cold_rlow sf_cold_rhigh fs_hot_rlow ss_cold_highv ff_hot_lowv
+CROSSINGS := ss_cold_rlow sf_cold_rhigh fs_hot_rhigh ss_cold_highv ff_hot_lowv
 SHORT_BENCHES := ac loop ssf startup noise tran cmrr
 
 build: build/ctrl.spice layout merged build/model/cfia.osdi
@@ -130,6 +130,22 @@ crossings-gain: build
 	    signoff sim crossings/abocfia.toml ac --corner $$corner --samples 20 --at g40=$$g40 >$$log 2>&1 || status=1; \
 	    grep -E "^row gain_err_$$((20 + 20 * g40))db" $$log || { echo "ac at $$corner printed no gain row"; status=1; }; \
 	  done; \
+	done; \
+	exit $$status
+
+# cmrr_40db over draws beyond CI's 20, at the corners where the tail binds
+TAIL_CORNERS := sf_cold ss_cold
+TAIL_SEED := 1
+TAIL_SAMPLES := 100
+
+.PHONY: cmrr-tail
+cmrr-tail: build
+	@mkdir -p build/cmrr-tail; status=0; \
+	for corner in $(TAIL_CORNERS); do \
+	  log=build/cmrr-tail/$$corner.log; \
+	  signoff sim signoff/abocfia.toml cmrr --corner $$corner --samples $(TAIL_SAMPLES) --seed $(TAIL_SEED) \
+	    --at g40=1 --out build/cmrr-tail/$$corner >$$log 2>&1 || status=1; \
+	  grep -E "^row cmrr_40db," $$log || { echo "cmrr at $$corner printed no row"; status=1; }; \
 	done; \
 	exit $$status
 

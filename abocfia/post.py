@@ -107,6 +107,11 @@ def noise(folder):
 
 
 def loop(folder):
+    margin, crossover = loop_margin(folder)
+    return {"pm_deg": margin, "ugf_khz": crossover / 1e3}
+
+
+def loop_margin(folder):
     freq, v_drive = measure.vector(measure.read_table(os.path.join(folder, "loop_v.dat")), "v(out)")
     _, v_load = measure.vector(measure.read_table(os.path.join(folder, "loop_v.dat")), "v(sense)")
     freq_i, i_probe = measure.vector(measure.read_table(os.path.join(folder, "loop_i.dat")),
@@ -115,8 +120,23 @@ def loop(folder):
         raise measure.MeasureError("the two probe runs have different frequencies")
     # i(vprobe) flows from sense to out inside the source, so the load current is its negative
     gain = measure.tian_loop_gain(v_drive, v_load, -i_probe)
-    margin, crossover = measure.phase_margin(freq, gain)
-    return {"pm_deg": margin, "ugf_khz": crossover / 1e3}
+    return measure.phase_margin(freq, gain)
+
+
+SWING_TOLERANCE = 1e-3
+
+
+def swing(folder):
+    """Bandwidth and phase margin with the servo holding out away from ref, its correction frozen."""
+    table = measure.read_table(os.path.join(folder, "swing_op.dat"))
+    held = float(measure.vector(table, "held")[1][0])
+    asked = float(measure.vector(table, "asked")[1][0])
+    if abs(held - asked) > SWING_TOLERANCE:
+        raise measure.MeasureError(f"out sat {held * 1e3:.1f} mV from ref, not the {asked * 1e3:.1f} mV asked")
+    freq, response = measure.vector(measure.read_table(os.path.join(folder, "swing_ac.dat")), "v(out)")
+    margin, crossover = loop_margin(folder)
+    return {"bw_khz": measure.bandwidth_hz(freq, response) / 1e3, "pm_deg": margin,
+            "ugf_khz": crossover / 1e3, "out_mv": held * 1e3}
 
 
 def startup(folder):
@@ -251,7 +271,7 @@ def noise_devices(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "loop": loop, "startup": startup, "tran": tran,
+BENCHES = {"ac": ac, "noise": noise, "loop": loop, "swing": swing, "startup": startup, "tran": tran,
            "ssf": ssf, "op": op, "noise_devices": noise_devices}
 
 

@@ -162,3 +162,50 @@ def test_band_rms_bad_density_fails(bad):
     density[30] = bad
     with pytest.raises(post.measure.MeasureError):
         post.band_rms(freq, density, 0.1, 10)
+
+
+def write_swing_run(folder, held, asked, pole, crossover, margin):
+    """One swing run: the held level, a single-pole closed loop and a loop gain that crosses one at
+    crossover with the given margin (an integrator with a second pole placed for it)."""
+    (folder / "swing_op.dat").write_text(f"out held asked\n{0.35 + held:.9e} {held:.9e} {asked:.9e}\n")
+    rows = []
+    for index in range(81):
+        freq = 10 ** (index / 10)
+        response = -100 / (1 + 1j * freq / pole)
+        rows.append(f"{freq:.9e} {response.real:.9e} {response.imag:.9e}")
+    (folder / "swing_ac.dat").write_text("frequency v(out) v(out)\n" + "\n".join(rows) + "\n")
+    second = crossover * math.tan(math.radians(margin))
+    drive, load, current = [], [], []
+    for index in range(121):
+        freq = 1e3 * 10 ** (index / 20)
+        gain = crossover / (1j * freq) / (1 + 1j * freq / second) * abs(1 + 1j * crossover / second)
+        # a probe at an ideal break: v_load = 1 / (1 + T), and next to no current into the load
+        v_load = 1 / (1 + gain)
+        drive.append(f"{freq:.9e} {(v_load - 1).real:.9e} {(v_load - 1).imag:.9e} "
+                     f"{v_load.real:.9e} {v_load.imag:.9e}")
+        i_load = 1e-12
+        current.append(f"{freq:.9e} {-i_load.real:.9e} {-i_load.imag:.9e}")
+    (folder / "loop_v.dat").write_text("frequency v(out) v(out) v(sense) v(sense)\n" + "\n".join(drive) + "\n")
+    (folder / "loop_i.dat").write_text("frequency i(vprobe) i(vprobe)\n" + "\n".join(current) + "\n")
+
+
+def test_swing_known_answer(tmp_path, capsys):
+    write_swing_run(tmp_path, 0.15, 0.15, 40e3, 1e6, 60.0)
+    assert post.main(["post", "swing", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["bw_khz"]) == pytest.approx(40.0, rel=0.01)
+    assert float(printed["pm_deg"]) == pytest.approx(60.0, abs=0.5)
+    assert float(printed["ugf_khz"]) == pytest.approx(1000.0, rel=0.02)
+    assert float(printed["out_mv"]) == pytest.approx(150.0, abs=0.01)
+
+
+@pytest.mark.parametrize("held", [-0.15, 0.148, 0.0])
+def test_swing_out_not_held_fails(tmp_path, held):
+    write_swing_run(tmp_path, held, 0.15, 150e3, 1e6, 60.0)
+    assert post.main(["post", "swing", str(tmp_path)]) == 1
+
+
+def test_swing_garbled_level_fails(tmp_path):
+    write_swing_run(tmp_path, 0.15, 0.15, 150e3, 1e6, 60.0)
+    (tmp_path / "swing_op.dat").write_text("out held asked\n0.5 x 0.15\n")
+    assert post.main(["post", "swing", str(tmp_path)]) == 1
