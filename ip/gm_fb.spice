@@ -2,10 +2,9 @@
 
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
-XB1 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the nmos diode
-XRB1 vnc vnm1 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; 137k in three segments, sink cascode gate 0.17 V above the diode, leaves the sink 57 mV out of triode at fs_hot
-XRB2 vnm1 vnm2 VSS sky130_fd_pr__res_high_po_0p35 L=45 ; segment
-XRB3 vnm2 vn VSS sky130_fd_pr__res_high_po_0p35 L=45 ; segment
+XB1 vn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the sink diode
+XB7 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA for the cascode gate diode
+XBC vnc vnc VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=20 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; cascode gate, XB2 at 1/2.1 of its W/L: its extra overdrive keeps the sink about 0.04 V out of triode at every corner, with no resistor corner in it
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
@@ -25,13 +24,13 @@ XMDP gcp gcp ssp ssp sky130_fd_pr__pfet_01v8 W=120 L=2 nf=4 ad=17.4 as=26.1 pd=1
 XGSP gcp vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 150 nA, a copy of XB6, saturated at 0.1 V at 105 C; no more, since its output conductance adds to 1/R at S
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
-XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; copy of XB0 over XRDP, about 1.6 uA through the level shift
-XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=33 ; 34k, sets the shift current to about n*UT*ln(4) over it, so the shift no longer scales with the resistor corner
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; 210k in five segments, 0.33 V up from D to the M2 gate at tt, puts D near 0.48 V at both hot corners
-XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
-XRLP5 lp4 dp VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; segment
+XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; half of XB0 over XRDP, about 1.6 uA through the level shift
+XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=11.6 ; 12k, light degeneration, so the shift follows the resistor corner by about 0.7 as the fold node does
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; 230k in five segments, 0.37 V up from D to the M2 gate at tt, puts D near 0.45 V at the fs corners
+XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
+XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
+XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
+XRLP5 lp4 dp VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
 XCDP1 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop, two plates inside the 30 um limit
 XCDP2 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second plate
@@ -50,13 +49,13 @@ XMDN gcn gcn ssn ssn sky130_fd_pr__pfet_01v8 W=120 L=2 nf=4 ad=17.4 as=26.1 pd=1
 XGSN gcn vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XGSP
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; as XSCP
 XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
-XLN gn IB sln VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; as XLP
-XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=33 ; as XRDP
-XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP1
-XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP2
-XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP3
-XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP4
-XRLN5 ln4 dn VSS sky130_fd_pr__res_high_po_0p35 L=41.28 ; as XRLP5
+XLN gn IB sln VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; as XLP
+XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=11.6 ; as XRDP
+XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP1
+XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP2
+XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP3
+XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP4
+XRLN5 ln4 dn VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP5
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
 XCDN1 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP1
 XCDN2 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP2

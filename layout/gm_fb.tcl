@@ -12,21 +12,21 @@ set cascode_diode  {30 2 4}
 set gate_sink      {40 8 1}
 set sink_cascode   {8 1 3}
 set sink           {4 20 1}
-set shift_source   {20 2 2}
+set shift_source   {10 2 2}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
 set gate_feed      {4 4 1}
 set bias_sink      {4 20 1}
+set cascode_bias   {1.9 20 1}
 set force_switch   {10 0.15 5}
 set sense_switch   {10 0.15 10}
 
 # resistor and capacitor units
 set rfb_length     42.64
-set shift_length   41.28
-set degen_length   33
-set bias_r_length  45
+set shift_length   44.9
+set degen_length   11.6
 set cap_side       22
 
 # spacing: between cell boxes, channel tracks, spines
@@ -541,7 +541,8 @@ foreach net {VDD VSS IB} offset {0 1 2} {
 
 # top sources abba about the bias diode
 below [row {
-    {XB1 pfet bias_feed vnc IB VDD VDD}
+    {XB7 pfet bias_feed vnc IB VDD VDD}
+    {XB1 pfet bias_feed vn IB VDD VDD}
     {XTP1a pfet top_source xp IB VDD VDD}
     {XTN1a pfet top_source xn IB VDD VDD}
     {XB0 pfet bias_diode IB IB VDD VDD}
@@ -596,14 +597,16 @@ foreach x [list [expr {-$ring_x}] $ring_x] {
 }
 set ycur [expr {[channel [expr {$ring_bottom - 0.6}] -1] - 1.2}]
 
-# d path: level-shift sources abba outside, sink cascodes three parts a side, mirrored, which
-# puts XSCP's centroid a sixth of a part pitch left of the centre and XSCN's as far right
+# d path: level-shift sources abba outside, sink cascodes three parts a side, mirrored about
+# their gate diode at the centre, which puts XSCP's centroid left of the centre and XSCN's as
+# far right
 below [row {
     {XLPa pfet shift_source gp IB slp VDD}
     {XLNa pfet shift_source gn IB sln VDD}
     {XSCP1 nfet sink_cascode dp vnc bp VSS}
     {XSCN1 nfet sink_cascode dn vnc bn VSS}
     {XSCN2 nfet sink_cascode dn vnc bn VSS}
+    {XBC nfet cascode_bias vnc vnc VSS VSS}
     {XSCP2 nfet sink_cascode dp vnc bp VSS}
     {XSCP3 nfet sink_cascode dp vnc bp VSS}
     {XSCN3 nfet sink_cascode dn vnc bn VSS}
@@ -637,7 +640,7 @@ below [row {
     {XB4 nfet bias_sink vx vn VSS VSS}
 }]
 
-# level shift and bias divider with the capacitors beside them, tracks above the arrays
+# level shift and its degeneration with the capacitors beside them, tracks above the arrays
 set top [expr {$ycur - 14 * $pitch - 1.9}]
 
 # level shift: the p chain on units 2 3 6 7 10, the n chain on the others; the chains'
@@ -658,7 +661,7 @@ foreach group {2 6} {
     link $shift top [expr {$group + 2}] [expr {$group + 3}] ln[expr {$k + 1}]
 }
 
-# degeneration left of the level shift and bias divider right of it, the same distance out
+# degeneration left of the level shift
 set degen_right [expr {$shift_left - 4.0}]
 set degen [res_array RD 0p35 $degen_length 4 [expr {$degen_right - 4 * 0.83 - 0.65}] $top]
 exit_top $degen 1 VDD
@@ -666,22 +669,15 @@ exit_top $degen 2 VDD
 exit_bottom $degen 2 slp m1 [expr {$degen_right + 0.8}]
 exit_bottom $degen 1 sln m2 [expr {$degen_right + 1.6}]
 
-set bias_left [expr {$shift_right + 4.0}]
-set bias_r [res_array RB 0p35 $bias_r_length 5 $bias_left $top]
-exit_top $bias_r 3 vnc
-link $bias_r bottom 2 3 vnm1
-link $bias_r top 1 2 vnm2
-exit_bottom $bias_r 1 vn m1 [expr {$bias_left - 0.8}]
-
 if {[channel [expr {$top + 1.7}] 1] > $ycur} {
     error "resistor tracks run into the row above"
 }
-set array_bottom [expr {$top - max($shift_length, $degen_length, $bias_r_length) - 5.29}]
+set array_bottom [expr {$top - max($shift_length, $degen_length) - 5.29}]
 
-# capacitors, p side on the left, clear of the bias divider on the right and mirrored; their
-# tracks run below them and only VSS crosses the arrays, between their end lanes
+# capacitors, p side on the left, clear of the degeneration array and mirrored; their tracks
+# run below them and only VSS crosses the arrays, between their end lanes
 set cap_box [expr {$cap_side + 1.86}]
-set inner [expr {$bias_left + 5 * 0.83 + 0.65 + $gap}]
+set inner [expr {$shift_right + 4.0 + 5 * 0.83 + 0.65 + $gap}]
 set y [expr {$top - $cap_side - 1.4}]
 set x [expr {-$inner - 3 * $cap_box - 2 * $gap}]
 foreach {name plate base} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {

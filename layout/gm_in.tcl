@@ -9,12 +9,13 @@ set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
 set sink_cascode   {8 1 3}
 set sink           {4 20 1}
-set shift_source   {20 2 2}
+set shift_source   {10 2 2}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
 set bias_sink      {4 20 1}
+set cascode_bias   {1.9 20 1}
 set weak_feed      {4 4 1}
 set gate_sink      {40 8 1}
 
@@ -26,9 +27,8 @@ set follower_cascode {25 0.3 22}
 
 # resistor and capacitor units
 set r_in_length    42.64
-set shift_length   41.28
-set degeneration_length 33
-set bias_r_length  45
+set shift_length   44.9
+set degeneration_length 11.6
 set cap_side       22
 
 set ports {VDD VSS INP INN IOP ION IB}
@@ -407,21 +407,23 @@ proc cap {name x y top bottom} {
 
 # top sources and bias, the bias diode at the centre
 row pfet {
-    {XB1 bias_feed vnc IB VDD VDD}
+    {XB1 bias_feed vn IB VDD VDD}
     {XTP1a top_source xp IB VDD VDD}
     {XTN1a top_source xn IB VDD VDD}
     {XB0 bias_diode IB IB VDD VDD}
     {XTN1b top_source xn IB VDD VDD}
     {XTP1b top_source xp IB VDD VDD}
     {XB3 booster_ref vx vx VDD VDD}
-} 0 {IB xp VDD xn vnc vx}
+} 0 {IB xp VDD xn vn vx}
 
 # level-shift sources abba, centred under the bias diode, since their current is set by the
-# vgs difference between them and the diode; the gate sinks' feed sits between them
+# vgs difference between them and the diode; the feeds of the gate sinks and the cascode gate
+# diode between them
 row pfet {
     {XLPa shift_source gp IB slp VDD}
     {XLNa shift_source gn IB sln VDD}
     {XB5 weak_feed vw IB VDD VDD}
+    {XB7 bias_feed vnc IB VDD VDD}
     {XLNb shift_source gn IB sln VDD}
     {XLPb shift_source gp IB slp VDD}
 }
@@ -596,11 +598,12 @@ foreach net {sp sn} {
 }
 set xmax [expr {max($xmax, $sense_x(sp) + 0.5)}]
 
-# bias sinks and booster mirrors, mirrored about the centre
+# bias sinks and booster mirrors, mirrored about the centre, the cascode gate diode between them
 row nfet {
     {XB2 bias_sink vn vn VSS VSS}
     {XTP6 booster_mirror kp ap VSS VSS}
     {XTP5 booster_mirror ap ap VSS VSS}
+    {XBC cascode_bias vnc vnc VSS VSS}
     {XTN5 booster_mirror an an VSS VSS}
     {XTN6 booster_mirror kn an VSS VSS}
     {XB4 bias_sink vx vn VSS VSS}
@@ -659,17 +662,10 @@ exit_top $degeneration 2 VDD
 exit_bottom $degeneration 1 slp m1 [expr {$degeneration_left - 0.8}]
 exit_bottom $degeneration 2 sln m2 [expr {$degeneration_left - 1.6}]
 
-# bias resistors
-set bias_r [res_array RB 0p35 $bias_r_length 5 [expr {$shift_right + 8.0}] $top]
-exit_top $bias_r 1 vnc
-link $bias_r bottom 1 2 vnm1
-link $bias_r top 2 3 vnm2
-exit_bottom $bias_r 3 vn m1 [expr {[lindex $bias_r 5] + 0.8}]
-
-if {[channel [expr {$top + 1.7}] 1 {VSS gp dp dn gn slp sln VDD vnc vn}] > $ycur} {
+if {[channel [expr {$top + 1.7}] 1 {VSS gp dp dn gn slp sln VDD}] > $ycur} {
     error "resistor tracks run into the row above"
 }
-set ycur [expr {$top - max($shift_length, $bias_r_length) - 5.29 - 2.0}]
+set ycur [expr {$top - $shift_length - 5.29 - 2.0}]
 
 # capacitors, p side on the left
 set x [expr {-3 * ($cap_side + 3.5) + 1.75}]
