@@ -20,6 +20,7 @@ from abocfia import measure, post, trim
 LIMITS = "signoff/abocfia.limits.toml"
 CONFIG = "signoff/abocfia.toml"
 PENDING = "signoff/pending"
+NOTES = "doc/outside_ci.toml"
 CORNERS = ("tt", "ss_cold", "sf_cold", "fs_hot", "ff_hot")
 GENERATOR = "python3 -m abocfia.results_table --datasheet"
 # reported rows whose worse end is the low one
@@ -63,9 +64,35 @@ def limit_text(spec):
                     if key in spec) or "reported"
 
 
+def read_notes(path=NOTES):
+    """Per row, the output level or sampling that a status stands for ("note"), and the misses that
+    runs outside CI found in rows that CI's run meets ("miss")."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    notes = {kind: table.get(kind, {}) for kind in ("note", "miss")}
+    if set(table) - set(notes):
+        raise TableError(f"{path} holds a table other than note and miss")
+    for texts in notes.values():
+        if not all(isinstance(text, str) and text for text in texts.values()):
+            raise TableError(f"{path} holds a note that is not a sentence")
+    return notes
+
+
+def with_note(status, name, notes):
+    if name in notes.get("note", {}):
+        status += f", {notes['note'][name]}"
+    if name in notes.get("miss", {}) and status.startswith("met"):
+        status += f"; {notes['miss'][name]}"
+    return status
+
+
 def main(path):
     specs = load_specs()
     by_row = load_values(path)
+    notes = read_notes()
 
     print("| row | limit | tt | worst (where) | status |")
     print("|---|---|---|---|---|")
@@ -90,6 +117,7 @@ def main(path):
         status = "met" if met else "missed"
         if spec.get("stretch"):
             status += " (stretch)"
+        status = with_note(status, spec["name"], notes)
         print(f"| {spec['name']} | {limit} {unit} | {tt_text} | {value:.4g} ({where}) | {status} |")
     return 0
 
@@ -167,7 +195,7 @@ def netlist_of(spec, transistors):
     return transistors
 
 
-def rows_table(specs, values, transistors, pending):
+def rows_table(specs, values, transistors, pending, notes=None):
     lines = ["| row | limit | typical (tt) | worst | where the worst falls | netlist | status |",
              "|---|---|---|---|---|---|---|"]
     for spec in specs:
@@ -195,6 +223,7 @@ def rows_table(specs, values, transistors, pending):
             typical_value = statistics.median(typical) if typical else math.nan
         corner, settings, sample = where_parts(where)
         place = ", ".join([corner] + settings.split() + ([f"sample {sample}"] if sample else []))
+        status = with_note(status, name, notes or {})
         lines.append(f"| {name} | {limit} | {typical_value:.4g} | {value:.4g} | {place} | "
                      f"{netlist_of(spec, transistors)} | {status} |")
     return lines
@@ -442,7 +471,7 @@ def model_table(folder):
     return lines
 
 
-def open_rows(specs, values, pending):
+def open_rows(specs, values, pending, notes=None):
     lines = []
     for spec in specs:
         items = values.get(spec["name"])
@@ -453,6 +482,9 @@ def open_rows(specs, values, pending):
             continue
         where, value = worst(items, spec)
         met = ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+        misses = (notes or {}).get("miss", {})
+        if met and spec["name"] in misses:
+            lines.append(f"- `{spec['name']}` is met in CI's run and {misses[spec['name']]}.")
         if not met:
             kind = "stretch row" if spec.get("stretch") else "binding row"
             lines.append(f"- `{spec['name']}` ({kind}) is missed: {value:.4g} {spec.get('unit', '')} at {where}, "
@@ -486,6 +518,7 @@ def datasheet(path, folder, budget, name=None):
     specs = load_specs()
     values = load_values(os.path.join(folder, "spec", "values.csv"))
     pending = read_pending()
+    notes = read_notes()
     transistors = netlist_words(folder)
     label = name or run_name(folder)
     try:
@@ -496,7 +529,7 @@ def datasheet(path, folder, budget, name=None):
     sections = {
         "run": [f"The generated tables and plots are from the {label} ({transistors}), "
                 f"and the budget from `make budget` on the same checkout."],
-        "rows": rows_table(specs, values, transistors, pending),
+        "rows": rows_table(specs, values, transistors, pending, notes),
         "noise": noise_table(folder),
         "devices": device_noise_table(DEVICE_NOISE),
         "trim": trim_lines + ["", trim_steps(folder)],
@@ -504,7 +537,7 @@ def datasheet(path, folder, budget, name=None):
         "budget": budget_table(budget),
         "comparison": budget_comparison(budget, values),
         "model": model_table(folder),
-        "open": open_rows(specs, values, pending),
+        "open": open_rows(specs, values, pending, notes),
     }
     rewrite(path, sections)
     return 0

@@ -137,3 +137,27 @@ def test_model_table_puts_the_comparison_first(tmp_path):
 
 def test_model_table_without_the_bench(tmp_path):
     assert results_table.model_table(str(tmp_path)) == ["The model bench's terms are not in this run."]
+
+
+def test_outside_ci_note_follows_a_met_row_only():
+    notes = {"note": {"gain_err_40db": "OUT at REF"},
+             "miss": {"cmrr_40db": "fails at sf_cold on other draws", "cmrr_40db_goal": "fails more often"}}
+    lines = results_table.rows_table(SPECS, values(0), "extracted", {}, notes)
+    rows = {line.split(" | ")[0].strip("| "): line for line in lines[2:]}
+    assert rows["cmrr_40db"].endswith("| met; fails at sf_cold on other draws |")
+    assert rows["cmrr_40db_goal"].endswith("| missed (stretch) |")
+    assert rows["gain_err_40db"].endswith("| met, OUT at REF |")
+    opened = results_table.open_rows(SPECS, values(0), {}, notes)
+    assert "- `cmrr_40db` is met in CI's run and fails at sf_cold on other draws." in opened
+    assert not any("gain_err_40db" in line for line in opened)
+
+
+@pytest.mark.parametrize("text", ["[miss]\ncmrr_40db = 3\n", "[note]\ncmrr_40db = \"\"\n", "[miss\n",
+                                  "[other]\ncmrr_40db = \"x\"\n"])
+def test_garbled_notes_fail(tmp_path, text):
+    path = tmp_path / "outside_ci.toml"
+    path.write_text(text)
+    with pytest.raises(results_table.TableError):
+        results_table.read_notes(str(path))
+    with pytest.raises(results_table.TableError):
+        results_table.read_notes(str(tmp_path / "absent.toml"))
