@@ -6,8 +6,8 @@ worst corner (rows 1 to 11). The first whole circuit was read again in the same 
 binding row on the schematic, and the cases were simulated on a copy of the design (rows 12 to 19).
 Row 1a was found while the first circuit was built. The drawn core was read a third time, with its
 waveforms and the cases rerun on the extracted transconductors (rows 20 to 27 and 30 to 35, numbered as
-found). Every fault that could be shown is listed below
-with its fix and the run that covers it. No limit was eased to close one.
+found). Row 36 was found at a crossing of the ranges that CI does not run. Every fault that could be
+shown is listed below with its fix and the run that covers it. No limit was eased to close one.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +237,8 @@ with its fix and the run that covers it. No limit was eased to close one.
      - The gain margin sat at a crossing outside CI (ff, 1.62 V, 105 C, passives low: 1.34 % over 20
        samples).
      - moderate
-     - The D headroom of row 22; the crossings are run with mismatch, and every crossing reads 1.05 % or
-       less over 20 samples.
+     - The D headroom of row 22; the crossings are run with mismatch, and every crossing reads 0.87 % or
+       less over 20 samples, fs with the passives high included (row 36).
      - ``make crossings-gain``, recorded in the README.
    * - 34
      - A cascode gate that holds M1's Vsd must sit near 0.02 to 0.04 V at fs_hot and 0.2 V, below what a
@@ -255,3 +255,9 @@ with its fix and the run that covers it. No limit was eased to close one.
      - The ``cmrr`` bench reads the trimmed amplifier only and fails where OUT leaves REF by more than
        150 mV.
      - ``cmrr_40db``; ``tests/test_cmrr.py`` (OUT outside the swing fails).
+   * - 36
+     - fs, 1.62 V, 105 C, passives high: D followed the fold node up, M1C kept 2.4 U_T, gain error
+       2.29 % over 20 samples.
+     - serious
+     - Cascode gate from its own diode, a level shift that follows the resistor corner, D near 0.45 V.
+     - ``make crossings-gain`` (fs_hot_rhigh), ``op`` ``sat_*``.

@@ -28,53 +28,62 @@ trim pins.
 
 gm_in and gm_fb are simulated from their extracted layout (Magic, capacitance only, parallel fingers
 merged) in every row below. bias, summer, outstage, trim_dac and ctrl are simulated from their schematics
-with junction areas and estimated wire loads. The run is `signoff run signoff/abocfia.toml` inside
-`.ci/run` in a clean clone of commit 6c35b03 with an empty HOME, in ngspice 45. The tt column is the worst
-tt figure (the worst of the 20 tt samples where the row takes mismatch), and the worst column is the worst
-over the locked corners tt, ss_cold, sf_cold, fs_hot and ff_hot and, where the row asks for it, over 20
-fixed-seed mismatch samples at each corner. signoff's own lines say "on the schematic" for every row,
-because five of the seven blocks are still schematics. Its note lists them, and its netlist folder holds
-the extracted gm_in and gm_fb. The last three rows are the project's own (`signoff/abocfia.toml`).
+with junction areas and estimated wire loads. The run is `signoff run signoff/abocfia.toml` in a checkout
+of commit ddbc1ed, in ngspice 45. The tt column is the worst tt figure (the worst of the 20 tt samples
+where the row takes mismatch), and the worst column is the worst over the locked corners tt, ss_cold,
+sf_cold, fs_hot and ff_hot and, where the row asks for it, over 20 fixed-seed mismatch samples at each
+corner. signoff's own lines say "on the schematic" for every row, because five of the seven blocks are
+still schematics. Its note lists them, and its netlist folder holds the extracted gm_in and gm_fb. The
+rows from `cmrr_rds` on are the project's own (`signoff/abocfia.toml`).
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| gain_err_20db | at most 1.5 % | 0.3371 | 0.6343 (fs_hot g40=0 sample 10) | met |
-| gain_err_40db | at most 1.5 % | 0.6765 | 1.05 (fs_hot g40=1 sample 10) | met |
-| bw_20db | at least 100 kHz | 1157 | 845.5 (ff_hot g40=0) | met |
-| bw_40db | at least 100 kHz | 148.5 | 112.8 (ff_hot g40=1) | met |
-| cmrr_40db | at least 76 dB | 87.81 | 78.36 (sf_cold g40=1 sample 12) | met |
-| vos_trim | at most 0.3 mV | 0.1025 | 0.1246 (ff_hot temp=27 sample 5) | met |
-| noise_40db | at most 45 nV/√Hz | 37.04 | 41.68 (ff_hot g40=1) | met |
-| pm_20db | at least 50 deg | 82.24 | 65.66 (fs_hot g40=0) | met |
-| idd | at most 300 µA | 165.7 | 165.7 (tt) | met |
-| cmrr_40db_goal | at least 90 dB | 87.81 | 78.36 (sf_cold g40=1 sample 12) | missed (stretch) |
-| noise_40db_goal | at most 30 nV/√Hz | 37.04 | 41.68 (ff_hot g40=1) | missed (stretch) |
-| cmrr_20db | reported dB | 87.78 to 107.2 | 78.33 to 112.2 (all corners) | reported (stretch) |
-| vos_raw | reported mV | 0.08386 to 1.711 | 0.02452 to 1.87 (all corners) | reported (stretch) |
-| vos_drift | reported µV/C | 0.2505 to 3.534 | 0.1927 to 4.206 (all corners) | reported (stretch) |
-| func_tt | at most 1.5 % | 0.4273 | 0.4273 (tt g40=1 vcm=0.2) | met |
-| func | at most 1.5 % | 0.4273 | 0.7877 (fs_hot g40=1 vcm=0.2) | met |
-| ssf_in_stable | at most 15 % | 0.3938 | 0.4627 (fs_hot) | met |
-| ssf_fb_stable | at most 15 % | 7.442 | 9.471 (sf_cold g40=1) | met |
-| startup | at most 100 µs | 26.57 | 32.91 (sf_cold) | met |
-| model_agree | at most 4 dB | 0.009807 | 0.03354 (fs_hot) | met |
+| gain_err_20db | at most 1.5 % | 0.3713 | 0.3713 (tt g40=0 sample 18) | met |
+| gain_err_40db | at most 1.5 % | 0.6039 | 0.8315 (ff_hot g40=1 sample 9) | met |
+| bw_20db | at least 100 kHz | 1158 | 851.5 (ff_hot g40=0) | met, OUT at REF |
+| bw_40db | at least 100 kHz | 149.2 | 113.1 (ff_hot g40=1) | met, OUT at REF; fails with OUT at REF + 150 mV at sf_cold and ss_cold (`bw_40db_swing`) |
+| cmrr_40db | at least 76 dB | 87.11 | 78.23 (sf_cold g40=1 sample 6) | met, over CI's 20 draws a corner |
+| vos_trim | at most 0.3 mV | 0.1244 | 0.1326 (ff_hot temp=27 sample 15) | met |
+| noise_40db | at most 45 nV/√Hz | 37.01 | 41.45 (ff_hot g40=1) | met |
+| pm_20db | at least 50 deg | 80.9 | 65.92 (fs_hot g40=0) | met, OUT at REF |
+| idd | at most 300 µA | 168 | 168 (tt) | met |
+| cmrr_40db_goal | at least 90 dB | 87.11 | 78.23 (sf_cold g40=1 sample 6) | missed (stretch) |
+| noise_40db_goal | at most 30 nV/√Hz | 37.01 | 41.45 (ff_hot g40=1) | missed (stretch) |
+| cmrr_20db | reported dB | 87.08 to 115.4 | 78.17 to 115.9 (all corners) | reported (stretch) |
+| vos_raw | reported mV | 0.04437 to 1.51 | 0.03191 to 1.53 (all corners) | reported (stretch) |
+| vos_drift | reported µV/C | 0.06562 to 2.943 | 0.01867 to 3.481 (all corners) | reported (stretch) |
+| func_tt | at most 1.5 % | 0.4239 | 0.4239 (tt g40=1 vcm=0.2) | met |
+| func | at most 1.5 % | 0.4239 | 0.6708 (sf_cold g40=1 vcm=0.2) | met |
+| ssf_in_stable | at most 15 % | 0.4467 | 0.4647 (fs_hot) | met |
+| ssf_fb_stable | at most 15 % | 6.827 | 8.805 (sf_cold g40=1) | met |
+| startup | at most 100 µs | 26.31 | 32.97 (sf_cold) | met |
+| model_agree | at most 4 dB | 0.01776 | 0.05779 (ff_hot) | met |
 | logic_bench | at most 0  | 0 | 0 (tt) | met |
 | logic_setup | at least 0 ns | 7.05 | 7.05 (tt) | met |
 | logic_hold | at least 0 ns | 0.4776 | 0.4776 (tt) | met |
 | logic_route | at most 0  | 0 | 0 (tt) | met |
-| cmrr_rds | at least 76 dB | 92.5 | 79.34 (fs_hot g40=1) | met |
+| cmrr_rds | at least 76 dB | 93.07 | 83.83 (fs_hot g40=1) | met |
+| bw_20db_swing | at least 100 kHz | 1135 | 357 (sf_cold g40=0 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| bw_40db_swing | at least 100 kHz | 146.4 | 46.7 (sf_cold g40=1 vout=0.15) | missed, OUT at REF - 150 mV and REF + 150 mV |
+| pm_20db_swing | at least 50 deg | 81.12 | 65.94 (fs_hot g40=0 vout=-0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
 | wires_rin | at most 5 ohm | 1.292 | 1.292 (tt) | met |
 | wires_rfb | at most 50 ohm | 2.523 | 2.523 (tt) | met |
 
 The table is printed by `python3 -m abocfia.results_table` from the run's
-`build/signoff/abocfia/spec/values.csv`. Every binding row is met with both transconductors extracted,
-and `signoff run` ends SIGNOFF PASS on all three configurations. The narrowest margins are
-`cmrr_40db` at sf_cold (78.4 dB against 76 dB), `cmrr_rds` at fs_hot (79.3 dB against 76 dB) and
-`gain_err_40db` at fs_hot (1.05 % against 1.5 %). The stretch rows for CMRR (78.4 dB against 90 dB) and
-noise (41.7 nV/rtHz against 30 nV/rtHz) are missed, and `signoff/pending` is empty. `model_agree`
-compares the behavioural model with the transistors, and the logic rows come from the Icarus bench and
-the routed ctrl (the table's tt column holds their one run). `doc/datasheet.md` carries the same figures
-with the curves and the error budget.
+`build/signoff/abocfia/spec/values.csv`. The words after a status come from `doc/outside_ci.toml`: the
+output level at which a bandwidth or phase-margin row is taken, and a miss that runs outside CI found in
+a row that CI's run meets. `bw_40db` is met with OUT at REF and missed with OUT at REF + 150 mV at the
+cold corners (46.7 kHz at sf_cold), where gm_fb's top cascode runs out of room with SENSE at 0.5 V.
+That row, `bw_40db_swing`, stands in `signoff/pending`, so `signoff run signoff/abocfia.toml` ends
+SIGNOFF OPEN, and the IP is not signed off. Every other binding row is met at the locked corners. The
+narrowest margins are `cmrr_40db` at sf_cold (78.2 dB against 76 dB) and `gain_err_40db` at ff_hot
+(0.83 % against 1.5 %). At -40 C M1 keeps only about 3.9 U_T of Vsd, so the rejection there rests on
+the two sides' Vsd matching to a few millivolts (the D path section), and `cmrr_40db` has about 2 dB
+of margin. Over 100 further draws at each cold corner (`make cmrr-tail`, commit ddbc1ed) the least was
+76.86 dB at sf_cold and 77.92 dB at ss_cold. The stretch rows for CMRR (78.2 dB against 90 dB) and noise (41.5 nV/rtHz against 30 nV/rtHz)
+are missed. `model_agree` compares the behavioural model with the transistors, and the logic rows come
+from the Icarus bench and the routed ctrl (the table's tt column holds their one run).
+`doc/datasheet.md` carries the same figures with the curves and the error budget.
 
 With M1C's gate at VSS, as before the D path of the next section, the same definition of `cmrr_40db`
 read 79.8 dB least at tt over 20 samples with the transconductors extracted (`signoff sim
@@ -97,6 +106,14 @@ four tt samples with both transconductors extracted read 82.439 to 91.332 dB at 
 tolerances and 82.439 to 91.335 dB with reltol 1e-6, vntol 1 nV and abstol 1 fA (`signoff sim
 signoff/abocfia.toml cmrr --corner tt --samples 4 --at g40=1`, the second with those options added to the
 sweep on a working copy, commit 2c35528).
+
+`make cmrr-tail` runs the same bench in the 40 dB range over 100 further fixed-seed draws (seed 1,
+samples 10001 to 10100) at sf_cold and ss_cold, outside CI, with gm_in and gm_fb extracted. At commit
+ddbc1ed the least was 76.86 dB at sf_cold and 77.92 dB at ss_cold, both at sample 10055, with a median
+of 89.3 dB and a tenth percentile of 80.8 dB at sf_cold. At commit eaefe1c, whose circuits were those
+of 6c35b03, the same seeds read 78.28 and 79.26 dB least (sample 10035), with a median of 87.8 dB and
+a tenth percentile of 81.0 dB at sf_cold. A device added to or taken from a block changes which draw
+each instance receives, so one sample number names different draws in the two circuits.
 
 ## Behavioural model
 
@@ -153,21 +170,22 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 83,010 um2 | no error | match | 0.49 % at fs_hot | `doc/gm_in_layout.png` |
-| gm_fb | 146,698 um2 | no error | match | 5.98 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
+| gm_in | 89,114 um2 | no error | match | 0.48 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_fb | 143,740 um2 | no error | match | 4.96 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
 
-The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in the same
-clean-clone CI run of commit 6c35b03. Both end
-SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with capacitance only.
+The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in a checkout
+of commit ddbc1ed. Both end SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with
+capacitance only.
 Antenna and density rules are not run by signoff.
 
 gm_in is built in rows mirrored about x = 0. Each generated cell is placed by the bounding box that
 Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on the
 left. From the top, the rows hold the top sources with the bias diode at the centre, the level-shift
-sources with the gate sinks' feed XB5 between them, the top cascodes with the boosters and booster
-loads, M2, R_in, the followers M1 (with the cascode-gate diodes and the gate sinks) and their cascodes
-M1C inside one substrate ring, the bias sinks with the booster mirrors, the D sinks, the sink cascodes,
-the level-shift, degeneration and bias resistors, and the capacitors. The devices of the D path (M1C,
+sources with the feeds of the gate sinks (XB5) and of the sink cascodes' gate diode (XB7) between them,
+the top cascodes with the boosters and booster loads, M2, R_in, the followers M1 (with the cascode-gate
+diodes and the gate sinks) and their cascodes M1C inside one substrate ring, the bias sinks with the
+booster mirrors and the sink cascodes' gate diode XBC at the centre, the D sinks, the sink cascodes,
+the level-shift and degeneration resistors, and the capacitors. The devices of the D path (M1C,
 the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their own, so
 that path can be redrawn without moving the rest. Other nets reach the side spines through one channel
 of tracks below each row.
@@ -205,11 +223,11 @@ XGSP and XGSN, all in mirror positions, with the sinks' reference diode XB6 at t
 nodes gcp and gcn take the last two tracks of that row's channel between two ground tracks, so no drop
 of another net crosses them and both have the same neighbours. The top sources, top cascodes,
 level-shift sources and M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and
-the sinks and sink cascodes are one-finger and three-finger parts in rows that read P N N P P N. The D
-path (M1C, the sink cascodes, the sinks, the level shift and its capacitors) has rows of its own. The
-two five-segment level-shift chains are interleaved in one array of 0.35 um units, with their
-degeneration resistors in an array of their own on its left and the three bias divider segments in one
-on its right. R_fb's 100 units lie in one row with a dummy at each end, the ten units between the 20 dB
+the sinks and sink cascodes are one-finger and three-finger parts in rows that read P N N P P N, the
+sink cascodes about their gate diode XBC at the centre. XB7, which feeds XBC, sits beside XB1 at the
+left of the top row. The D path (M1C, the sink cascodes, the sinks, the level shift and its
+capacitors) has rows of its own. The two five-segment level-shift chains are interleaved in one array
+of 0.35 um units, with their degeneration resistors in an array of their own on its left. R_fb's 100 units lie in one row with a dummy at each end, the ten units between the 20 dB
 taps at its centre and the two arms mirrored. Each range switch sits above the R_fb terminal that it
 serves.
 
@@ -249,8 +267,8 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
 | gm_fb, R_fb's 20 dB taps (`rfb`) | 2.52 ohm | 2.52 ohm | 50 ohm |
 
-The gm_in figures are from `signoff sim signoff/abocfia.toml wires` on the layout of commit 7a6c892,
-and the gm_fb figures from the same bench on the layout of commit c0b251a. The gm_in layout of commit
+The figures are from the `wires` bench of the signoff run at commit ddbc1ed, and equal those of the
+layouts of commits 7a6c892 (gm_in) and c0b251a (gm_fb), whose R_in and R_fb wiring is unchanged. The gm_in layout of commit
 768612e read 35.0 and 35.5 ohm by the same bench. Magic gives each 2.85 um unit about 5.2 ohm from its
 terminal to the head's metal, which the figure includes, although the kit's model of the unit already
 counts its contacts in the end resistance (rcon).
@@ -273,11 +291,12 @@ The p net's coupling to a net is compared with the n net's coupling to that net'
 against dn to bp). A name whose last letter before any trailing digits is p or P pairs with the same
 name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by name, vn (the nMOS bias)
 pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
-From `make balance` on the gm_fb layout of commit c0b251a, every pair of gm_fb agrees within 2 %
-(gcp and gcn 124.5 and 125.0 fF) and no coupling differs by more than 5 fF. On gm_in's layout of commit
-7a6c892, every pair agrees within 2 % (gcp and gcn 120.7 and 121.0 fF). In both blocks the level-shift
-joints lp1 to lp4 and ln1 to ln4 differ by up to 0.8 fF of their 1 to 2 fF, since each side's joints
-alternate between a metal1 link of neighbouring units and a metal2 link.
+From `make balance` on the layouts of commit ddbc1ed, every pair of gm_fb agrees within 1 % (gcp and
+gcn 124.5 and 125.0 fF). In gm_in every pair agrees within 2 % (gcp and gcn 120.7 and 121.0 fF) but xp
+and xn, 158.2 and 151.6 fF (4.3 %): IB couples 34.5 fF to xp and 25.8 fF to xn, as on the earlier
+layout, where the totals differed by 1.9 %. In both blocks the level-shift joints lp1 to lp4 and ln1
+to ln4 differ by up to 0.8 fF of their 1 to 2 fF, since each side's joints alternate between a metal1
+link of neighbouring units and a metal2 link.
 
 The extracted wiring loads are well above the estimates that the schematic carried (gm_in's S nodes
 about 0.4 pF against 30 fF, its D nodes about 0.39 pF against 15 fF). Magic writes every finger as a
@@ -293,33 +312,34 @@ and `tran` 58 s for its four runs. With the fingers merged, `ac` at ss_cold took
 ## Operating point
 
 Nominal tt run of `benches/op.sp` (`signoff sim signoff/abocfia.toml op --corner tt --schematic --at
-vcm=0.2,0.35,0.5`), 40 dB range, schematic, without the servo. The bench reads devices by name, which the
+vcm=0.2,0.35,0.5`, commit ddbc1ed), 40 dB range, schematic, without the servo. The bench reads devices by name, which the
 extracted netlist does not keep, so it runs on the schematic. S, D and M2's gate are the P side of each
 follower, and g_S is the conductance that one follower presents at S.
 
 | vcm (V) | S in | D in | M2 gate in | F1 | S fb | D fb | M2 gate fb | F2 | g_S in (S) | g_S fb (S) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 0.953 | 0.545 | 0.874 | 0.278 | 1.096 | 0.543 | 0.872 | 0.277 | 0.057 | 0.072 |
-| 0.35 | 1.102 | 0.543 | 0.872 | 0.278 | 1.095 | 0.543 | 0.872 | 0.277 | 0.066 | 0.072 |
-| 0.5 | 1.252 | 0.542 | 0.871 | 0.278 | 1.095 | 0.543 | 0.872 | 0.277 | 0.074 | 0.072 |
+| 0.2 | 0.952 | 0.497 | 0.877 | 0.280 | 1.095 | 0.495 | 0.875 | 0.280 | 0.046 | 0.058 |
+| 0.35 | 1.102 | 0.495 | 0.876 | 0.280 | 1.095 | 0.495 | 0.875 | 0.280 | 0.053 | 0.058 |
+| 0.5 | 1.252 | 0.494 | 0.875 | 0.280 | 1.095 | 0.495 | 0.875 | 0.280 | 0.059 | 0.058 |
 
-g_S is read at 1 kHz, where the D node's plates already take part of the loop gain. The feedback top
-source moves by 0.004 nA and 0.005 nA as SENSE goes from 0.35 V to 0.19 V and 0.49 V, a chord output
-resistance of 30 Gohm. At sf_cold the same run reads 0.02 nA and 0.35 nA, 0.43 Gohm (`--corner sf_cold
---at vcm=0.35`).
+g_S is read at 1 kHz, where the D node's plates already take part of the loop gain, and the level-shift
+source's output resistance, which the lighter degeneration lowered, loads D there. The DC gain is not
+lowered by it (the `ac` figures below). The feedback top source moves by 0.004 nA and 0.005 nA as
+SENSE goes from 0.35 V to 0.19 V and 0.49 V, a chord output resistance of 30 Gohm. At sf_cold the same
+run reads 0.02 nA and 0.34 nA, 0.44 Gohm (`--corner sf_cold --at vcm=0.35`).
 
 Supply current by block at tt, same run (the bias block draws only its 5 uA reference from IBIAS):
 
 | block | uA |
 |---|---|
-| gm_in | 50.81 |
-| gm_fb | 50.81 |
-| summer | 18.79 |
+| gm_in | 52.27 |
+| gm_fb | 52.27 |
+| summer | 18.18 |
 | outstage | 33.94 |
 | trim_dac | 6.29 |
 | ctrl | 0.00 |
 | bias (IBIAS) | 5.00 |
-| total from VDD | 165.6 |
+| total from VDD | 167.9 |
 
 ## D path
 
@@ -334,59 +354,75 @@ um2 its Vt sigma is about 0.4 mV. The diode's current leaves S, so the sink's ou
 in parallel with R_fb in gm_fb, and its noise moves M1C's gate, which M1 turns into current through its
 r_ds. 150 nA balances the two. M1C is 0.3 um long, which puts its gate about 35 mV higher than a copy of
 M1 would and keeps the gate sink saturated at the bottom of the common mode. The sink cascodes are twice
-as wide for a lower Vdsat, their gate is 0.17 V above the sink diode, and the level shift has five
-segments, which leaves D near 0.48 V at the hot corners. gm_fb is changed alike, with its diodes on the
-Kelvin sense nodes (ssp, ssn).
+as wide for a lower Vdsat. Their gate comes from a diode of their own (XBC, 1.9/20 um, fed 1.25 uA by
+XB7) at 1/2.1 of the sink diode's W/L, so its extra overdrive follows the sink's Vdsat and no resistor
+corner. D sits M2's gate less the level shift, and M2's gate sits on the fold node, which follows the
+resistor corner. The level-shift source (XLP, XLN) is therefore half of the bias diode over only 12
+kohm, and the shift (five segments, 230 kohm in all) follows the resistor corner by about 0.7, which
+holds D near 0.45 V at fs with the passives low and high alike. gm_fb is changed alike, with its diodes
+on the Kelvin sense nodes (ssp, ssn).
 
 Saturation margin (|Vds| - |Vdsat|, in mV) of the D path of gm_in's P side, from `benches/op.sp`
 (`signoff sim signoff/abocfia.toml op --corner CORNER --schematic --samples 0 --at vcm=0.2,0.5`, and
-`crossings/abocfia.toml` for the crossings), schematic, no mismatch. fs_hot_rlow of the crossings is the
-locked fs_hot. The gate sink is the cascode gate's current sink.
+`crossings/abocfia.toml` for the crossings), schematic, no mismatch, at commit ddbc1ed. The gate sink is
+the cascode gate's current sink. A weak-inversion device's Vdsat is about 1.7 U_T (34 mV at -40 C, 55 mV
+at 105 C), so its Vds in U_T follows from the margin.
 
 | corner | vcm (V) | M1 | M1C | sink cascode | sink | gate sink |
 |---|---|---|---|---|---|---|
-| tt | 0.2 | 59 | 258 | 188 | 94 | 91 |
-| tt | 0.5 | 68 | 551 | 185 | 94 | 388 |
-| ss_cold | 0.2 | 40 | 370 | 335 | 120 | 125 |
-| ss_cold | 0.5 | 49 | 663 | 332 | 120 | 422 |
-| sf_cold | 0.2 | 38 | 471 | 285 | 108 | 130 |
-| sf_cold | 0.5 | 47 | 764 | 282 | 108 | 427 |
-| fs_hot | 0.2 | 79 | 51 | 90 | 57 | 47 |
-| fs_hot | 0.5 | 90 | 343 | 87 | 57 | 344 |
-| ff_hot | 0.2 | 77 | 91 | 38 | 107 | 53 |
-| ff_hot | 0.5 | 87 | 384 | 35 | 107 | 350 |
-| ss_cold_rlow | 0.2 | 42 | 412 | 327 | 83 | 123 |
-| ss_cold_rlow | 0.5 | 51 | 705 | 324 | 83 | 420 |
-| sf_cold_rhigh | 0.2 | 37 | 449 | 289 | 127 | 130 |
-| sf_cold_rhigh | 0.5 | 46 | 742 | 287 | 127 | 428 |
-| ss_cold_highv | 0.2 | 39 | 366 | 337 | 121 | 125 |
-| ss_cold_highv | 0.5 | 48 | 660 | 335 | 121 | 422 |
-| ff_hot_lowv | 0.2 | 80 | 125 | 44 | 63 | 50 |
-| ff_hot_lowv | 0.5 | 90 | 418 | 41 | 63 | 348 |
+| tt | 0.2 | 61 | 302 | 182 | 53 | 90 |
+| tt | 0.5 | 69 | 596 | 179 | 53 | 387 |
+| ss_cold | 0.2 | 43 | 432 | 331 | 57 | 123 |
+| ss_cold | 0.5 | 51 | 726 | 329 | 57 | 420 |
+| sf_cold | 0.2 | 41 | 523 | 282 | 54 | 128 |
+| sf_cold | 0.5 | 49 | 817 | 280 | 54 | 425 |
+| fs_hot | 0.2 | 80 | 78 | 70 | 48 | 47 |
+| fs_hot | 0.5 | 91 | 370 | 67 | 48 | 345 |
+| ff_hot | 0.2 | 80 | 149 | 39 | 44 | 51 |
+| ff_hot | 0.5 | 90 | 443 | 36 | 44 | 349 |
+| ss_cold_rlow | 0.2 | 44 | 449 | 313 | 57 | 122 |
+| ss_cold_rlow | 0.5 | 53 | 743 | 310 | 57 | 419 |
+| sf_cold_rhigh | 0.2 | 40 | 514 | 292 | 54 | 128 |
+| sf_cold_rhigh | 0.5 | 49 | 808 | 290 | 54 | 426 |
+| fs_hot_rhigh | 0.2 | 79 | 72 | 78 | 48 | 48 |
+| fs_hot_rhigh | 0.5 | 90 | 364 | 75 | 48 | 345 |
+| ss_cold_highv | 0.2 | 42 | 430 | 334 | 57 | 123 |
+| ss_cold_highv | 0.5 | 51 | 723 | 331 | 57 | 421 |
+| ff_hot_lowv | 0.2 | 81 | 154 | 33 | 43 | 50 |
+| ff_hot_lowv | 0.5 | 91 | 448 | 29 | 43 | 347 |
 
-Every device is in saturation. The least margins are the sink cascode at ff_hot (35 mV), M1 at the cold
-corners (37 mV at sf_cold_rhigh), and the gate sink and M1C at fs_hot and a common mode of 0.2 V (47 and
-51 mV). D cannot go lower without taking the sink cascode out of saturation at ff_hot, where the
-resistor-set cascode gate sits highest. gm_fb's devices have at least as much, its sink cascode 36 mV at
-ff_hot and its sink 57 mV at fs_hot. The same bench prints the margins of both blocks as `sat_*` figures
-and their least as `sat_least_mv`.
+Every device is in saturation. At a common mode of 0.2 V M1C keeps 78 mV over its Vdsat at fs_hot and
+72 mV at fs_hot_rhigh (4.2 and 4.0 U_T of Vsd). The least margins are the sink cascode at ff_hot_lowv
+and ff_hot (29 and 36 mV, 3.1 and 3.3 U_T), the gate sink at fs_hot (47 mV, 3.1 U_T) and M1 at the
+cold corners (40 mV at sf_cold_rhigh, 3.8 U_T). D sits lowest at ff, where M2's Vgs is least, so D
+cannot go lower at fs without taking the sink cascode further into its knee at ff. M1's Vsd at -40 C
+is set by the cascode gate diode against M1C and is not mended (doc/failures.md). gm_fb's devices
+have at least as much, its sink cascode 30 mV at ff_hot_lowv and its sink 43 mV. The same bench prints
+the margins of both blocks as `sat_*` figures and their least as `sat_least_mv`.
 
 CMRR in the 40 dB range, schematic, no mismatch, from the `cmrr` bench (trimmed at 27 C, read at the
 corner's temperature, OUT read directly) and the `cmrr_rds` bench (the same, with gm_in's INP-side M1 1 %
-longer), `signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 0 --at g40=1` and
-`... cmrr_rds ...`:
+longer), and the same with a 2 mV source in series with M1CP's gate, which lowers M1P's Vsd by 2 mV
+(`vsd`), `signoff sim crossings/abocfia.toml cmrr --corner CORNER --schematic --samples 0 --at g40=1`
+and `... cmrr_rds ...` at commit ddbc1ed, the `vsd` column on a copy of `ip/gm_in.spice` with that
+source (not committed):
 
-| corner | cmrr (dB) | cmrr_rds (dB) |
-|---|---|---|
-| tt | 104.1 | 88.9 |
-| ss_cold | 107.7 | 94.4 |
-| sf_cold | 111.5 | 93.3 |
-| fs_hot | 103.7 | 79.3 |
-| ff_hot | 110.5 | 86.3 |
+| corner | cmrr (dB) | cmrr_rds (dB) | vsd (dB) |
+|---|---|---|---|
+| tt | 122.4 | 93.1 | 86.3 |
+| ss_cold | 111.2 | 94.8 | 78.8 |
+| sf_cold | 114.7 | 93.8 | 78.0 |
+| fs_hot | 110.8 | 83.8 | 92.9 |
+| ff_hot | 120.7 | 89.1 | 92.1 |
+| fs_hot_rhigh | 106.4 | 84.6 | |
 
-With M1C's gate at VSS the previous circuit read 66.9 dB in `cmrr_rds` at tt with gm_in extracted. The hot
-corners hold the least. At fs_hot the figure rose with M1C's margin at a common mode of 0.2 V, by about
-2 dB for 12 mV, so the D level is a trade between `cmrr_rds` at fs_hot and the sink cascode at ff_hot.
+The figure without mismatch sits near the solver's resolution of OUT and only shows that nothing is
+unbalanced by design. With M1C's gate at VSS an earlier circuit read 66.9 dB in `cmrr_rds` at tt with
+gm_in extracted. `cmrr_rds` is least at the hot corners, and rose at fs_hot from 79.3 dB with the
+former D level, since M1C now keeps 4.2 U_T there at a common mode of 0.2 V. The `vsd` probe is least at
+the cold corners, where M1 keeps 3.9 U_T of Vsd, so the rejection there rests on the two sides' Vsd
+matching to a few millivolts. The circuit before commit ddbc1ed read 76.5 dB at sf_cold and 77.2 dB at
+ss_cold in that probe.
 
 With mismatch, the least CMRR over 20 samples in the 40 dB range is set at the cold corners by the
 threshold match of the cascode gate diodes, M1C and the gate sinks, which all shift M1's Vsd on one side
@@ -400,42 +436,52 @@ threshold match of the cascode gate diodes, M1C and the gate sinks, which all sh
 | fs_hot | 82.11 | 8 |
 | ff_hot | 88.59 | 8 |
 
-The same netlist read 0.84 % gain error and 218 kHz of bandwidth in the 40 dB range at fs_hot (`ac`),
-0.72 % and 127 kHz at ff_hot, 66.3 deg of phase margin in the 20 dB range at fs_hot (`loop`), 37.1
-nV/rtHz of noise at tt and 41.7 nV/rtHz at ff_hot, the worst corner (`noise`), and 7.3 % overshoot of
-gm_fb's follower at sf_cold (`ssf`), all on the schematic with `--samples 0`.
+On the schematic without mismatch (`--samples 0`, commit ddbc1ed) the same circuit read 0.69 % gain error
+and 218 kHz of bandwidth in the 40 dB range at fs_hot (`ac`), 0.70 % and 128 kHz at ff_hot, 0.71 % and
+127 kHz at fs_hot_rhigh, 66.7 deg of phase margin in the 20 dB range at fs_hot (`loop`), 37.0 nV/rtHz
+of noise at tt and 41.5 nV/rtHz at ff_hot, the worst corner (`noise`), and 7.2 % overshoot of gm_fb's
+follower at sf_cold (`ssf`). The circuit before it read 0.72 % of gain error at ff_hot on the schematic,
+and 1.49 % at fs_hot_rhigh with gm_in and gm_fb extracted.
 
 ## Crossings
 
-The gain rows were run over 20 mismatch samples in both ranges, outside CI, at the crossings of the
-ranges that the locked corners leave out, with gm_in and gm_fb extracted (`make crossings-gain`, which
-runs `signoff sim crossings/abocfia.toml ac --corner NAME --samples 20 --at g40=G`, at commit facd170,
-whose circuits and layouts are those of 6c35b03). Every crossing keeps its gain error at 1.05 % or less,
-so 0.45 % of margin or more:
+The crossings of the specification's ranges that the locked corners leave out are run outside CI from
+`crossings/abocfia.toml`: ss at 1.62 V and -40 C with the passives low, sf at 1.62 V and -40 C with the
+passives high, fs at 1.62 V and 105 C with the passives high, ss at 1.98 V and -40 C with the passives
+high, and ff at 1.62 V and 105 C with the passives low. fs at 1.62 V and 105 C with the passives low is
+the locked fs_hot and is not repeated there. `make crossings-gain` runs the gain rows over 20 mismatch
+samples in both ranges (`signoff sim crossings/abocfia.toml ac --corner NAME --samples 20 --at g40=G`),
+with gm_in and gm_fb extracted, at commit ddbc1ed:
 
 | crossing | gain err, 20 dB, worst of 20 (%) | gain err, 40 dB, worst of 20 (%) |
 |---|---|---|
-| ss, 1.62 V, -40 C, passives low | 0.36 | 0.80 |
-| sf, 1.62 V, -40 C, passives high | 0.37 | 0.97 |
-| fs, 1.62 V, 105 C, passives low (the locked fs_hot) | 0.63 | 1.05 |
-| ss, 1.98 V, -40 C, passives high | 0.32 | 0.89 |
-| ff, 1.62 V, 105 C, passives low | 0.35 | 0.80 |
+| ss, 1.62 V, -40 C, passives low | 0.28 | 0.73 |
+| sf, 1.62 V, -40 C, passives high | 0.30 | 0.87 |
+| fs, 1.62 V, 105 C, passives high | 0.41 | 0.86 |
+| ss, 1.98 V, -40 C, passives high | 0.31 | 0.81 |
+| ff, 1.62 V, 105 C, passives low | 0.44 | 0.85 |
 
-The previous D path read 1.34 % at ff, 1.62 V, 105 C, passives low. The D-path margins at the crossings
-are in the D path section. The short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`,
-`tran`, `cmrr`) were last run once without mismatch at these crossings (`make crossings`) on the
-previous D path, with gm_in and gm_fb extracted, and every binding row was met there. They were not
-rerun on the present circuit:
+Every crossing keeps its gain error at 0.87 % or less. Until commit eaefe1c the crossings held fs with
+the passives low in place of fs with the passives high, which was not run. There the circuit of commit
+6c35b03 read 1.73 % in the 20 dB range and 2.29 % in the 40 dB range over the same 20 samples, since D
+followed the fold node up and left M1C 2.4 U_T (doc/failures.md).
 
-| crossing | gain err worst (%) | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | cmrr, no mismatch (dB) |
-|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, passives low | 0.41 | 207 | 69.6 | 30.8 | 0.38 | 114 |
-| sf, 1.62 V, -40 C, passives high | 0.47 | 122 | 88.6 | 35.8 | 0.44 | 115 |
-| fs, 1.62 V, 105 C, passives low | 0.68 | 206 | 58.2 | 35.2 | 0.61 | 101 |
-| ss, 1.98 V, -40 C, passives high | 0.51 | 123 | 92.5 | 35.4 | 0.43 | 110 |
-| ff, 1.62 V, 105 C, passives low | 1.03 | 205 | 56.6 | 35.7 | 1.02 | 105 |
+`make crossings` runs the short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`,
+`cmrr`) once without mismatch at the same crossings, with gm_in and gm_fb extracted, at commit ddbc1ed.
+The bandwidth and phase margin are taken with OUT at REF, and the swing rows were not run there. Every
+binding row is met:
 
-That table's cmrr column is the former servo deck's figure, not the present `cmrr` bench's.
+| crossing | gain err worst (%) | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | ssf worst (%) | start-up (us) | cmrr, no mismatch (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, passives low | 0.61 | 195 | 75.5 | 33.0 | 0.58 | 13.4 | 31.8 | 119 |
+| sf, 1.62 V, -40 C, passives high | 0.74 | 118 | 92.3 | 37.5 | 0.72 | 4.9 | 32.5 | 109 |
+| fs, 1.62 V, 105 C, passives high | 0.72 | 113 | 87.4 | 41.1 | 0.67 | 0.4 | 23.1 | 106 |
+| ss, 1.98 V, -40 C, passives high | 0.68 | 119 | 97.8 | 37.0 | 0.65 | 7.3 | 31.6 | 118 |
+| ff, 1.62 V, 105 C, passives low | 0.71 | 190 | 62.8 | 37.3 | 0.68 | 4.6 | 22.8 | 125 |
+
+The narrowest margin there is the feedback follower's overshoot at ss with the passives low, 13.4 % in
+the 40 dB range against the 15 % of `ssf_fb_stable` (13.9 % before commit ddbc1ed). The D-path margins
+at the crossings are in the D path section.
 
 ## Corner devices
 
@@ -455,7 +501,7 @@ for this README:
 
 Input-referred noise contributions at 10 kHz, 40 dB range, tt, schematic, from `.noise` in
 `benches/noise_devices.sp` (`signoff sim signoff/abocfia.toml noise_devices --corner tt --schematic
---samples 0`).
+--samples 0`, commit ddbc1ed).
 Each device's output noise is divided by the gain of 100 and grouped by block, and the total is their
 root sum of squares. The bench groups devices by name, so it runs on the schematic, and it fails where it
 finds none of them. The D sinks of gm_in dominate, because a current at D reaches M2's source one to one
@@ -463,24 +509,25 @@ and is weighted again by 1/gm of M1 against R_in.
 
 | source | nV/rtHz |
 |---|---|
-| gm_in D sinks | 25.8 |
-| gm_in M1 pair | 13.3 |
-| gm_in top sources, boosters, bias | 10.2 |
+| gm_in D sinks | 25.3 |
+| gm_in M1 pair | 13.4 |
 | gm_fb top sources, boosters, bias | 10.2 |
+| gm_in top sources, boosters, bias | 10.2 |
 | R_in (16 units) | 9.1 |
-| summer | 8.1 |
-| gm_fb D sinks | 7.8 |
-| gm_in cascode gate diodes and sinks | 6.9 |
-| gm_in level shift and its degeneration | 5.8 |
-| bridge model | 4.1 |
-| gm_fb other | 1.7 |
+| summer | 8.0 |
+| gm_in level shift and its degeneration | 7.8 |
+| gm_fb D sinks | 7.6 |
+| gm_in cascode gate diodes and sinks | 5.9 |
+| bridge model | 4.0 |
+| gm_fb other | 2.3 |
+| gm_in other | 1.4 |
 | gm_fb cascode gate diodes and sinks | 0.9 |
 | R_fb | 0.9 |
-| gm_in other | 0.8 |
-| total (root sum of squares) | 36.9 |
+| total (root sum of squares) | 36.8 |
 
-The previous D path, with M1C's gate at VSS, read 35.3 nV/rtHz in the same run, and its extracted run of
-`noise` at tt as well (the results table above).
+The level shift's share rose from 5.8 to 7.8 nV/rtHz when its degeneration was cut to a third, so that
+the shift follows the resistor corner, and the total from 36.9 to 36.8 nV/rtHz with the other small
+changes of that commit. With M1C's gate at VSS an earlier D path read 35.3 nV/rtHz in the same run.
 
 ## Use
 
@@ -494,6 +541,7 @@ The previous D path, with M1C's gate at VSS, read 35.3 nV/rtHz in the same run, 
 | `make trim` | trims two fixed-seed mismatch samples at tt (signoff takes no fewer than two) and prints their codes, the offsets before and after trim and the drift |
 | `make crossings` | runs the short whole-circuit benches once at the crossings that the locked corners leave out |
 | `make crossings-gain` | runs `ac` over 20 mismatch samples in both ranges at the same crossings |
+| `make cmrr-tail` | runs `cmrr` in the 40 dB range over 100 further fixed-seed mismatch draws (seed 1) at sf_cold and ss_cold, beyond CI's 20 |
 | `make -j4 gain-rc` | runs `ac` at tt and ff_hot in both ranges with both transconductors extracted with wire resistance, fingers unmerged |
 | `make vgs` | prints the corner table above |
 | `make model` | runs the model bench at tt |

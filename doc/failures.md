@@ -252,3 +252,48 @@ the default reltol OUT is converged to about 0.35 mV, and where each point's ite
 where within that band it stops. The sweep now runs at reltol 1e-6 and vntol 1 nV, and both nodesets
 then read 122.2 and 122.3 dB (`signoff sim signoff/abocfia.toml cmrr --corner tt --samples 0 --at
 g40=1`, commit e80c92d and its parent with the new sweep options).
+
+## Room of the follower stack at fs with passives high, and at -40 C
+
+At fs, 1.62 V and 105 C with resistors and capacitors high (the crossing fs_hot_rhigh), gm_in's fold
+node sits 72 mV higher than at fs_hot, and D followed it from 0.477 to 0.514 V at a common mode of
+0.2 V, which left M1C 78 mV of Vsd (2.4 U_T). Over 20 mismatch samples with gm_in and gm_fb extracted
+the gain error reached 2.29 % in the 40 dB range and 1.73 % in the 20 dB range (`signoff sim
+crossings/abocfia.toml ac --corner fs_hot_rhigh --samples 20 --at g40=G`, commit eaefe1c). D is set
+by M2's gate less the level shift, and the shift current was degenerated until it no longer followed
+the resistor corner, while the fold node does. The sink cascode's gate was a resistor drop above the
+sink diode and rose with the resistor corner too, so D could not simply be lowered without taking the
+sink cascode out of saturation at ff_hot.
+
+The level-shift source is now half as wide with a third of the degeneration, so the shift follows the
+resistor corner by about 0.7 as the fold node does, and it is 10 % longer, which puts D near 0.45 V at
+both fs corners. The sink cascode's gate comes from its own diode (XBC, 1.9/20 um on 1.25 uA from
+XB7), whose extra overdrive over the sink diode tracks the sink's Vdsat and no resistor. On the
+schematic at a common mode of 0.2 V, M1C now keeps 136 mV at fs_hot and 130 mV at fs_hot_rhigh (4.2
+and 4.0 U_T), the sink cascode at ff_hot keeps 112 mV as before, and every sink keeps at least 44 mV
+over its Vdsat. At commit ddbc1ed the same 20-sample runs read 0.86 % and 0.41 %.
+
+M1's room at -40 C is not mended. It keeps about 78 mV of Vsd at a common mode of 0.2 V at sf_cold and
+ss_cold (3.9 U_T), at the knee of weak-inversion saturation, so the rejection there still rests on the
+two sides' Vsd matching to about 2 mV. A 2 mV source in series with M1CP's gate on a copy of the
+schematic, without mismatch, reads 77.95 dB at sf_cold and 78.85 dB at ss_cold against 92.1 to 92.9 dB
+at the hot corners (`signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 0
+--at g40=1`; the circuit before this change read 76.53 and 77.24 dB). Three levers were tried on
+copies of the schematic with a scratch copy of `benches/op.sp` that also prints S, D, the gate node
+and each device's Vds (not committed):
+
+- M1's Vsd is the cascode-gate diode's Vsg less M1C's. The diode is long for its threshold match, and
+  its threshold above M1C's short channel grows with temperature, so Vsd runs from about 75 mV at
+  -40 C to 137 mV at 105 C. A smaller diode adds nearly the same millivolts at both ends.
+- The gate node and M1 share 0.2 V plus M1's Vsg less M1C's Vsg at the bottom of the common mode, so
+  at 105 C M1 cannot take more without putting the gate sink (now 100 mV, 3.1 U_T) into its knee. A
+  shorter M1C lifts that sum, but the longer diode then needed steepens the rise of Vsd with
+  temperature, and at 105 C the stack below S (0.72 V at fs, holding M1, M1C, the sink cascode and the
+  sink) has no room for more Vsd either.
+- A Vsg multiplier in place of the diode (resistors of 2 Mohm and 0.2 to 0.3 Mohm from S across its
+  gate) turned the rise into 98 to 102 mV at -40 C against 155 mV at 105 C, but its divider current,
+  0.3 to 0.5 uA, comes out of the same gate sink, robs the diode at the cold end, and needs a sink
+  several times larger, whose output conductance adds to 1/R_fb at S.
+
+A Vsd that does not rise with temperature needs an element whose drop falls with it, or D folded onto
+a low-impedance node, and neither is built yet.
