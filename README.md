@@ -554,9 +554,18 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
 checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and signoff, runs
-`make test` and prints `signoff/pending`. In a clean clone of commit 6c35b03 with an empty HOME,
-`.ci/run` took 1437 s of wall time on 8 cores and 171 CPU-minutes (168.3 user and 3.0 sys, from
-`time`), 1236 s of it in the `spec` check of `signoff/abocfia.toml` and 48 s in its four faults. A second clean-clone run of commit 6341f58, whose circuits, layouts and benches are the same, took 1377 s and 166 CPU-minutes, and its `values.csv` equals the first's. That clone had no `../shared` beside it, so its lock check read N/A.
+`make test` and prints `signoff/pending`. In a clean clone of commit ca737c8 with an empty HOME and a
+copy of `../shared` beside it, `.ci/run` exited 0 in 2280 s of wall time on 8 cores and 272 CPU-minutes
+(268.0 user and 4.1 sys, from `time`), 1931 s of it in the `spec` check of `signoff/abocfia.toml` and
+75 s in its four faults. Its `values.csv` equals that of the run behind the results table. That is over
+the 25 minutes and 150 CPU-minutes that CI aims at, and on two cores it would come near CI's limit of
+120 minutes. By run folders, `cmrr` took about 119 minutes, `ac` 73 and `trim` 39, and the cold corners
+take two to three times as long a run as tt. On the same machine one `ac` and one `cmrr` run at
+sf_cold, ss_cold and ff_hot took 519 CPU-seconds for the circuit of commit eaefe1c and 531 for that of
+ddbc1ed (`signoff sim signoff/abocfia.toml ac cmrr --corner sf_cold,ss_cold,ff_hot --samples 2 --at
+g40=1`). That points to the machine for most of the rise against the 166 to 171 CPU-minutes that earlier
+clean-clone runs of commits 6c35b03 and 6341f58 read on another machine, but the old circuit's whole run
+was not repeated here. The swing rows add about 3 minutes. No cut of the run's time is made yet.
 
 Every whole-circuit deck includes `benches/nodeset.sp`, which starts the operating point near the
 corner's solution. It cut the iterations of one operating point from about 1,700 to about 40 on the
