@@ -80,8 +80,8 @@ narrowest margins are `cmrr_40db` at sf_cold (78.2 dB against 76 dB) and `gain_e
 (0.83 % against 1.5 %). At -40 C M1 keeps only about 3.9 U_T of Vsd, so the rejection there rests on
 the two sides' Vsd matching to a few millivolts (the D path section), and `cmrr_40db` has about 2 dB
 of margin. Over 100 further draws at each cold corner (`make cmrr-tail`, commit ddbc1ed) the least was
-76.86 dB at sf_cold and 77.92 dB at ss_cold. The stretch rows for CMRR (78.2 dB against 90 dB) and noise (41.5 nV/rtHz against 30 nV/rtHz)
-are missed. `model_agree` compares the behavioural model with the transistors, and the logic rows come
+76.86 dB at sf_cold and 77.92 dB at ss_cold. The stretch rows for CMRR (78.2 dB against 90 dB) and
+noise (41.5 nV/rtHz against 30 nV/rtHz) are missed. `model_agree` compares the behavioural model with the transistors, and the logic rows come
 from the Icarus bench and the routed ctrl (the table's tt column holds their one run).
 `doc/datasheet.md` carries the same figures with the curves and the error budget.
 

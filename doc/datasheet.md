@@ -433,7 +433,7 @@ every whole run.
 At -40 C M1 keeps only about 3.9 U_T of source-drain voltage at a common mode of 0.2 V, so the CMRR at
 sf_cold and ss_cold rests on the two followers' Vsd matching to a few millivolts. A 2 mV offset at one
 side's cascode gate reads 78.0 dB at sf_cold without mismatch, and the least of CI's 20 draws is 78.2
-dB. Over 100 further draws at each cold corner outside CI the least was 76.86 dB at sf_cold and 77.92 dB at
-ss_cold (`make cmrr-tail`). The gain rows were
-also run at the crossings of the ranges that the locked corners leave out, fs at 1.62 V and 105 C with
-the passives high among them (the README's Crossings section).
+dB. Over 100 further draws at each cold corner outside CI the least was 76.86 dB at sf_cold and 77.92
+dB at ss_cold (`make cmrr-tail`). The gain rows were also run at the crossings of the ranges that the
+locked corners leave out, fs at 1.62 V and 105 C with the passives high among them, and read 0.87 % or
+less over 20 samples (the README's Crossings section).
