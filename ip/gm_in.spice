@@ -4,7 +4,7 @@
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the sink diode
 XB7 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA for the cascode gate diode
-XBC vnc vnc VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=20 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; cascode gate, XB2 at 1/2.1 of its W/L: its extra overdrive keeps the sink about 0.04 V out of triode at every corner, with no resistor corner in it
+XBC vnc vnc VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=20 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; cascode gate, XB2 at 1/2.1 of its W/L: its extra overdrive keeps the sink at least 0.04 V out of triode at every corner, with no resistor corner in it
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink

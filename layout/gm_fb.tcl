@@ -674,10 +674,10 @@ if {[channel [expr {$top + 1.7}] 1] > $ycur} {
 }
 set array_bottom [expr {$top - max($shift_length, $degen_length) - 5.29}]
 
-# capacitors, p side on the left, clear of the degeneration array and mirrored; their tracks
-# run below them and only VSS crosses the arrays, between their end lanes
+# capacitors, p side on the left and mirrored, 8.8 um clear of the level shift; their tracks run
+# below them and only VSS crosses the arrays, between their end lanes
 set cap_box [expr {$cap_side + 1.86}]
-set inner [expr {$shift_right + 4.0 + 5 * 0.83 + 0.65 + $gap}]
+set inner [expr {$shift_right + 8.8 + $gap}]
 set y [expr {$top - $cap_side - 1.4}]
 set x [expr {-$inner - 3 * $cap_box - 2 * $gap}]
 foreach {name plate base} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {
