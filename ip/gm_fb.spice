@@ -26,7 +26,7 @@ XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
 XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; half of XB0 over XRDP, about 1.6 uA through the level shift
 XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=11.6 ; 12k, light degeneration, so the shift follows the resistor corner by about 0.7 as the fold node does
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; 230k in five segments, 0.37 V up from D to the M2 gate at tt, puts D near 0.45 V at the fs corners
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; 230k in five segments, 0.38 V up from D to the M2 gate at tt, puts D near 0.45 V at the fs corners
 XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
 XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
 XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment

@@ -297,3 +297,18 @@ and each device's Vds (not committed):
 
 A Vsd that does not rise with temperature needs an element whose drop falls with it, or D folded onto
 a low-impedance node, and neither is built yet.
+
+## 40 dB bandwidth at the top of the output swing
+
+With OUT held at REF + 150 mV the 40 dB bandwidth is 46.7 kHz at sf_cold and 82.4 kHz at ss_cold, with
+both transconductors extracted (`swing` rows of the signoff run at commit ddbc1ed); with OUT at REF it is
+149 kHz at tt and 113 kHz at ff_hot. SENSE then sits at 0.5 V, gm_fb's S at about 1.48 V at 1.62 V and
+-40 C, and the 140 mV left below VDD must hold the top source and its cascode, both in weak inversion.
+The booster holds the top source's drain about 110 mV below VDD, so the cascode is left in triode, the
+top source's output resistance falls, and with it the follower's loop gain. Two resizes were tried on a
+copy of the schematic at commit ddbc1ed and not kept: the booster reference XB3 at 6 um in place of 3 um,
+which moves the top source's drain about 20 mV nearer VDD at -40 C, gave 69 kHz at sf_cold and 97 kHz at
+ss_cold, and the booster mirrors at 4/20 um in addition gave 70 and 98 kHz. A lower S at the top of the
+range takes room from the bottom of the range at 105 C, where the stack below S has none to spare (the
+previous entry), so the top source itself needs another arrangement. Not mended; `bw_40db_swing` stands
+in `signoff/pending`.
