@@ -557,7 +557,10 @@ checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and
 `make test` and prints `signoff/pending`. In a clean clone of commit ca737c8 with an empty HOME and a
 copy of `../shared` beside it, `.ci/run` exited 0 in 2280 s of wall time on 8 cores and 272 CPU-minutes
 (268.0 user and 4.1 sys, from `time`), 1931 s of it in the `spec` check of `signoff/abocfia.toml` and
-75 s in its four faults. Its `values.csv` equals that of the run behind the results table. That is over
+75 s in its four faults. Its `values.csv` equals that of the run behind the results table. A second
+clean clone, of commit 4a0d701 (a layout expression and comments changed, the same geometry), with no
+`../shared` beside it, so that its lock check read N/A, exited 0 in 2236 s and 271 CPU-minutes (266.6
+user and 4.1 sys), with the same `values.csv`. That is over
 the 25 minutes and 150 CPU-minutes that CI aims at, and on two cores it would come near CI's limit of
 120 minutes. By run folders, `cmrr` took about 119 minutes, `ac` 73 and `trim` 39, and the cold corners
 take two to three times as long a run as tt. On the same machine one `ac` and one `cmrr` run at
