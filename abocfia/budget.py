@@ -123,12 +123,9 @@ WIDE, NARROW = "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_0p35
 
 def follower_pairs(block, m1_p, m1_n):
     """The device pairs of one super-source-follower transconductor."""
-    s_p, s_n = m1_p[3], m1_n[3]
     return [
         ("m1", block, "vt", m1_p, m1_n),
-        ("m1_cascode", block, "vt", (PFET, "gcp", {"dp", "cp"}, "cp"), (PFET, "gcn", {"dn", "cn"}, "cn")),
-        ("cascode_gate_diode", block, "vt", (PFET, "gcp", {"gcp", s_p}, s_p), (PFET, "gcn", {"gcn", s_n}, s_n)),
-        ("cascode_gate_sink", block, "vt", (NFET, "vw", {"gcp", "vss"}, "vss"), (NFET, "vw", {"gcn", "vss"}, "vss")),
+        ("m1_cascode", block, "vt", (PFET, m1_p[1], {"dp", "cp"}, "cp"), (PFET, m1_n[1], {"dn", "cn"}, "cn")),
         ("top", block, "vt", (PFET, "ib", {"xp", "vdd"}, "vdd"), (PFET, "ib", {"xn", "vdd"}, "vdd")),
         ("top_cascode", block, "vt", (PFET, "kp", {"sp", "xp"}, "vdd"), (PFET, "kn", {"sn", "xn"}, "vdd")),
         ("booster", block, "vt", (PFET, "vx", {"ap", "xp"}, "vdd"), (PFET, "vx", {"an", "xn"}, "vdd")),

@@ -21,7 +21,7 @@ WIDTH_STEP = 0.02
 THRESHOLD_STEP = 1e-3
 SIGNAL_PAIRS = (
     ("m1", PFET, ("INP", "cp", "sp"), ("INN", "cn", "sn")),
-    ("m1c", PFET, ("gcp", "dp", "cp"), ("gcn", "dn", "cn")),
+    ("m1c", PFET, ("INP", "dp", "cp"), ("INN", "dn", "cn")),
     ("top", PFET, ("IB", "xp", "VDD"), ("IB", "xn", "VDD")),
     ("top_cascode", PFET, ("kp", "xp", "sp"), ("kn", "xn", "sn")),
     ("sink", NFET, ("vn", "bp", "VSS"), ("vn", "bn", "VSS")),
@@ -40,7 +40,9 @@ FREQUENCY = 1e-9
 
 # The common-mode error rests on M1's Vsd to about a microvolt, which is ngspice's default node
 # tolerance, so the operating points of the whole circuit and of the blocks are converged to 10 nV.
-TOLERANCE = ".options vntol=1e-8"
+# reltol goes down with it, since at its default of 1e-3 it sets the tolerance of every node near 1 V,
+# and the whole circuit's CMRR then moved by 0.5 dB with its starting point.
+TOLERANCE = ".options reltol=1e-6 vntol=1e-8"
 
 # the summer stays fifth, and the cascode, its gate share and M2 follow it
 MISMATCHES = ("gm", "rds", "rs", "rd", "gmc", "rdsc", "kc", "gm2", "rds2")
@@ -249,7 +251,7 @@ def transistors(folder, root, netlist, tag):
 
 FEEDBACK_PAIRS = (
     ("m1", PFET, ("SENSE", "cp", "ssp"), ("REF", "cn", "ssn")),
-    ("m1c", PFET, ("gcp", "dp", "cp"), ("gcn", "dn", "cn")),
+    ("m1c", PFET, ("SENSE", "dp", "cp"), ("REF", "dn", "cn")),
     ("m2", NFET, ("gp", "sp", "IOP"), ("gn", "sn", "ION")),
 )
 
@@ -287,10 +289,10 @@ def ac_vectors():
     for tag in ("bal", "unb"):
         for side in SIDES:
             s, d = ("sp", "dp") if side == "p" else ("sn", "dn")
-            names += [f"v(x{tag}.{s})", f"v(x{tag}.{d})", f"v(x{tag}.gc{side})", f"i(v.x{tag}.vmodel_m1{side})",
+            names += [f"v(x{tag}.{s})", f"v(x{tag}.{d})", f"v(in{side}_{tag})", f"i(v.x{tag}.vmodel_m1{side})",
                       f"i(v.x{tag}.vmodel_r{side})", f"i(v.x{tag}.vmodel_c{side})"]
     names += [f"i(vio{side}_{tag})" for tag in BLOCKS for side in SIDES]
-    names += ["v(xfb.ssp)", "v(xfb.ssn)", "v(xfb.gcp)"]
+    names += ["v(xfb.ssp)", "v(xfb.ssn)", "v(sense)"]
     return names
 
 
@@ -368,13 +370,13 @@ def halves(op_values, common, differential, tag):
         into_d = common[f"i(v.x{tag}.vmodel_c{side})"].real
         if leaving == 0 or into_d == 0 or v_s == 0:
             raise ModelError(f"block run {tag}: no common-mode current at S or D on side {side}")
-        share = common[f"v(x{tag}.gc{side})"].real / v_s
-        if not 0 < share <= 1:
-            raise ModelError(f"block run {tag}: M1C's gate follows S by {share:.6g} on side {side}")
+        share = common[f"v(in{side}_{tag})"].real / v_s
+        if not 0 < share < 2:
+            raise ModelError(f"block run {tag}: M1C's gate moves by {share:.6g} of S on side {side}")
         result[side] = {
             "gm": op["m1"]["gm"], "rds": 1 / op["m1"]["gds"],
             "gmc": op["m1c"]["gm"], "rdsc": 1 / op["m1c"]["gds"],
-            # the share of S's move that reaches M1C's gate through its diode
+            # M1C's gate is the input, which S follows by a little less than 1
             "kc": share,
             "gm2": op["m2"]["gm"], "rds2": 1 / op["m2"]["gds"],
             # the rest of S's current goes to AC ground, so it is the negative of what leaves
@@ -399,9 +401,9 @@ def feedback(op_values, differential):
     taps = (differential["v(xfb.ssp)"] - differential["v(xfb.ssn)"]).real
     if through == 0 or differential["v(xfb.ssp)"].real == 0:
         raise ModelError("block run fb: no differential output current")
-    share = differential["v(xfb.gcp)"].real / differential["v(xfb.ssp)"].real
-    if not 0 < share <= 1:
-        raise ModelError(f"block run fb: M1C's gate follows S by {share:.6g}")
+    share = differential["v(sense)"].real / differential["v(xfb.ssp)"].real
+    if not 0 < share < 2:
+        raise ModelError(f"block run fb: M1C's gate moves by {share:.6g} of S")
     return {"gm_fb": mean("m1", "gm"), "rds_fb": 1 / mean("m1", "gds"), "gmc_fb": mean("m1c", "gm"),
             "rdsc_fb": 1 / mean("m1c", "gds"), "gm2_fb": mean("m2", "gm"), "rds2_fb": 1 / mean("m2", "gds"),
             "kc_fb": share, "r_fb": taps / through}

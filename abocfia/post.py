@@ -185,7 +185,7 @@ def op(folder):
     saturation = measure.read_table(os.path.join(folder, "op_sat.dat"))
     margins = {}
     for block in ("in", "fb"):
-        for device in ("m1", "m1c", "cascode", "sink", "gate_sink"):
+        for device in ("m1", "m1c", "cascode", "sink"):
             margins[f"sat_{block}_{device}_mv"] = float(measure.vector(saturation, f"sat_{block}_{device}")[1][0]) * 1e3
     figures.update(margins)
     figures["sat_least_mv"] = min(margins.values())
@@ -228,10 +228,8 @@ def follower_conductance(impedance, resistance):
 NOISE_GROUPS = [
     (r"xgm_in\.xs[pn]\b", "gm_in_sinks"), (r"xgm_in\.xm1[pn]\b", "gm_in_m1"),
     (r"xgm_in\.(xt[pn]\d|xb)", "gm_in_top"), (r"xgm_in\.(xl[pn]\b|xrl|xrd[pn]\b)", "gm_in_shift"),
-    (r"xgm_in\.(xmd[pn]|xgs[pn])\b", "gm_in_cascode_gate"),
     (r"xgm_in\.xr\d", "r_in"), (r"xgm_in\.", "gm_in_other"),
     (r"xgm_fb\.xs[pn]\b", "gm_fb_sinks"), (r"xgm_fb\.(xt[pn]\d|xb)", "gm_fb_top"),
-    (r"xgm_fb\.(xmd[pn]|xgs[pn])\b", "gm_fb_cascode_gate"),
     (r"xgm_fb\.xr\d", "r_fb"), (r"xgm_fb\.", "gm_fb_other"),
     (r"xsummer\.", "summer"), (r"xtrim\.", "trim_dac"), (r"xoutstage\.", "outstage"),
     (r"xbias\.", "bias"), (r"rtop|rbot", "bridge"), (r".", "bench_other"),

@@ -276,10 +276,8 @@ def trim_steps(folder):
 
 NOISE_GROUPS = {"gm_in_sinks": "gm_in D sinks", "gm_in_m1": "gm_in M1 pair",
                 "gm_in_top": "gm_in top sources, boosters, bias", "gm_in_shift": "gm_in level shift",
-                "gm_in_cascode_gate": "gm_in cascode gate diodes and sinks",
                 "r_in": "R_in", "gm_in_other": "gm_in other", "gm_fb_sinks": "gm_fb D sinks",
-                "gm_fb_top": "gm_fb top sources, boosters, bias",
-                "gm_fb_cascode_gate": "gm_fb cascode gate diodes and sinks", "r_fb": "R_fb", "gm_fb_other": "gm_fb other",
+                "gm_fb_top": "gm_fb top sources, boosters, bias", "r_fb": "R_fb", "gm_fb_other": "gm_fb other",
                 "summer": "summer", "trim_dac": "trim_dac", "outstage": "outstage", "bias": "bias",
                 "bridge": "bridge model", "bench_other": "testbench other"}
 

@@ -8,14 +8,12 @@
 .param vsg_mirror = {0.493 + 0.73*vgs_pmos}
 .param vsg_driver = {0.398 + 0.796*vgs_pmos}
 .nodeset v(xdut.xgm_in.sp)={vcm+vgs_pmos} v(xdut.xgm_in.sn)={vcm+vgs_pmos}
-+ v(xdut.xgm_in.cp)={vcm+vgs_pmos-0.11} v(xdut.xgm_in.cn)={vcm+vgs_pmos-0.11}
-+ v(xdut.xgm_in.gcp)={vcm-0.08} v(xdut.xgm_in.gcn)={vcm-0.08} v(xdut.xgm_in.dp)=0.55 v(xdut.xgm_in.dn)=0.55
-+ v(xdut.xgm_in.bn)=0.3
++ v(xdut.xgm_in.cp)={vcm+vgs_pmos-0.14} v(xdut.xgm_in.cn)={vcm+vgs_pmos-0.14}
++ v(xdut.xgm_in.dp)=0.55 v(xdut.xgm_in.dn)=0.55 v(xdut.xgm_in.bn)=0.2
 + v(xdut.xgm_fb.sp)={0.35+vgs_pmos} v(xdut.xgm_fb.sn)={0.35+vgs_pmos}
 + v(xdut.xgm_fb.ssp)={0.35+vgs_pmos} v(xdut.xgm_fb.ssn)={0.35+vgs_pmos}
-+ v(xdut.xgm_fb.cp)={0.24+vgs_pmos} v(xdut.xgm_fb.cn)={0.24+vgs_pmos}
-+ v(xdut.xgm_fb.gcp)=0.27 v(xdut.xgm_fb.gcn)=0.27 v(xdut.xgm_fb.dp)=0.55 v(xdut.xgm_fb.dn)=0.55
-+ v(xdut.xgm_fb.bn)=0.3
++ v(xdut.xgm_fb.cp)={0.21+vgs_pmos} v(xdut.xgm_fb.cn)={0.21+vgs_pmos}
++ v(xdut.xgm_fb.dp)=0.55 v(xdut.xgm_fb.dn)=0.55 v(xdut.xgm_fb.bn)=0.2
 + v(xdut.xsummer.bn)=0.77 v(xdut.xsummer.cn)=0.89 v(xdut.xsummer.g)={vdd-vsg_mirror}
 + v(xdut.xsummer.cp)={vdd-vsg_mirror-0.05} v(xdut.o)={vdd-vsg_driver}
 + v(xdut.f1)=0.28 v(xdut.f2)=0.28 v(out)=0.35

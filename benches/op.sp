@@ -22,13 +22,11 @@ let sat_in_m1 = abs(@m.xgm_in.xm1p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm_i
 let sat_in_m1c = abs(@m.xgm_in.xm1cp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm_in.xm1cp.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_in_cascode = @m.xgm_in.xscp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm_in.xscp.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_in_sink = @m.xgm_in.xsp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm_in.xsp.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_in_gate_sink = @m.xgm_in.xgsp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm_in.xgsp.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_fb_m1 = abs(@m.xgm_fb.xm1p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm_fb.xm1p.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_fb_m1c = abs(@m.xgm_fb.xm1cp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm_fb.xm1cp.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_fb_cascode = @m.xgm_fb.xscp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm_fb.xscp.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_fb_sink = @m.xgm_fb.xsp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm_fb.xsp.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_fb_gate_sink = @m.xgm_fb.xgsp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm_fb.xgsp.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata op_sat.dat sat_in_m1 sat_in_m1c sat_in_cascode sat_in_sink sat_in_gate_sink sat_fb_m1 sat_fb_m1c sat_fb_cascode sat_fb_sink sat_fb_gate_sink
+wrdata op_sat.dat sat_in_m1 sat_in_m1c sat_in_cascode sat_in_sink sat_fb_m1 sat_fb_m1c sat_fb_cascode sat_fb_sink
 
 ac lin 1 1k 1k
 wrdata op_zin.dat v(xgm_in.sp)

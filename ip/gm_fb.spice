@@ -3,13 +3,11 @@
 * local bias
 XB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 ; reference diode, 5 uA from the bias block
 XB1 vn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA feeds the sink diode
-XB7 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA for the cascode gate diode
-XBC vnc vnc VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=20 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; cascode gate, XB2 at 1/2.1 of its W/L: its extra overdrive keeps the sink at least 0.04 V out of triode at every corner, with no resistor corner in it
-XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long unit, sink flicker falls as 1/L^2
+XB7 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA for the sink cascodes' gate diode
+XBC vnc vnc VSS VSS sky130_fd_pr__nfet_01v8 W=3.1 L=20 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; sink cascodes' gate, XB2 at 1/2.6 of its W/L: its extra overdrive keeps the sink at least 0.036 V out of triode at every corner, with no resistor corner in it
+XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long unit, sink flicker falls as 1/L^2
 XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
-XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.25 uA reference sink
-XB5 vw IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/40 of XB0, about 150 nA
-XB6 vw vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak-inversion diode for the cascode gate sinks
+XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1.25 uA reference sink
 
 * p side
 XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; 19.4 uA at tt after the booster share, weak inversion
@@ -19,18 +17,16 @@ XTP4 kp IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 
 XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; booster mirror, strong inversion for low current noise, which reaches S 1:1
 XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverts the booster current onto the cascode gate
 XM1P cp SENSE ssp ssp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
-XM1CP dp gcp cp cp sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; gate follows S, so M1's Vsd no longer moves with the common mode; shorter than M1 for a gate 35 mV higher
-XMDP gcp gcp ssp ssp sky130_fd_pr__pfet_01v8 W=120 L=2 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.7 ; diode from S, 240 um2 because its Vt offset sets M1's Vsd on each side and so the match of M1's r_ds at -40 C; W/L of 60 leaves M1 about 0.135 V of Vsd at 105 C and 0.075 V at -40 C
-XGSP gcp vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 150 nA, a copy of XB6, saturated at 0.1 V at 105 C; no more, since its output conductance adds to 1/R at S
+XM1CP dp SENSE cp cp sky130_fd_pr__pfet_01v8 W=3500 L=0.26 nf=140 ad=507.5 as=514.75 pd=3541.2 ps=3591.8 ; gate on the input beside M1's: M1's Vsd is the difference of their Vsg, about 6 U_T at -40 C and 4.5 U_T at 105 C, and follows neither the common mode nor the signal
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
-XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 1.8 needs 0.3 V under the cascode at fs_hot
+XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=20 nf=9 ad=11.6 as=11.6 pd=85.2 ps=85.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 3.6 for a Vdsat near 0.19 V at 105 C, so that M1, M1C and the sink cascode each keep 4 U_T above it
 XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; half of XB0 over XRDP, about 1.6 uA through the level shift
 XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=11.6 ; 12k, light degeneration, so the shift follows the resistor corner by about 0.7 as the fold node does
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; 230k in five segments, 0.38 V up from D to the M2 gate at tt, puts D near 0.45 V at the fs corners
-XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
-XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
-XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
-XRLP5 lp4 dp VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; segment
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; 250k in five segments, 0.42 V up from D to the M2 gate at tt, puts D near 0.41 V at fs_hot
+XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment
+XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment
+XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment
+XRLP5 lp4 dp VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment
 XCLP gp dp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; bypasses the level shift above the loop crossover
 XCDP1 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; dominant pole of the local loop, two plates inside the 30 um limit
 XCDP2 dp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second plate
@@ -44,18 +40,16 @@ XTN4 kn IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 
 XTN5 an an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP5
 XTN6 kn an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XTP6
 XM1N cn REF ssn ssn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1P
-XM1CN dn gcn cn cn sky130_fd_pr__pfet_01v8 W=1000 L=0.3 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1CP
-XMDN gcn gcn ssn ssn sky130_fd_pr__pfet_01v8 W=120 L=2 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.7 ; as XMDP
-XGSN gcn vw VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XGSP
+XM1CN dn REF cn cn sky130_fd_pr__pfet_01v8 W=3500 L=0.26 nf=140 ad=507.5 as=514.75 pd=3541.2 ps=3591.8 ; as XM1CP
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; as XSCP
-XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=20 nf=9 ad=5.8 as=5.8 pd=45.2 ps=45.2 ; as XSP
+XSN bn vn VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=20 nf=9 ad=11.6 as=11.6 pd=85.2 ps=85.2 ; as XSP
 XLN gn IB sln VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; as XLP
 XRDN VDD sln VSS sky130_fd_pr__res_high_po_0p35 L=11.6 ; as XRDP
-XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP1
-XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP2
-XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP3
-XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP4
-XRLN5 ln4 dn VSS sky130_fd_pr__res_high_po_0p35 L=44.9 ; as XRLP5
+XRLN1 gn ln1 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; as XRLP1
+XRLN2 ln1 ln2 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; as XRLP2
+XRLN3 ln2 ln3 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; as XRLP3
+XRLN4 ln3 ln4 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; as XRLP4
+XRLN5 ln4 dn VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; as XRLP5
 XCLN gn dn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCLP
 XCDN1 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP1
 XCDN2 dn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; as XCDP2

@@ -7,25 +7,22 @@ set booster        {20 1 1}
 set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
 set follower       {25 0.35 20}
-set cascode        {25 0.3 20}
-set cascode_diode  {30 2 4}
-set gate_sink      {40 8 1}
+set cascode        {25 0.26 70}
 set sink_cascode   {8 1 3}
-set sink           {4 20 1}
+set sink           {8 20 1}
 set shift_source   {10 2 2}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
-set gate_feed      {4 4 1}
-set bias_sink      {4 20 1}
-set cascode_bias   {1.9 20 1}
+set bias_sink      {8 20 1}
+set cascode_bias   {3.1 20 1}
 set force_switch   {10 0.15 5}
 set sense_switch   {10 0.15 10}
 
 # resistor and capacitor units
 set rfb_length     42.64
-set shift_length   44.9
+set shift_length   49.6
 set degen_length   11.6
 set cap_side       22
 
@@ -41,7 +38,7 @@ set channels 0
 set ycur 0
 
 # p and n nets of the two halves
-set mirror_pairs {xp xn kp kn ap an sp sn ssp ssn cp cn dp dn bp bn gp gn slp sln gcp gcn
+set mirror_pairs {xp xn kp kn ap an sp sn ssp ssn cp cn dp dn bp bn gp gn slp sln
                   SENSE REF IOP ION lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4}
 foreach {p n} $mirror_pairs {
     set side($p) P
@@ -50,10 +47,6 @@ foreach {p n} $mirror_pairs {
     set partner($n) $p
 }
 set ports {VDD VSS SENSE REF IOP ION G40 G40B IB}
-
-# M1C's gate nodes go last in their channel, between ground tracks, so no drop of another net
-# crosses them and both see the same neighbours
-set quiet {gcp gcn}
 
 load gm_fb
 
@@ -294,7 +287,6 @@ proc channel {y step} {
 
     set outer {}
     set middle {}
-    set last {}
     set done {}
     foreach net $nets {
         if {$net in $done} continue
@@ -308,7 +300,7 @@ proc channel {y step} {
             set hi [tcl::mathfunc::max {*}$xs]
             set span($p) [list $lo $hi]
             set span($n) [list [expr {-$hi}] [expr {-$lo}]]
-            lappend [expr {$p in $::quiet ? "last" : $hi < -1.0 ? "middle" : "outer"}] [list $p $n]
+            lappend [expr {$hi < -1.0 ? "middle" : "outer"}] [list $p $n]
         } else {
             lappend done $net
             set xs [extent $net]
@@ -347,7 +339,6 @@ proc channel {y step} {
     lappend slots {*}$centre
     foreach pair $outer { lappend slots [list [lindex $pair $far]] }
     lappend slots {*}[lreverse $joined] {*}[lrange $single $split end]
-    foreach pair $last { lappend slots VSS [list [lindex $pair $near]] [list [lindex $pair $far]] VSS }
 
     # drops land on a net's first track; the spines join its copies
     set i 0
@@ -524,7 +515,7 @@ set edge [expr {$rfb_width / 2.0 + 1.7}]
 # spines: nets of both halves on both sides, p nets on the left and n nets on the right;
 # supplies and bias at the block's edge
 set index 0
-foreach net {vnc vn vx xp kp ap sp ssp cp dp bp gp slp vw} {
+foreach net {vnc vn vx xp kp ap sp ssp cp dp bp gp slp SENSE} {
     set x [expr {$inner_spine + $index * $spine_pitch}]
     if {[info exists side($net)]} {
         set spines($net) [list [expr {-$x}]]
@@ -549,7 +540,6 @@ below [row {
     {XTN1b pfet top_source xn IB VDD VDD}
     {XTP1b pfet top_source xp IB VDD VDD}
     {XB3 pfet booster_ref vx vx VDD VDD}
-    {XB5 pfet gate_feed vw IB VDD VDD}
 }]
 
 # top cascodes abba, boosters mirrored about the centre
@@ -565,8 +555,7 @@ below [row {
 }]
 
 # followers and their cascodes: each part in its own well, abba, a dummy finger at each end
-# of every part; the cascode gate diodes and their sinks beside the cascodes, mirrored, with
-# the sinks' reference diode at the centre; a substrate ring round both rows
+# of every part; a substrate ring round both rows
 set ring_top [expr {$ycur - 0.2}]
 set ycur [expr {$ring_top - 1.0}]
 set y [row {
@@ -578,15 +567,10 @@ set y [row {
 set ring_x $half
 below $y
 set y [row {
-    {XGSP nfet gate_sink gcp vw VSS VSS}
-    {XMDP pfet cascode_diode gcp gcp ssp ssp 1}
-    {XM1CPa pfet cascode dp gcp cp cp 1}
-    {XM1CNa pfet cascode dn gcn cn cn 1}
-    {XB6 nfet gate_sink vw vw VSS VSS}
-    {XM1CNb pfet cascode dn gcn cn cn 1}
-    {XM1CPb pfet cascode dp gcp cp cp 1}
-    {XMDN pfet cascode_diode gcn gcn ssn ssn 1}
-    {XGSN nfet gate_sink gcn vw VSS VSS}
+    {XM1CPa pfet cascode dp SENSE cp cp 1}
+    {XM1CNa pfet cascode dn REF cn cn 1}
+    {XM1CNb pfet cascode dn REF cn cn 1}
+    {XM1CPb pfet cascode dp SENSE cp cp 1}
 }]
 set ring_x [expr {max($ring_x, $half) + 1.8}]
 set ring_bottom [expr {$y - 2.5}]

@@ -1,33 +1,30 @@
 # sizes of one drawn part: finger width, length, fingers
-# every finger is the schematic's: the bias diode and the cascode-gate diodes are one part, the
-# other even devices two equal parts, one-finger devices one part, and the nine-finger sinks and
-# sink cascodes nine and three parts a side
+# every finger is the schematic's: the bias diode is one part, the other even devices two equal
+# parts, one-finger devices one part, and the nine-finger sinks and sink cascodes nine and three
+# parts a side
 set top_source     {20.5 2 8}
 set top_cascode    {20 1 8}
 set booster        {20 1 1}
 set booster_load   {10 4 1}
 set booster_mirror {1 20 1}
 set sink_cascode   {8 1 3}
-set sink           {4 20 1}
+set sink           {8 20 1}
 set shift_source   {10 2 2}
 set output         {10 0.5 5}
 set bias_diode     {20 2 4}
 set bias_feed      {20 2 1}
 set booster_ref    {3 1 1}
-set bias_sink      {4 20 1}
-set cascode_bias   {1.9 20 1}
-set weak_feed      {4 4 1}
-set gate_sink      {40 8 1}
+set bias_sink      {8 20 1}
+set cascode_bias   {3.1 20 1}
 
-# followers and cascode-gate diodes: a dummy finger at each end inside the part's own well, so
+# followers and their cascodes: a dummy finger at each end inside the part's own well, so
 # every active finger has a gate on either side at the same pitch
 set follower       {25 0.35 22}
-set gate_diode     {30 2 6}
-set follower_cascode {25 0.3 22}
+set follower_cascode {25 0.26 72}
 
 # resistor and capacitor units
 set r_in_length    42.64
-set shift_length   44.9
+set shift_length   49.6
 set degeneration_length 11.6
 set cap_side       22
 
@@ -417,12 +414,10 @@ row pfet {
 } 0 {IB xp VDD xn vn vx}
 
 # level-shift sources abba, centred under the bias diode, since their current is set by the
-# vgs difference between them and the diode; the feeds of the gate sinks and the cascode gate
-# diode between them
+# vgs difference between them and the diode; the sink cascode's gate feed between them
 row pfet {
     {XLPa shift_source gp IB slp VDD}
     {XLNa shift_source gn IB sln VDD}
-    {XB5 weak_feed vw IB VDD VDD}
     {XB7 bias_feed vnc IB VDD VDD}
     {XLNb shift_source gn IB sln VDD}
     {XLPb shift_source gp IB slp VDD}
@@ -498,37 +493,34 @@ set input_y(INP) [expr {$shield_top - 2 * $pitch}]
 set shield_bottom [expr {$shield_top - 3 * $pitch}]
 set ycur [expr {$shield_bottom - 0.8}]
 
-# followers abba, each part in its own well, with the cascode-gate diodes beside them, so their
-# sources land on M1's source track, the gate sinks at the ends and the sinks' diode at the centre
-set held {INP INN gcp gcn}
+# followers abba, each part in its own well
+set held {INP INN}
 row pfet {
-    {XGSP gate_sink gcp vw VSS VSS nfet}
-    {XMDP gate_diode gcp gcp sp sp}
     {XM1Pa follower cp INP sp sp}
     {XM1Na follower cn INN sn sn}
-    {XB6 gate_sink vw vw VSS VSS nfet}
     {XM1Nb follower cn INN sn sn}
     {XM1Pb follower cp INP sp sp}
-    {XMDN gate_diode gcn gcn sn sn}
-    {XGSN gate_sink gcn vw VSS VSS nfet}
 } 1
 set sense(sp) [lindex $tracks(sp) end]
 set sense(sn) [lindex $tracks(sn) end]
 set follower_reach $reach
+foreach net {INP INN} {
+    set follower_taps($net) $taps($net)
+    set taps($net) {}
+}
 
-# cascode gates: gcp above gcn between two shields, so each track has one shield and its
-# partner for neighbours
+# the cascodes' gates are the inputs again, on a second pair of tracks, INP above INN between
+# two shields, so each track has one shield and its partner for neighbours
 set gate_shields [list $ycur [expr {$ycur - 3 * $pitch}]]
-set gate_y(gcp) [expr {$ycur - $pitch}]
-set gate_y(gcn) [expr {$ycur - 2 * $pitch}]
+set gate_y(INP) [expr {$ycur - $pitch}]
+set gate_y(INN) [expr {$ycur - 2 * $pitch}]
 set ycur [expr {$ycur - 3 * $pitch - 0.8}]
 
-set held {gcp gcn}
 row pfet {
-    {XM1CPa follower_cascode dp gcp cp cp}
-    {XM1CNa follower_cascode dn gcn cn cn}
-    {XM1CNb follower_cascode dn gcn cn cn}
-    {XM1CPb follower_cascode dp gcp cp cp}
+    {XM1CPa follower_cascode dp INP cp cp}
+    {XM1CNa follower_cascode dn INN cn cn}
+    {XM1CNb follower_cascode dn INN cn cn}
+    {XM1CPb follower_cascode dp INP cp cp}
 } 1
 set held {}
 
@@ -553,7 +545,7 @@ foreach y [list $shield_top $shield_bottom {*}$gate_shields] {
 
 # gate drops of the followers to the input tracks
 foreach net {INP INN} {
-    foreach t $taps($net) {
+    foreach t $follower_taps($net) {
         lassign $t x y
         via 2 $x $y
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $input_y($net)
@@ -561,16 +553,18 @@ foreach net {INP INN} {
     }
 }
 
-# the gate tracks reach the outermost tap of either net, so both are equally long
-set gate_reach 0
-foreach net {gcp gcn} {
-    foreach t $taps($net) {
-        set gate_reach [expr {max($gate_reach, abs([lindex $t 0]) + 0.3)}]
+# the cascodes' gate tracks run out to metal4 risers past the sense risers, INP's on the left
+# and INN's on the right, which join them to the input tracks; both tracks are equally long
+set riser [expr {$ring_x + 3.5}]
+foreach net {INP INN} side {-1 1} {
+    strap [expr {-$riser}] $riser $gate_y($net)
+    set x [expr {$side * $riser}]
+    foreach y [list $input_y($net) $gate_y($net)] {
+        via 2 $x $y
+        via 3 $x $y
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
-}
-foreach net {gcp gcn} {
-    strap [expr {-$gate_reach}] $gate_reach $gate_y($net)
-    tag $net m2 0 $gate_y($net)
+    rect m4 [expr {$x - 0.22}] [expr {$gate_y($net) - 0.22}] [expr {$x + 0.22}] [expr {$input_y($net) + 0.22}]
     foreach t $taps($net) {
         lassign $t x y
         via 2 $x $y
@@ -596,7 +590,7 @@ foreach net {sp sn} {
         rect m3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
     }
 }
-set xmax [expr {max($xmax, $sense_x(sp) + 0.5)}]
+set xmax [expr {max($xmax, $riser + 0.5)}]
 
 # bias sinks and booster mirrors, mirrored about the centre, the cascode gate diode between them
 row nfet {
@@ -686,7 +680,7 @@ set index(1) 0
 # the nets that pair with nothing go outermost, where only the short bp and bn spines lie beside
 # them, since their spines differ in length between the sides
 foreach {net side} {xp -1 xn 1 kp -1 kn 1 gp -1 gn 1 slp -1 sln 1 ap -1 an 1 sp -1 sn 1
-                    cp -1 cn 1 dp -1 dn 1 bp -1 bn 1 vn -1 vnc 1 IB -1 vx 1 VDD -1 VSS 1 vw -1} {
+                    cp -1 cn 1 dp -1 dn 1 bp -1 bn 1 vn -1 vnc 1 IB -1 vx 1 VDD -1 VSS 1} {
     if {[info exists tracks($net)] && [llength $tracks($net)] > 1} {
         spine $net $side $index($side) $tracks($net)
         incr index($side)

@@ -16,14 +16,12 @@
 // sigma_rs/(2*r_s), and makes the common-mode current of both sides an input of the summer. D moves
 // with the common mode only by what M2 needs, so the r_d line is small.
 //
-// bootstrapped cascode gate
-// M1C's gate follows S through a diode at constant current, by the share kc that the gate sink's
-// output conductance leaves, kc = g_diode/(g_diode + g_sink). C then follows S by
-// kc*g_mc*r_dsc/(1 + g_mc*r_dsc), and the g_m and r_ds lines above are scaled by 1 minus that. What
-// is left is a few per cent, so a difference of kc between the sides of 1e-5 carries up to a third of
-// the total, and sigma_kc is a term of its own. The sink's conductance moves with the gate's DC
-// level, which follows S, so the DC difference that the imbalance and the offset leave between the two
-// S nodes sets sigma_kc.
+// cascode gate
+// M1C's gate is the input, beside M1's. It is written as the share kc of S, the input's move over S's
+// in a block run, which is a little above 1 because S follows the input by a little less than 1. C
+// then follows S by kc*g_mc*r_dsc/(1 + g_mc*r_dsc), and the g_m and r_ds lines above are scaled by 1
+// minus that. The imbalance makes the two S nodes follow the input by slightly different amounts, so
+// each side has its own kc, and sigma_kc is a term of its own.
 
 module cfia(inp, inn, out);
     inout inp, inn, out;

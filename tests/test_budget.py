@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -130,6 +131,20 @@ def test_plan_moves_one_gate_each_side():
     cells = netlist.cells(lines)
     number = netlist.find_mos(lines, cells["gm_in"], netlist.PFET, "inp", {"cp", "sp"}, "sp")
     assert lines[number].split()[2] == "INP"
+
+
+def test_plan_finds_every_pair_of_the_schematics():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    text = ""
+    for cell in ("gm_in", "gm_fb", "summer"):
+        with open(os.path.join(root, "ip", f"{cell}.spice")) as handle:
+            text += handle.read() + "\n"
+    moved, entries = budget.plan(text)
+    assert [entry["source"] for entry in entries] == [f"{block}.{name}" for name, block, *_ in budget.SOURCES]
+    # M1C's gate is the input, beside M1's, and each takes a source of its own
+    gates = [line.split()[2] for line in moved.splitlines() if line.split()[:1] in (["XM1P"], ["XM1CP"])]
+    assert gates[:2] == ["INP_mm0p", "INP_mm1p"]
+    assert [gate.split("_")[0] for gate in gates[2:]] == ["SENSE", "SENSE"]
 
 
 class FakeSpice:

@@ -53,9 +53,9 @@ def test_garbled_table_fails():
 
 # block parameters
 
-def block_run(tag="bal", shares=(0.99, 0.99)):
+def block_run(tag="bal", inputs=(1.0, 1.0)):
     """One side's currents and voltages of a common-mode and a differential run, both sides equal but
-    for the share of S at M1C's gate."""
+    for the input's move, which is M1C's gate."""
     op_values = {}
     for side in model.SIDES:
         for device, kind in model.DEVICES:
@@ -63,13 +63,12 @@ def block_run(tag="bal", shares=(0.99, 0.99)):
             for item, value in zip(model.ITEMS, values):
                 op_values[model.device_vector(f"x{tag}", f"{device}{side}", kind, item)] = value
     common, differential = {}, {}
-    for side, sign, share in zip(model.SIDES, (1, -1), shares):
+    for side, sign, gate in zip(model.SIDES, (1, -1), inputs):
         s, d = ("sp", "dp") if side == "p" else ("sn", "dn")
         # S rises 0.98 V, M1 takes 0.5 nA less, M2 0.44 nA more, so 0.06 nA leaves to ground
         common[f"v(x{tag}.{s})"] = 0.98
         common[f"v(x{tag}.{d})"] = -0.008
-        # the cascode gate follows S through its diode, 0.99 of the way
-        common[f"v(x{tag}.gc{side})"] = 0.98 * share
+        common[f"v(in{side}_{tag})"] = gate
         common[f"i(v.x{tag}.vmodel_m1{side})"] = -0.5e-9
         common[f"i(v.x{tag}.vmodel_r{side})"] = 0.0
         common[f"i(vio{side}_{tag})"] = 0.44e-9
@@ -84,26 +83,39 @@ def test_halves_known_answer():
     assert sides["p"]["rs"] == pytest.approx(0.98 / 0.06e-9)
     assert sides["p"]["rd"] == pytest.approx(0.008 / 0.5e-9)
     assert sides["p"]["rds"] == pytest.approx(250e3)
-    assert sides["p"]["kc"] == pytest.approx(0.99)
+    # the gate is the input, which S follows by 0.98
+    assert sides["p"]["kc"] == pytest.approx(1 / 0.98)
     assert sides["r"] == pytest.approx(5e3)
 
 
 def test_gate_share_of_each_side():
-    sides = model.halves(*block_run(shares=(0.99, 0.9901)), "bal")
-    assert sides["p"]["kc"] == pytest.approx(0.99, abs=1e-9)
-    assert sides["n"]["kc"] == pytest.approx(0.9901, abs=1e-9)
-    assert model.sigmas(sides)["kc"] == pytest.approx(1e-4 / 0.99005, rel=1e-6)
+    sides = model.halves(*block_run(inputs=(1.0, 1.0001)), "bal")
+    assert sides["p"]["kc"] == pytest.approx(1 / 0.98, abs=1e-9)
+    assert sides["n"]["kc"] == pytest.approx(1.0001 / 0.98, abs=1e-9)
+    assert model.sigmas(sides)["kc"] == pytest.approx(1e-4 / 1.00005, rel=1e-6)
 
 
-@pytest.mark.parametrize("share", [1.2, -0.5, 0.0])
-def test_gate_share_out_of_range_fails(share):
-    with pytest.raises(model.ModelError, match="gate follows S"):
-        model.halves(*block_run(shares=(0.99, share)), "bal")
+@pytest.mark.parametrize("gate", [2.0, -0.5, 0.0])
+def test_gate_share_out_of_range_fails(gate):
+    with pytest.raises(model.ModelError, match="M1C's gate moves"):
+        model.halves(*block_run(inputs=(1.0, gate)), "bal")
+
+
+def test_feedback_gate_share_known_answer():
+    op_values, _, differential = block_run("fb")
+    differential.update({"v(sense)": 1.0, "v(xfb.ssp)": 0.98, "v(xfb.ssn)": 0.02,
+                         "i(viop_fb)": -0.96 / 5e5, "i(vion_fb)": 0.96 / 5e5})
+    fb = model.feedback(op_values, differential)
+    assert fb["kc_fb"] == pytest.approx(1 / 0.98)
+    assert fb["r_fb"] == pytest.approx(5e5)
+    differential["v(sense)"] = 0.0
+    with pytest.raises(model.ModelError, match="M1C's gate moves"):
+        model.feedback(op_values, differential)
 
 
 def test_gate_without_a_vector_fails():
     op_values, common, differential = block_run()
-    del common["v(xbal.gcn)"]
+    del common["v(inn_bal)"]
     with pytest.raises(KeyError):
         model.halves(op_values, common, differential, "bal")
 
@@ -199,7 +211,10 @@ def test_unbalanced_copy_of_extracted_netlist():
     # pMOS gate 1 mV lower, nMOS gate 1 mV higher: both raise the current
     assert "Vmodel_vt_m1 model_vt_m1 INP -0.001" in text
     assert "Vmodel_vt_sink model_vt_sink vn 0.001" in text
-    assert "w=36.72 l=20" in text and text.count("w=36 l=20") == 1
+    assert "w=73.44 l=20" in text and text.count("w=72 l=20") == 1
+    # M1C's gate is the input too, so both INP devices take their own threshold source from INP
+    assert "xmodel_m1cp dp_c model_vt_m1c cp cp sky130_fd_pr__pfet_01v8 w=3570" in text
+    assert "Vmodel_vt_m1c model_vt_m1c INP -0.001" in text
     # four R_in units and the meter at each S
     assert text.count("sp_r") == 5 and text.count("sn_r") == 5
     assert "Vmodel_cp dp_c dp 0" in text
@@ -216,7 +231,7 @@ def test_missing_or_doubled_device_fails():
     text = read("model_gm_in_swapped.spice")
     with pytest.raises(netlist.NetlistError, match="exactly one"):
         model.gm_in_copy(text.replace("X21 bp vn VSS", "X21 bp vnx VSS"), unbalanced=True, probed=False)
-    doubled = text.replace(".ends", "X999 bp vn VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9\n.ends")
+    doubled = text.replace(".ends", "X999 bp vn VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=20 nf=9\n.ends")
     with pytest.raises(netlist.NetlistError, match="exactly one"):
         model.gm_in_copy(doubled, unbalanced=True, probed=False)
 
@@ -265,22 +280,25 @@ Nkc cm cm out_kc cfiam {stage} kc=0.9 sigma_kc=0.01
 Nrs cm cm out_rs cfiam {stage} sigma_rs=0.1
 Ndm dp dn out_dm cfiam {stage}
 Ndmshare dp dn out_dmshare cfiam {stage} kc=0.9
+Nahead cm cm out_ahead cfiam {stage} kc=1.02 sigma_gm=0.02
+Ndmahead dp dn out_dmahead cfiam {stage} kc=1.02
 .control
 pre_osdi {osdi}
 op
-print v(out_gm) v(out_boot) v(out_share) v(out_kc) v(out_rs) v(out_dm) v(out_dmshare)
+print v(out_gm) v(out_boot) v(out_share) v(out_kc) v(out_rs) v(out_dm) v(out_dmshare) v(out_ahead) v(out_dmahead)
 .endc
 .end
 """
     (tmp_path / "known.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    names = ("gm", "boot", "share", "kc", "rs", "dm", "dmshare")
+    names = ("gm", "boot", "share", "kc", "rs", "dm", "dmshare", "ahead", "dmahead")
     out = model.printed(result.stdout, [f"v(out_{name})" for name in names])
     gains = model.terms({name: out[f"v(out_{name})"] for name in ("gm", "boot", "rs", "dm")})
     # the gate share raises the differential gain as well, so those cases have their own reference
     gains.update(model.terms({name: out[f"v(out_{name})"] for name in ("share", "kc")}
                              | {"dm": out["v(out_dmshare)"]}))
+    gains.update(model.terms({"ahead": out["v(out_ahead)"], "dm": out["v(out_dmahead)"]}))
     assert out["v(out_dm)"] == pytest.approx(100.0, rel=0.02)
     # Table 1, g_m line with r_s infinite: sigma/(1 + g_m r_ds), input-referred; a higher g_m on side 2
     # leaves S2 nearer its gate, so the sign is that of S1 falling against S2
@@ -290,6 +308,8 @@ print v(out_gm) v(out_boot) v(out_share) v(out_kc) v(out_rs) v(out_dm) v(out_dms
     assert gains["share"] == pytest.approx(-0.02 * 0.1 / (intrinsic + 0.1), rel=0.01)
     # the share's own mismatch: kc sigma_kc of S's move reaches one drain and not the other
     assert gains["kc"] == pytest.approx(-0.9 * 0.01 / (intrinsic + 0.1), rel=0.01)
+    # a gate on the input moves a little more than S, so the g_m line's remainder changes sign
+    assert gains["ahead"] == pytest.approx(0.02 * 0.02 / (intrinsic - 0.02), rel=0.01)
     # with the gate following S and M1C ideal, M1's Vsd holds and the g_m line all but vanishes
     assert abs(out["v(out_boot)"] / out["v(out_dm)"]) < 0.01 * abs(gains["gm"])
     # Table 2, r_s line: sigma/(2 r_s), times R to the input

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from abocfia import post
+from abocfia import post, results_table
 
 
 @pytest.mark.parametrize("conductance,resistance", [(0.1, 5e3), (0.02, 5e3), (0.1, 500e3)])
@@ -112,6 +112,70 @@ def test_noise_devices_of_renamed_devices_fails(tmp_path):
 def test_noise_devices_empty_fails(tmp_path):
     (tmp_path / "noise_devices.txt").write_text("frequency = 1.0e+04\n")
     assert post.main(["post", "noise_devices", str(tmp_path)]) == 1
+
+
+def test_noise_groups_all_have_a_table_label():
+    assert {group for _, group in post.NOISE_GROUPS} == set(results_table.NOISE_GROUPS)
+
+
+def test_noise_devices_cascode_lands_with_the_block(tmp_path, capsys):
+    (tmp_path / "noise_devices.txt").write_text(
+        "frequency = 1.0e+04\n"
+        "onoise.m.xdut.xgm_in.xm1cp.msky130_fd_pr__pfet_01v8 = 2.0e-06\n"
+        "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8 = 1.0e-06\n"
+        "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n" + NAMED_DEVICES)
+    assert post.main(["post", "noise_devices", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["en_gm_in_other_nv"]) == pytest.approx(20.0, rel=1e-6)
+    assert float(printed["en_gm_in_m1_nv"]) == pytest.approx(10.0, rel=1e-6)
+
+
+SATURATION = {"sat_in_m1": 0.096, "sat_in_m1c": 0.45, "sat_in_cascode": 0.216, "sat_in_sink": 0.040,
+              "sat_fb_m1": 0.095, "sat_fb_m1c": 0.44, "sat_fb_cascode": 0.215, "sat_fb_sink": 0.038}
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def write_op_run(folder, saturation):
+    names = ["v(xgm_in.sp)", "v(xgm_in.dp)", "v(xgm_in.gp)", "v(f1)", "v(xgm_fb.sp)", "v(xgm_fb.dp)",
+             "v(xgm_fb.gp)", "v(f2)", "v(o)", "v(out)"]
+    names += [f"i(vdd_{block})" for block in ("bias", "in", "fb", "sum", "out", "dac", "ctrl")] + ["i(vsup)"]
+    row = [0.7, 1.1, 0.46, 0.88, 0.28, 1.09, 0.46, 0.88, 0.28, 0.81, 0.34]
+    row += [0, 52e-6, 52e-6, 17e-6, 34e-6, 6e-6, 0, -161e-6]
+    write_table(folder / "op.dat", ["exc"] + names, [row])
+    write_table(folder / "op_sat.dat", ["exc"] + list(saturation), [[0.7] + list(saturation.values())])
+    # an impedance of 1/(g + 1/(R + 1/g)) for g = 0.05 S at each S
+    for name, node, resistance in (("op_zin.dat", "v(xgm_in.sp)", 5e3), ("op_zfb.dat", "v(xgm_fb.sp)", 500e3)):
+        impedance = 1 / (0.05 + 1 / (resistance + 1 / 0.05))
+        write_table(folder / name, ["frequency", node, node], [[1e3, impedance, 0]])
+    top = "@m.xgm_fb.xtp1.msky130_fd_pr__pfet_01v8[id]"
+    rows = [[-1.5e-3, 0.49, 1.24, 19.7381e-6], [0, 0.34, 1.09, 19.7380e-6], [1.5e-3, 0.19, 0.94, 19.7382e-6]]
+    write_table(folder / "op_top.dat", ["v-sweep", "v(sense)", "v(xgm_fb.sp)", top], rows)
+
+
+def test_op_known_answer(tmp_path, capsys):
+    write_op_run(tmp_path, SATURATION)
+    assert post.main(["post", "op", str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["sat_in_sink_mv"] == pytest.approx(40.0)
+    assert printed["sat_fb_m1c_mv"] == pytest.approx(440.0)
+    assert printed["sat_least_mv"] == pytest.approx(38.0)
+    assert printed["idd_ua"] == pytest.approx(161.0)
+    assert printed["gs_in_s"] == pytest.approx(0.05, rel=1e-6)
+    assert printed["gs_fb_s"] == pytest.approx(0.05, rel=1e-6)
+    # the low end of the swing: 0.15 V at S over 0.2 nA of the top source
+    assert printed["top_fb_low_na"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["rs_fb_mohm"] == pytest.approx(750.0, rel=1e-3)
+
+
+def test_op_missing_margin_fails(tmp_path):
+    saturation = dict(SATURATION)
+    del saturation["sat_fb_sink"]
+    write_op_run(tmp_path, saturation)
+    assert post.main(["post", "op", str(tmp_path)]) == 1
 
 
 def write_noise(folder, freq, density):

@@ -2,20 +2,16 @@
 .subckt gm_in VDD VSS INP INN IOP ION IB
 X0 cp INP sp sp sky130_fd_pr__pfet_01v8 w=1000 l=0.35 nf=40
 X9 sn INN cn sn sky130_fd_pr__pfet_01v8 w=1000 l=0.35 nf=40
-X17 dp gcp cp cp sky130_fd_pr__pfet_01v8 w=1000 l=0.3 nf=40
-X30 gcp gcp sp sp sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1
-X31 gcp vw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1
-X1 cn gcn dn cn sky130_fd_pr__pfet_01v8 w=1000 l=0.3 nf=40
-X32 gcn gcn sn sn sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1
-X33 VSS vw gcn VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1
+X17 dp INP cp cp sky130_fd_pr__pfet_01v8 w=3500 l=0.26 nf=140
+X1 cn INN dn cn sky130_fd_pr__pfet_01v8 w=3500 l=0.26 nf=140
 X4 xp IB VDD VDD sky130_fd_pr__pfet_01v8 w=328 l=2 nf=16
 X75 VDD IB xn VDD sky130_fd_pr__pfet_01v8 w=328 l=2 nf=16
 X8 xp kp sp VDD sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16
 X41 sn kn xn VDD sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16
-X21 bp vn VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9
-X2 bn vn VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9
-X121 dp vnc bp VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9
-X74 dn vnc bn VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9
+X21 bp vn VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=20 nf=9
+X2 bn vn VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=20 nf=9
+X121 dp vnc bp VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=9
+X74 dn vnc bn VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=9
 X20 sp gp IOP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10
 X23 ION gn sn VSS sky130_fd_pr__nfet_01v8 w=100
 + l=0.5 nf=10

@@ -14,8 +14,8 @@ operating point is its DC small-signal answer.
 | input device, g_m and r_ds | M1 (XM1P, XM1N), gate at the input, body at S |
 | source node s and R_1 | S, joined to the other side by R_in |
 | source network r_s | everything at S but M1, M2 and R_in (the regulated top source and the junctions) |
-| drain node | C, M1's drain, held by the cascode M1C, whose gate follows S through a diode (XMDP, XMDN) |
-| cascode gate share kc | the diode against the gate sink's output conductance (XGSP, XGSN) |
+| drain node | C, M1's drain, held by the cascode M1C (XM1CP, XM1CN), whose gate is the input beside M1's |
+| cascode gate share kc | the input's move over S's, a little above 1 |
 | drain network r_d | D, the cascoded sink and the level-shift source, fed by M1C |
 | amplifier A and i_fs | M2, from D (through the level shift) back into S, source feedback (eta = 1) |
 
@@ -25,14 +25,14 @@ M2 into the fold node, which gives the r_s line of Table 2, sigma_rs/(2 r_s). D 
 mode only as far as M2 needs, so the r_d term is small. The summer turns the common-mode current of both
 followers into an output current by its gains a1 (from F1) and a2 (from F2), whose sum is the summer term.
 
-M1C's gate follows S by kc = g_diode/(g_diode + g_sink), and C follows S by
-kc·g_mc·r_dsc/(1 + g_mc·r_dsc), so M1's Vsd moves by only about 3 % of the common mode at tt and the g_m
-and r_ds lines shrink by that factor. The cascode's own g_mc and r_dsc enter the same factor and give a
-pair of terms of their own. kc is close to 1, and a difference of kc between the sides moves the two
-drains apart by kc·sigma_kc of S's move, which M1 turns into current through its r_ds. That is the kc
-term. The gate sink's output conductance depends on its drain voltage, so the DC difference that the
-imbalance and the offset leave between the two S nodes gives the sides different kc even though the
-diodes and sinks are not unbalanced.
+M1C's gate is the input, which S follows by a little less than 1, so the model writes the gate as
+kc·S with kc = v(input)/v(S), 1.0008 to 1.0009 at the locked corners. C follows S by
+kc·g_mc·r_dsc/(1 + g_mc·r_dsc), so M1's Vsd moves by only about 2.5 % of the common mode at tt and the
+g_m and r_ds lines shrink by that factor. The cascode's own g_mc and r_dsc enter the same factor and
+give a pair of terms of their own. A difference of kc between the sides moves the two drains apart by
+kc·sigma_kc of S's move, which M1 turns into current through its r_ds. That is the kc term. Both gates
+sit at the same common mode, so sigma_kc is only the difference between how closely the two S nodes
+follow it, a few 1e-7 under the stated imbalance.
 
 ## Parameters
 
@@ -45,15 +45,15 @@ summer as its schematic:
 | g_m, r_ds of M1, g_m and r_ds of M1C and M2 | operating point of the device, found in the netlist by its nets |
 | r_s | common-mode run, S's voltage over the current that S sends to AC ground |
 | r_d | common-mode run, D's voltage over the current that M1C delivers into D |
-| kc | common-mode run, M1C's gate voltage over S's |
+| kc | common-mode run, the input's voltage (M1C's gate) over S's |
 | R | differential run, the S difference over the current through R_in |
 | R_fb | differential run of gm_fb, the Kelvin taps' difference over the current through R_fb |
-| kc_fb | differential run of gm_fb, M1C's gate voltage over the Kelvin tap's on the SENSE side |
+| kc_fb | differential run of gm_fb, SENSE's voltage (M1C's gate) over the Kelvin tap's on the SENSE side |
 | a1, a2 | summer with the trim DAC at code 16, O held at its operating point, a current into F1 and into F2 |
 
 The mismatch factors sigma are those of the two sides of gm_in as simulated, by the definitions of
 Section 2 (side 1 is INP), for g_m, r_ds, r_s and r_d of the analysis and for g_mc, r_dsc, kc, and M2's
-g_m and r_ds. A share kc outside 0 to 1 fails the bench. The block runs put each transconductor at the
+g_m and r_ds. A share kc outside 0 to 2 fails the bench. The block runs put each transconductor at the
 input and fold voltages of the whole circuit, the servo's correction included. That DC difference sets
 M1's Vsd on each side, and the common-mode error rests on it (see `doc/attempts/model_agree.md`).
 
@@ -74,42 +74,42 @@ open, and the servo divides both responses by the same loop gain. A DC figure is
 judges, and a small-signal one is exact where a difference of two operating points would be lost in the
 solver's tolerance. The model is run with the same parameters once with each mismatch factor alone
 (the terms), once with the summer's own gains and no mismatch, and once with everything (the total).
-The whole circuit and the gm_in and gm_fb block runs are converged to a node tolerance of 10 nV
-(`vntol`), because the common-mode error rests on M1's Vsd to about a microvolt, ngspice's default.
+The whole circuit and the gm_in and gm_fb block runs are converged with reltol 1e-6 and a node
+tolerance of 10 nV (`vntol`), because the common-mode error rests on M1's Vsd to about a microvolt,
+ngspice's default. At the default reltol of 1e-3 the transistors' figure at tt moved by 0.47 dB when
+the nodeset of `benches/nodeset.sp` changed.
 
 The model is loaded with `pre_osdi` in the model's own deck, not through the configuration's
 `[spice] osdi` key, which would load it into every simulation of every bench.
 
 ## Results
 
-`signoff sim signoff/abocfia.toml model --corner CORNER` on commit 371dc91, gm_in and gm_fb extracted,
-the other blocks schematics. The five corners took 34 s on four cores. The dominant term is gm at every
-corner.
+`signoff sim signoff/abocfia.toml model --corner CORNER --schematic`, every block a schematic. Each
+corner took about 7 s on one core. The dominant term is rdsc at tt, gm at the cold corners and gmc at
+the hot ones.
 
 | corner | model (dB) | transistors (dB) | error (dB) | balanced, model (dB) | balanced, transistors (dB) |
 |---|---|---|---|---|---|
-| tt | 119.10 | 119.07 | 0.022 | 131.85 | 131.94 |
-| ss_cold | 108.78 | 108.76 | 0.021 | 117.46 | 117.56 |
-| sf_cold | 110.19 | 110.18 | 0.019 | 123.93 | 124.07 |
-| fs_hot | 110.82 | 110.81 | 0.010 | 127.16 | 127.26 |
-| ff_hot | 110.58 | 110.58 | 0.008 | 127.10 | 127.20 |
-
-The same run on the schematic (`--schematic`) reads within 0.03 dB of these figures at every corner,
-with errors of 0.010 to 0.022 dB.
+| tt | 130.59 | 130.59 | 0.007 | 134.94 | 134.94 |
+| ss_cold | 128.30 | 128.31 | 0.002 | 125.09 | 125.08 |
+| sf_cold | 128.09 | 128.08 | 0.007 | 129.32 | 129.33 |
+| fs_hot | 121.63 | 121.60 | 0.030 | 130.83 | 130.83 |
+| ff_hot | 130.31 | 130.29 | 0.026 | 131.82 | 131.80 |
 
 In weak inversion g_m r_ds of a device does not depend on its current. The imbalance raises M1P's and
-M1CP's currents by about 3.5 %, which moves g_m and r_ds of each by nearly equal and opposite factors, so
-the gm and rds terms (86 to 89 dB each) cancel, as do the gmc and rdsc terms (88 to 92 dB each), and the
-total lies 22 to 31 dB below them. The kc term (124 to 130 dB) is 10 to 37 % of the total, and the r_s,
-r_d, summer and M2 terms lie between 127 and 162 dB. The bench prints each term as the CMRR it would give
-alone (`term_NAME_db`) and as the error current in nA per volt of common mode (`term_NAME_na`), signed,
-with the other figures of the table above. The previous circuit, with M1C's gate at VSS, agreed within
-0.67 dB with gm_in and gm_fb extracted (`doc/attempts/model_agree.md`).
+M1CP's currents by 3.6 to 4.1 %, which moves g_m and r_ds of each by nearly equal and opposite factors,
+so the gm and rds terms (89 to 91 dB each) cancel, as do the gmc and rdsc terms (89 to 91 dB each), and
+the total lies 31 to 40 dB below them. The kc term (151 to 162 dB) is about 3 % of the total, and the
+r_s, r_d, summer and M2 terms lie between 123 and 193 dB. The bench prints each term as the CMRR it
+would give alone (`term_NAME_db`) and as the error current in nA per volt of common mode
+(`term_NAME_na`), signed, with the other figures of the table above. With M1C's gate following S
+through a diode, the model agreed within 0.03 dB at every locked corner with gm_in and gm_fb extracted
+(commit 371dc91), and with M1C's gate at VSS within 0.67 dB (`doc/attempts/model_agree.md`).
 
 ## Planted fault
 
 `tests/faults/summer_mirror_length.patch` gives XMP1 of the summer's mirror load the length of its
-cascode. On a patched copy at tt, the bench read summer_a2 = -4.81 against -0.975, the summer term
-116.9 dB against 178.7 dB and a CMRR of 70.96 dB (model) and 70.94 dB (transistors) against 117.6 dB.
-The loop crosses over at 1.72 MHz against 1.14 MHz at fs_hot, and `pm_20db` fails at four of the five
-corners (22.2 degrees at ss_cold). The faulted rerun of that row took 22 s on two cores.
+cascode. On a patched copy at tt on the schematic, the bench read summer_a2 = -4.75 against -0.975, the
+summer term 117.5 dB against 180.0 dB and a CMRR of 83.22 dB (model) and 83.22 dB (transistors) against
+130.6 dB. The loop crosses over at 1.94 MHz against 1.24 MHz at fs_hot, and `pm_20db` fails at all five
+corners (12.6 degrees at ss_cold).
