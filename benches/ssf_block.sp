@@ -36,6 +36,10 @@ Chold sense 0 1
 Iinj_in 0 xgm_in.sp pwl(0 0 100n 0 101n 0.2u)
 Iinj_fb 0 xgm_fb.sp pwl(0 0 800n 0 801n 0.2u)
 
+* a 1 Tohm shunt at every node lets the transient start from the extracted gm_fb at sf_cold in the
+* 40 dB range, where it stopped with too small a timestep at 3 ps; it draws 1 pA per volt
+.options rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

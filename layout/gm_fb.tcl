@@ -2,10 +2,10 @@
 # every finger is the schematic's: even devices are two equal parts, one-finger devices one part,
 # the nine-finger sinks nine parts a side and the sink cascodes three
 set top_source     {20.5 2 8}
-set top_cascode    {20 1 8}
+set top_cascode    {20 0.26 4}
 set booster        {20 1 1}
 set booster_load   {10 4 1}
-set booster_mirror {1 20 1}
+set booster_mirror {0.42 10 1}
 set follower       {25 0.35 20}
 set cascode        {25 0.26 70}
 set sink_cascode   {8 1 3}
@@ -25,6 +25,7 @@ set rfb_length     42.64
 set shift_length   49.6
 set degen_length   11.6
 set cap_side       22
+set booster_cap    10
 
 # spacing: between cell boxes, channel tracks, spines
 set gap 1.6
@@ -480,8 +481,9 @@ proc exit_bottom {array unit net lane column} {
 
 # mim capacitor: top plate and bottom plate leave downwards
 # the top plate's via to metal3 sits 2 um below the cap, outside the plate spacing rules
-proc cap {name x y flip top bottom} {
-    lassign [generate $name sky130_fd_pr__cap_mim_m3_1 w $::cap_side l $::cap_side] bw bh left bottom_margin aw
+proc cap {name x y flip top bottom {side 0}} {
+    if {!$side} {set side $::cap_side}
+    lassign [generate $name sky130_fd_pr__cap_mim_m3_1 w $side l $side] bw bh left bottom_margin aw
     lassign [put $name [expr {$flip ? $x + $bw - $left - $aw : $x + $left}] $y $flip] ax1 ay1 ax2
     frame $ax1 $ax2 $ay1 $flip
     set tx [px 2.2]
@@ -489,7 +491,7 @@ proc cap {name x y flip top bottom} {
     via 3 $tx [expr {$y - 2.0}]
     rect m3 [expr {$tx - 0.2}] [expr {$y - 2.6}] [expr {$tx + 0.2}] [expr {$y - 2.0}]
     terminal $top $tx [expr {$y - 2.6}] m3
-    set bx [px [expr {$::cap_side - 2.0}]]
+    set bx [px [expr {$side - 2.0}]]
     rect m3 [expr {$bx - 0.2}] [expr {$y - 2.6}] [expr {$bx + 0.2}] [expr {$y + 1.0}]
     terminal $bottom $bx [expr {$y - 2.6}] m3
     return $bw
@@ -670,6 +672,13 @@ foreach {name plate base} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1
     set x [expr {$x + $bw + $gap}]
 }
 if {$x - $gap > $inner_spine - 2.0} { error "capacitors reach the spines" }
+set cap_right [expr {$x - $gap}]
+set y [expr {[channel [expr {$y - 3.2}] -1] - 1.2 - $booster_cap - 1.4}]
+
+# the boosters' small capacitors below the outer ends of that row, mirrored
+set small_box [expr {$booster_cap + 1.86}]
+cap XCKP [expr {-$cap_right}] $y 0 kp VDD $booster_cap
+cap XCKN [expr {$cap_right - $small_box}] $y 1 kn VDD $booster_cap
 if {[channel [expr {$y - 3.2}] -1] < $array_bottom + 2.5} { error "capacitor tracks run into the arrays' end lanes" }
 set ycur [expr {$array_bottom - 1.2}]
 

@@ -3,10 +3,10 @@
 # parts, one-finger devices one part, and the nine-finger sinks and sink cascodes nine and three
 # parts a side
 set top_source     {20.5 2 8}
-set top_cascode    {20 1 8}
+set top_cascode    {20 0.26 4}
 set booster        {20 1 1}
 set booster_load   {10 4 1}
-set booster_mirror {1 20 1}
+set booster_mirror {0.42 10 1}
 set sink_cascode   {8 1 3}
 set sink           {8 20 1}
 set shift_source   {10 2 2}
@@ -27,6 +27,7 @@ set r_in_length    42.64
 set shift_length   49.6
 set degeneration_length 11.6
 set cap_side       22
+set booster_cap    10
 
 set ports {VDD VSS INP INN IOP ION IB}
 set gap 2.2
@@ -388,8 +389,9 @@ proc head {array unit net} {
 
 # mim capacitor: top plate and bottom plate leave downwards, right of the centre mirrored
 # the top plate's via to metal3 sits 2 um below the cap, outside the plate spacing rules
-proc cap {name x y top bottom} {
-    generate $name sky130_fd_pr__cap_mim_m3_1 w $::cap_side l $::cap_side
+proc cap {name x y top bottom {side 0}} {
+    if {!$side} {set side $::cap_side}
+    generate $name sky130_fd_pr__cap_mim_m3_1 w $side l $side
     lassign [move_to $name $x $y] x y x2
     set ::part [list $x [expr {$x2 - $x}] [expr {$x + $x2 > 0}]]
     set tx [px 2.2]
@@ -397,7 +399,7 @@ proc cap {name x y top bottom} {
     via 3 $tx [expr {$y - 2.0}]
     rect m3 [expr {$tx - 0.2}] [expr {$y - 2.6}] [expr {$tx + 0.2}] [expr {$y - 2.0}]
     terminal $top $tx [expr {$y - 2.6}] m3
-    set bx [px [expr {$::cap_side - 2.0}]]
+    set bx [px [expr {$side - 2.0}]]
     rect m3 [expr {$bx - 0.2}] [expr {$y - 2.6}] [expr {$bx + 0.2}] [expr {$y + 1.0}]
     terminal $bottom $bx [expr {$y - 2.6}] m3
 }
@@ -661,14 +663,17 @@ if {[channel [expr {$top + 1.7}] 1 {VSS gp dp dn gn slp sln VDD}] > $ycur} {
 }
 set ycur [expr {$top - $shift_length - 5.29 - 2.0}]
 
-# capacitors, p side on the left
+# capacitors, p side on the left, the boosters' small ones outermost
 set x [expr {-3 * ($cap_side + 3.5) + 1.75}]
+set cap_y [expr {$ycur - $cap_side - 0.4}]
+cap XCKP [expr {$x - $booster_cap - 3.5}] $cap_y kp VDD $booster_cap
 foreach {name top bottom} {XCDP2 dp VSS XCDP1 dp VSS XCLP gp dp XCLN gn dn XCDN1 dn VSS XCDN2 dn VSS} {
-    cap $name $x [expr {$ycur - $cap_side - 0.4}] $top $bottom
+    cap $name $x $cap_y $top $bottom
     set x [expr {$x + $cap_side + 3.5}]
 }
-set xmax [expr {max($xmax, 3 * ($cap_side + 3.5) + 0.5)}]
-channel [expr {$ycur - $cap_side - 0.4 - 3.2}] -1 {dp gp VSS gn dn}
+cap XCKN $x $cap_y kn VDD $booster_cap
+set xmax [expr {max($xmax, 3 * ($cap_side + 3.5) + $booster_cap + 4.0)}]
+channel [expr {$cap_y - 3.2}] -1 {kp dp gp VSS gn dn kn VDD}
 
 # spines: p side nets on the left, n side nets on the right
 # sp and sn join only the top cascodes' drains to the force bus; M1's sources reach R_in by the
