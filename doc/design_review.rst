@@ -179,21 +179,19 @@ shown is listed below with its fix and the run that covers it. No limit was ease
        the match of M1's output conductance, which the PDK's mismatch never draws. With M1P 1 % longer the
        transistors read 66.9 dB at tt.
      - serious
-     - M1C's gate follows S through a pMOS diode (XMDP, XMDN) carrying 150 nA from a weak-inversion sink,
-       so M1 keeps a fixed source-drain voltage, in gm_in and gm_fb alike. The diode is 120/2 um, since
-       its threshold mismatch sets each side's Vsd, on which M1's conductance rests at -40 C.
+     - M1C's gate is the input beside M1's, so M1 keeps a fixed source-drain voltage, the difference of
+       the two Vsg, in gm_in and gm_fb alike. M1C (3500/0.26 um) is shorter and less dense than M1, and
+       both are large, so that difference matches to a fraction of a millivolt.
      - ``cmrr_rds`` (the ``cmrr`` bench on a copy of the netlist with gm_in's INP-side M1 1 % longer, at
        least 76 dB at every locked corner); the planted fault ``gm_in_cascode_gate_wrong_side``.
    * - 22
      - At fs_hot and 0.2 V the D sink was 9.5 mV into triode and M1C kept 121 mV; at ff_hot the sink
        cascode kept 17.6 mV.
      - serious
-     - The bootstrapped cascode gate, a twice wider sink cascode with its gate 0.17 V above the sink
-       diode, and a five-segment level shift that puts D near 0.48 V hot. Every D-path device is in
-       saturation at 0.2 and 0.5 V at the locked corners and the crossings. Below the 50 mV aim are the
-       sink cascode at ff_hot (35 mV), because D cannot fall further without taking M1C's room at fs_hot,
-       M1 at the cold corners (37 mV least), since the 30/2 um gate diode leaves it about 75 mV of Vsd at
-       -40 C, and the gate sink at fs_hot (47 mV).
+     - The cascode gate on the input, a twice wider sink cascode with its gate from a diode of its own,
+       sinks at W/L = 3.6, and a five-segment level shift that puts D near 0.42 V hot. Every D-path device
+       is in saturation at 0.2 and 0.5 V at the locked corners and the crossings, with at least 36 mV
+       over Vdsat (the sinks at ff_hot), and every weak-inversion device keeps at least 4.4 U_T.
      - The ``op`` bench's ``sat_*`` figures and the margin table of the README.
    * - 23
      - About 35 ohm of wiring sat in series with each end of R_in (single-cut vias, a long narrow m2
@@ -230,24 +228,23 @@ shown is listed below with its fix and the run that covers it. No limit was ease
      - The model was checked on one branch only and took its operating point from the whole-circuit run
        that it is compared with.
      - serious
-     - Open for the operating point and the comparison cases. The model now carries the bootstrapped
-       cascode gate (its share kc of S and M1C's own mismatch).
+     - Open for the operating point and the comparison cases. The model carries the cascode gate on the
+       input (its share kc of S and M1C's own mismatch).
      - ``model_agree``; ``doc/attempts/model_agree.md``.
    * - 30
      - The gain margin sat at a crossing outside CI (ff, 1.62 V, 105 C, passives low: 1.34 % over 20
        samples).
      - moderate
-     - The D headroom of row 22; the crossings are run with mismatch, and every crossing reads 0.87 % or
+     - The D headroom of row 22; the crossings are run with mismatch, and every crossing reads 0.38 % or
        less over 20 samples, fs with the passives high included (row 36).
      - ``make crossings-gain``, recorded in the README.
    * - 34
      - A cascode gate that holds M1's Vsd must sit near 0.02 to 0.04 V at fs_hot and 0.2 V, below what a
        shift ending in a current sink can reach.
      - serious
-     - The gate is taken from S through a diode (120/2 um, 150 nA) whose threshold and density set M1's
-       Vsd, and M1C is shorter (0.3 um), which lifts the gate by about 35 mV, so its weak-inversion sink
-       stays saturated (47 mV least, at fs_hot).
-     - The ``op`` bench's ``sat_*`` figures (gate sink), the margin table of the README.
+     - The gate is the input itself, so no shift or sink is needed. M1C's length and density set M1's
+       Vsd against M1's own Vsg.
+     - The ``op`` bench's ``sat_*`` figures, the margin table of the README.
    * - 35
      - At the mid code the CMRR sweep left the output swing (OUT 147 mV from REF at 27 C and about 40 mV
        more at a hot corner), so the output stage compressed and the row read high.
@@ -259,5 +256,16 @@ shown is listed below with its fix and the run that covers it. No limit was ease
      - fs, 1.62 V, 105 C, passives high: D followed the fold node up, M1C kept 2.4 U_T, gain error
        2.29 % over 20 samples.
      - serious
-     - Cascode gate from its own diode, a level shift that follows the resistor corner, D near 0.45 V.
+     - Sink cascode gate from its own diode, a level shift that follows the resistor corner, D near 0.42 V.
      - ``make crossings-gain`` (fs_hot_rhigh), ``op`` ``sat_*``.
+   * - 37
+     - At -40 C M1 kept 3.8 U_T of Vsd, so cold CMRR rested on a 2 mV Vsd match (76.2 dB at sf_cold).
+     - serious
+     - M1C's gate on the input, 3500/0.26 um: M1 keeps 6 U_T cold and 4.4 U_T hot.
+     - ``cmrr_40db``, ``make cmrr-tail``, ``op`` ``sat_*``.
+   * - 38
+     - With OUT at REF + 150 mV the 40 dB bandwidth fell to 46.7 kHz at sf_cold: gm_fb's top cascode in
+       triode, its gate charge through a slow booster.
+     - serious
+     - Top cascode 160/0.26 um, booster mirrors 0.42/10 um, 0.2 pF booster pole at XTP2's gate.
+     - ``bw_40db_swing``, ``bw_20db_swing``, ``pm_20db_swing``.

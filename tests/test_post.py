@@ -83,17 +83,20 @@ NAMED_DEVICES = (
     "onoise.m.xdut.xsummer.xms1.msky130_fd_pr__nfet_01v8 = 1.0e-06\n")
 
 
-def test_noise_devices_groups_and_skips_parts(tmp_path, capsys):
-    (tmp_path / "noise_devices.txt").write_text(
-        "frequency = 1.0e+04\n"
-        "onoise_spectrum = 9.9e-06\n"
-        "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8 = 3.0e-06\n"
-        "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8.1overf = 2.9e-06\n"
-        "onoise.m.xdut.xgm_in.xsn.msky130_fd_pr__nfet_01v8 = 4.0e-06\n"
-        "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n"
-        "onoise_r.xdut.xgm_in.xr1.rbody_thermal = 1.0e-06\n" + NAMED_DEVICES)
+def noise_figures(tmp_path, capsys, lines):
+    (tmp_path / "noise_devices.txt").write_text("frequency = 1.0e+04\n" + lines + NAMED_DEVICES)
     assert post.main(["post", "noise_devices", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_noise_devices_groups_and_skips_parts(tmp_path, capsys):
+    printed = noise_figures(tmp_path, capsys,
+                            "onoise_spectrum = 9.9e-06\n"
+                            "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8 = 3.0e-06\n"
+                            "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8.1overf = 2.9e-06\n"
+                            "onoise.m.xdut.xgm_in.xsn.msky130_fd_pr__nfet_01v8 = 4.0e-06\n"
+                            "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n"
+                            "onoise_r.xdut.xgm_in.xr1.rbody_thermal = 1.0e-06\n")
     assert float(printed["en_gm_in_sinks_nv"]) == pytest.approx(50.0, rel=1e-6)
     assert float(printed["en_r_in_nv"]) == pytest.approx(10.0, rel=1e-6)
     assert float(printed["en_summer_nv"]) == pytest.approx(10.0, rel=1e-6)
@@ -119,13 +122,10 @@ def test_noise_groups_all_have_a_table_label():
 
 
 def test_noise_devices_cascode_lands_with_the_block(tmp_path, capsys):
-    (tmp_path / "noise_devices.txt").write_text(
-        "frequency = 1.0e+04\n"
-        "onoise.m.xdut.xgm_in.xm1cp.msky130_fd_pr__pfet_01v8 = 2.0e-06\n"
-        "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8 = 1.0e-06\n"
-        "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n" + NAMED_DEVICES)
-    assert post.main(["post", "noise_devices", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = noise_figures(tmp_path, capsys,
+                            "onoise.m.xdut.xgm_in.xm1cp.msky130_fd_pr__pfet_01v8 = 2.0e-06\n"
+                            "onoise.m.xdut.xgm_in.xsp.msky130_fd_pr__nfet_01v8 = 1.0e-06\n"
+                            "onoise_r.xdut.xgm_in.xr1.rbody = 1.0e-06\n")
     assert float(printed["en_gm_in_other_nv"]) == pytest.approx(20.0, rel=1e-6)
     assert float(printed["en_gm_in_m1_nv"]) == pytest.approx(10.0, rel=1e-6)
 

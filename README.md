@@ -7,7 +7,7 @@ stage directly at its fold nodes. The gain is set by the ratio of the feedback t
 (10 or 100). The feedback transconductor's inputs (SENSE and REF) do not move with the input common mode,
 so common-mode rejection rests on the symmetry of the input transconductor's two followers and of the
 summer, not on resistor matching. The feedback transconductor matches the input one for gain and offset
-only. A Miller class-A stage drives 10 pF, with 2.96 pF of Miller capacitance and 1.57 pF more switched
+only. A Miller class-A stage drives 10 pF, with 2.96 pF of Miller capacitance and 3.05 pF more switched
 in for the 20 dB range. A 5-bit sign-magnitude current DAC at the fold
 nodes trims the offset, and a small control block, synthesised to sky130_fd_sc_hd, decodes the range and
 trim pins.
@@ -15,7 +15,7 @@ trim pins.
 ```
  IBIAS (5 uA) ──► bias ──► 5 uA to each block's own pMOS diode
 
- INP, INN ───► gm_in ──── IOP ──► F1 ┐                 Cc 2.96 pF (+1.57 pF at 20 dB), Rz 30 kohm
+ INP, INN ───► gm_in ──── IOP ──► F1 ┐                 Cc 2.96 pF (+3.05 pF at 20 dB), Rz 30 kohm
                      └─── ION ──► F2 │                 ┌──────────────┐
                                      ├── summer ── O ──┴─► outstage ──┴──► OUT (10 pF)
  SENSE, REF ─► gm_fb ──── ION ──► F1 │      ▲
@@ -29,7 +29,7 @@ trim pins.
 gm_in and gm_fb are simulated from their extracted layout (Magic, capacitance only, parallel fingers
 merged) in every row below. bias, summer, outstage, trim_dac and ctrl are simulated from their schematics
 with junction areas and estimated wire loads. The run is `signoff run signoff/abocfia.toml` in a checkout
-of commit ddbc1ed, in ngspice 45. The tt column is the worst tt figure (the worst of the 20 tt samples
+of commit 146dbab, in ngspice 45. The tt column is the worst tt figure (the worst of the 20 tt samples
 where the row takes mismatch), and the worst column is the worst over the locked corners tt, ss_cold,
 sf_cold, fs_hot and ff_hot and, where the row asks for it, over 20 fixed-seed mismatch samples at each
 corner. signoff's own lines say "on the schematic" for every row, because five of the seven blocks are
@@ -38,51 +38,51 @@ rows from `cmrr_rds` on are the project's own (`signoff/abocfia.toml`).
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| gain_err_20db | at most 1.5 % | 0.3713 | 0.3713 (tt g40=0 sample 18) | met |
-| gain_err_40db | at most 1.5 % | 0.6039 | 0.8315 (ff_hot g40=1 sample 9) | met |
-| bw_20db | at least 100 kHz | 1158 | 851.5 (ff_hot g40=0) | met, OUT at REF |
-| bw_40db | at least 100 kHz | 149.2 | 113.1 (ff_hot g40=1) | met, OUT at REF; fails with OUT at REF + 150 mV at sf_cold and ss_cold (`bw_40db_swing`) |
-| cmrr_40db | at least 76 dB | 87.11 | 78.23 (sf_cold g40=1 sample 6) | met, over CI's 20 draws a corner |
-| vos_trim | at most 0.3 mV | 0.1244 | 0.1326 (ff_hot temp=27 sample 15) | met |
-| noise_40db | at most 45 nV/√Hz | 37.01 | 41.45 (ff_hot g40=1) | met |
-| pm_20db | at least 50 deg | 80.9 | 65.92 (fs_hot g40=0) | met, OUT at REF |
-| idd | at most 300 µA | 168 | 168 (tt) | met |
-| cmrr_40db_goal | at least 90 dB | 87.11 | 78.23 (sf_cold g40=1 sample 6) | missed (stretch) |
-| noise_40db_goal | at most 30 nV/√Hz | 37.01 | 41.45 (ff_hot g40=1) | missed (stretch) |
-| cmrr_20db | reported dB | 87.08 to 115.4 | 78.17 to 115.9 (all corners) | reported (stretch) |
-| vos_raw | reported mV | 0.04437 to 1.51 | 0.03191 to 1.53 (all corners) | reported (stretch) |
-| vos_drift | reported µV/C | 0.06562 to 2.943 | 0.01867 to 3.481 (all corners) | reported (stretch) |
-| func_tt | at most 1.5 % | 0.4239 | 0.4239 (tt g40=1 vcm=0.2) | met |
-| func | at most 1.5 % | 0.4239 | 0.6708 (sf_cold g40=1 vcm=0.2) | met |
-| ssf_in_stable | at most 15 % | 0.4467 | 0.4647 (fs_hot) | met |
-| ssf_fb_stable | at most 15 % | 6.827 | 8.805 (sf_cold g40=1) | met |
-| startup | at most 100 µs | 26.31 | 32.97 (sf_cold) | met |
-| model_agree | at most 4 dB | 0.01776 | 0.05779 (ff_hot) | met |
+| gain_err_20db | at most 1.5 % | 0.3466 | 0.3466 (tt g40=0 sample 20) | met |
+| gain_err_40db | at most 1.5 % | 0.3113 | 0.3113 (tt g40=1 sample 18) | met |
+| bw_20db | at least 100 kHz | 1176 | 827.6 (ff_hot g40=0) | met, OUT at REF, and over REF ± 150 mV in `bw_20db_swing` |
+| bw_40db | at least 100 kHz | 175.2 | 130.7 (ff_hot g40=1) | met, OUT at REF, and over REF ± 150 mV in `bw_40db_swing` |
+| cmrr_40db | at least 76 dB | 99.27 | 93.4 (fs_hot g40=1 sample 12) | met, over CI's 20 draws a corner |
+| vos_trim | at most 0.3 mV | 0.1192 | 0.1395 (ss_cold temp=27 sample 2) | met |
+| noise_40db | at most 45 nV/√Hz | 37.99 | 43.33 (ff_hot g40=1) | met |
+| pm_20db | at least 50 deg | 75.54 | 60.16 (fs_hot g40=0) | met, OUT at REF, and over REF ± 150 mV in `pm_20db_swing` |
+| idd | at most 300 µA | 166.7 | 166.7 (tt) | met |
+| cmrr_40db_goal | at least 90 dB | 99.27 | 93.4 (fs_hot g40=1 sample 12) | met (stretch) |
+| noise_40db_goal | at most 30 nV/√Hz | 37.99 | 43.33 (ff_hot g40=1) | missed (stretch) |
+| cmrr_20db | reported dB | 99.27 to 135.7 | 93.39 to 142.2 (all corners) | reported (stretch) |
+| vos_raw | reported mV | 0.1475 to 1.645 | 0.08892 to 1.751 (all corners) | reported (stretch) |
+| vos_drift | reported µV/C | 0.3293 to 4.519 | 0.2454 to 5.272 (all corners) | reported (stretch) |
+| func_tt | at most 1.5 % | 0.1997 | 0.1997 (tt g40=0 vcm=0.5) | met |
+| func | at most 1.5 % | 0.1997 | 0.1997 (tt g40=0 vcm=0.5) | met |
+| ssf_in_stable | at most 15 % | 0.3765 | 0.5395 (ff_hot) | met |
+| ssf_fb_stable | at most 15 % | 6.374 | 8.1 (fs_hot g40=1) | met |
+| startup | at most 100 µs | 17.86 | 19.23 (ff_hot) | met |
+| model_agree | at most 4 dB | 0.0009692 | 0.03073 (fs_hot) | met |
 | logic_bench | at most 0  | 0 | 0 (tt) | met |
 | logic_setup | at least 0 ns | 7.05 | 7.05 (tt) | met |
 | logic_hold | at least 0 ns | 0.4776 | 0.4776 (tt) | met |
 | logic_route | at most 0  | 0 | 0 (tt) | met |
-| cmrr_rds | at least 76 dB | 93.07 | 83.83 (fs_hot g40=1) | met |
-| bw_20db_swing | at least 100 kHz | 1135 | 357 (sf_cold g40=0 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
-| bw_40db_swing | at least 100 kHz | 146.4 | 46.7 (sf_cold g40=1 vout=0.15) | missed, OUT at REF - 150 mV and REF + 150 mV |
-| pm_20db_swing | at least 50 deg | 81.12 | 65.94 (fs_hot g40=0 vout=-0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| cmrr_rds | at least 76 dB | 93.31 | 88.71 (fs_hot g40=1) | met |
+| bw_20db_swing | at least 100 kHz | 1139 | 784.7 (ss_cold g40=0 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| bw_40db_swing | at least 100 kHz | 173.9 | 120.1 (sf_cold g40=1 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| pm_20db_swing | at least 50 deg | 75.59 | 59.8 (fs_hot g40=0 vout=-0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
 | wires_rin | at most 5 ohm | 1.292 | 1.292 (tt) | met |
 | wires_rfb | at most 50 ohm | 2.523 | 2.523 (tt) | met |
 
 The table is printed by `python3 -m abocfia.results_table` from the run's
 `build/signoff/abocfia/spec/values.csv`. The words after a status come from `doc/outside_ci.toml`: the
 output level at which a bandwidth or phase-margin row is taken, and a miss that runs outside CI found in
-a row that CI's run meets. `bw_40db` is met with OUT at REF and missed with OUT at REF + 150 mV at the
-cold corners (46.7 kHz at sf_cold), where gm_fb's top cascode runs out of room with SENSE at 0.5 V.
-That row, `bw_40db_swing`, stands in `signoff/pending`, so `signoff run signoff/abocfia.toml` ends
-SIGNOFF OPEN, and the IP is not signed off. Every other binding row is met at the locked corners. The
-narrowest margins are `cmrr_40db` at sf_cold (78.2 dB against 76 dB) and `gain_err_40db` at ff_hot
-(0.83 % against 1.5 %). At -40 C M1 keeps only about 3.9 U_T of Vsd, so the rejection there rests on
-the two sides' Vsd matching to a few millivolts (the D path section), and `cmrr_40db` has about 2 dB
-of margin. Over 100 further draws at each cold corner (`make cmrr-tail`, commit ddbc1ed) the least was
-76.86 dB at sf_cold and 77.92 dB at ss_cold. The stretch rows for CMRR (78.2 dB against 90 dB) and
-noise (41.5 nV/rtHz against 30 nV/rtHz) are missed. `model_agree` compares the behavioural model with the transistors, and the logic rows come
-from the Icarus bench and the routed ctrl (the table's tt column holds their one run).
+a row that CI's run meets. Every row is met at the locked corners, the bandwidth and phase-margin rows
+also with OUT held at REF - 150 mV and REF + 150 mV (the swing rows), and `signoff run
+signoff/abocfia.toml` ends SIGNOFF PASS. The narrowest margins are `noise_40db` at ff_hot (43.33
+nV/rtHz against 45), `pm_20db_swing` at fs_hot (59.8 deg against 50) and `bw_40db_swing` at sf_cold
+with OUT at REF + 150 mV (120.1 kHz against 100), where gm_fb's top cascode works near triode (the D
+path section). `cmrr_40db` reads 93.4 dB least, at fs_hot, and M1 keeps at least 4.4 U_T of Vsd at every
+corner. Over 100 further draws at each cold corner (`make cmrr-tail`, commit 146dbab) the least was
+96.75 dB at sf_cold and 96.33 dB at ss_cold. The CMRR stretch row (at least 90 dB) is met, and the noise stretch row (43.33
+nV/rtHz against 30) is missed. `model_agree` compares the behavioural model with the transistors, and
+the logic rows come from the Icarus bench and the routed ctrl (the table's tt column holds their one
+run).
 `doc/datasheet.md` carries the same figures with the curves and the error budget.
 
 With M1C's gate at VSS, as before the D path of the next section, the same definition of `cmrr_40db`
@@ -109,10 +109,10 @@ sweep on a working copy, commit 2c35528).
 
 `make cmrr-tail` runs the same bench in the 40 dB range over 100 further fixed-seed draws (seed 1,
 samples 10001 to 10100) at sf_cold and ss_cold, outside CI, with gm_in and gm_fb extracted. At commit
-ddbc1ed the least was 76.86 dB at sf_cold and 77.92 dB at ss_cold, both at sample 10055, with a median
-of 89.3 dB and a tenth percentile of 80.8 dB at sf_cold. At commit eaefe1c, whose circuits were those
-of 6c35b03, the same seeds read 78.28 and 79.26 dB least (sample 10035), with a median of 87.8 dB and
-a tenth percentile of 81.0 dB at sf_cold. A device added to or taken from a block changes which draw
+146dbab the least was 96.75 dB at sf_cold and 96.33 dB at ss_cold, both at sample 10042, with a median
+of 107.2 dB and a tenth percentile of 101.7 dB at sf_cold. With the cascode gate on a diode from S
+(commit ddbc1ed) the least was 76.86 dB at sf_cold and 77.92 dB at ss_cold, with a median of 89.3 dB and
+a tenth percentile of 80.8 dB at sf_cold. A device added to or taken from a block changes which draw
 each instance receives, so one sample number names different draws in the two circuits.
 
 ## Behavioural model
@@ -120,19 +120,20 @@ each instance receives, so one sample number names different draws in the two ci
 `model/cfia.va` is a small-signal Verilog-A model of the whole amplifier, compiled by OpenVAF at build
 time. It writes out the KCL equations of "On the Generalization of Common-Mode Rejection Analysis in CMOS
 Current Feedback Instrumentation Amplifiers" (Sections 2 and 3) for the followers of gm_in and gm_fb,
-extended to M1C's gate following S by the share kc, with the summer's fold-to-output current gains and
-the output stage closing the loop. The command bench `model` (`abocfia/model.py`) takes every parameter
-from block runs at the corner of the comparison, then compares the model's CMRR with the transistors'
-under one stated imbalance: the INP-side device of each pair on gm_in's signal path 2 % wider and 1 mV
-lower in threshold magnitude, applied to a copy of the netlist. The figure is the DC small-signal CMRR at
-a common mode of 0.35 V in the 40 dB range. The bench prints the term of each mismatch factor (M1's g_m
-and r_ds, r_s, r_d, the summer, M1C's g_m and r_ds, kc, and M2's g_m and r_ds) and the dominant one. The
-g_m and r_ds terms of M1 are each 86 to 89 dB and of opposite sign, because g_m·r_ds in weak inversion
-does not depend on the current, and M1C's pair cancels alike, so the total lies between 109 and 119 dB. A
-difference of kc between the sides of about 1e-5, which the DC levels of the two S nodes leave through
-the gate sinks' output conductance, carries 10 to 37 % of it. With gm_in and gm_fb extracted (`signoff
-sim signoff/abocfia.toml model --corner CORNER` on commit 371dc91), and on the schematic (the same with
-`--schematic`), the model agrees with the transistors within 0.03 dB at every locked corner.
+extended to M1C's gate, which is the input, written as the share kc of S's move, with the summer's
+fold-to-output current gains and the output stage closing the loop. The command bench `model`
+(`abocfia/model.py`) takes every parameter from block runs at the corner of the comparison, then
+compares the model's CMRR with the transistors' under one stated imbalance: the INP-side device of each
+pair on gm_in's signal path 2 % wider and 1 mV lower in threshold magnitude, applied to a copy of the
+netlist. The figure is the DC small-signal CMRR at a common mode of 0.35 V in the 40 dB range. The bench
+prints the term of each mismatch factor (M1's g_m and r_ds, r_s, r_d, the summer, M1C's g_m and r_ds, kc,
+and M2's g_m and r_ds) and the dominant one. On the schematic (`model/README.md`) the g_m and r_ds
+terms of M1 are each 89 to 91 dB and of
+opposite sign, because g_m·r_ds in weak inversion does not depend on the current, and M1C's pair cancels
+alike, so the total lies 31 to 40 dB above them. kc is 1.0008 to 1.0009, since S follows the input by a
+little less than 1, and differs between the sides by a few 1e-7 under the imbalance. With gm_in and
+gm_fb extracted the model agrees with the transistors within 0.031 dB at every locked corner (121.4 to
+129.8 dB, the `model` rows of the signoff run at commit 146dbab).
 `model/README.md` gives the mapping of the follower onto the analysis and the parameters, and
 `doc/attempts/model_agree.md` the five attempts.
 
@@ -170,22 +171,22 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 89,114 um2 | no error | match | 0.48 % at fs_hot | `doc/gm_in_layout.png` |
-| gm_fb | 143,740 um2 | no error | match | 4.96 % at sf_cold, 40 dB range | `doc/gm_fb_layout.png` |
+| gm_in | 96,411 um2 | no error | match | 0.59 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_fb | 142,117 um2 | no error | match | 4.12 % at fs_hot, 40 dB range | `doc/gm_fb_layout.png` |
 
 The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in a checkout
-of commit ddbc1ed. Both end SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with
+of commit 146dbab. Both end SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with
 capacitance only.
 Antenna and density rules are not run by signoff.
 
 gm_in is built in rows mirrored about x = 0. Each generated cell is placed by the bounding box that
 Magic reports for it, and a part right of the centre is wired as the mirror image of its partner on the
 left. From the top, the rows hold the top sources with the bias diode at the centre, the level-shift
-sources with the feeds of the gate sinks (XB5) and of the sink cascodes' gate diode (XB7) between them,
-the top cascodes with the boosters and booster loads, M2, R_in, the followers M1 (with the cascode-gate
-diodes and the gate sinks) and their cascodes M1C inside one substrate ring, the bias sinks with the
-booster mirrors and the sink cascodes' gate diode XBC at the centre, the D sinks, the sink cascodes,
-the level-shift and degeneration resistors, and the capacitors. The devices of the D path (M1C,
+sources with the feed of the sink cascodes' gate diode (XB7) between them, the top cascodes with the
+boosters and booster loads, M2, R_in, the followers M1 and their cascodes M1C inside one substrate
+ring, the bias sinks with the booster mirrors and the sink cascodes' gate diode XBC at the centre,
+the D sinks, the sink cascodes, the level-shift and degeneration resistors, and the capacitors, with
+the boosters' small ones (XCKP, XCKN) at the ends of that row. The devices of the D path (M1C,
 the sink cascodes, the sinks, the level shift and its capacitors) have rows and arrays of their own, so
 that path can be redrawn without moving the rest. Other nets reach the side spines through one channel
 of tracks below each row.
@@ -204,31 +205,27 @@ ends share one centroid. The level-shift segments of both sides are interleaved 
 INP and INN enter at the left and right edges on two metal2 tracks that span the whole block between
 two ground shields, so both inputs see the same neighbours.
 
-M1C's gates are driven by XMDP and XMDN, which sit in the M1 row next to the followers, each in an
-n-well of its own at S. Their sources drop onto M1's source track, the sense side of R_in's Kelvin
-connection, and never touch the force bus. The gate sinks XGSP and XGSN stand at the ends of that row,
-with their diode XB6 at its centre. gcp and gcn run on two metal2 tracks of equal length between two
-ground shields above the M1C row, so each track has one shield and its partner as neighbours, and only
-the partner's drops cross them. Where the script gives a channel's order, it is chosen so that each p
-net and its n partner have like neighbours, and the spines of the nets that pair with nothing lie
+M1C's gates are the inputs. They run on a second pair of metal2 tracks of equal length, INP above
+INN, between two ground shields above the M1C row, so each track has one shield and its partner as
+neighbours, and only the partner's drops cross them. Metal4 risers outside the sense risers join them
+to the input tracks, INP's on the left and INN's on the right. Where the script gives a channel's
+order, it is chosen so that each p net and its n partner have like neighbours, and the spines of the nets that pair with nothing lie
 outermost, because their lengths differ between the sides.
 
 gm_fb is drawn in rows and channels that are mirrored about its centre line. Every cell is placed from
 its own bounding box, and every part right of the line is the flipped image of its partner on the left.
 M1P and M1N, and M1CP and M1CN, are two parts each in ABBA order, each part in a well of its own with a
 dummy finger at either end inside that well (gate, source and drain on the part's source), and a
-substrate ring runs round the M1 and M1C rows. The M1C row also holds the cascode gate diodes XMDP and
-XMDN, each in a well of its own at S with a dummy finger at either end, and outside them the gate sinks
-XGSP and XGSN, all in mirror positions, with the sinks' reference diode XB6 at the centre. The gate
-nodes gcp and gcn take the last two tracks of that row's channel between two ground tracks, so no drop
-of another net crosses them and both have the same neighbours. The top sources, top cascodes,
-level-shift sources and M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and
+substrate ring runs round the M1 and M1C rows. M1C's gates drop onto SENSE and REF tracks in the
+channel below the M1C row, which spines join to the input tracks of the M1 row. The top sources, top
+cascodes, level-shift sources and M2 are ABBA pairs, the boosters and booster mirrors sit in mirror positions, and
 the sinks and sink cascodes are one-finger and three-finger parts in rows that read P N N P P N, the
 sink cascodes about their gate diode XBC at the centre. XB7, which feeds XBC, sits beside XB1 at the
 left of the top row. The D path (M1C, the sink cascodes, the sinks, the level shift and its
 capacitors) has rows of its own. The two five-segment level-shift chains are interleaved in one array
-of 0.35 um units, with their degeneration resistors in an array of their own on its left. R_fb's 100 units lie in one row with a dummy at each end, the ten units between the 20 dB
-taps at its centre and the two arms mirrored. Each range switch sits above the R_fb terminal that it
+of 0.35 um units, with their degeneration resistors in an array of their own on its left, and the
+boosters' small capacitors (XCKP, XCKN) lie in a row of their own below the other capacitors. R_fb's
+100 units lie in one row with a dummy at each end, the ten units between the 20 dB taps at its centre and the two arms mirrored. Each range switch sits above the R_fb terminal that it
 serves.
 
 The terminals of each row drop on metal3 to a channel of metal2 tracks below the row, and metal4 spines
@@ -249,8 +246,8 @@ Both ends of R_in are Kelvin connections. Every string ends in a unit head on th
 A metal1 finger as wide as the head carries the current from each head to M2's drain track (the force
 bus), which the top cascodes' drains join on a wire of their own. A via stack in the middle of each
 head rises to a sense bus on metal3 (sn's heads on metal4, across the sp bus), which passes the
-substrate ring on both sides and falls to M1's source track, so only M1's bias current and the
-cascode-gate diode's 150 nA flow in the wire that M1 senses through.
+substrate ring on both sides and falls to M1's source track, so only M1's bias current flows in the wire
+that M1 senses through.
 
 The command bench `wires` (`abocfia/wires.py`, `make wires`) checks this on Magic's resistance
 extraction (`extresist`) of each drawn block. It injects 1 A at M2's drain terminals, split equally over
@@ -267,7 +264,7 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
 | gm_fb, R_fb's 20 dB taps (`rfb`) | 2.52 ohm | 2.52 ohm | 50 ohm |
 
-The figures are from the `wires` bench of the signoff run at commit ddbc1ed, and equal those of the
+The figures are from the `wires` bench of the signoff run at commit 146dbab, and equal those of the
 layouts of commits 7a6c892 (gm_in) and c0b251a (gm_fb), whose R_in and R_fb wiring is unchanged. The gm_in layout of commit
 768612e read 35.0 and 35.5 ohm by the same bench. Magic gives each 2.85 um unit about 5.2 ohm from its
 terminal to the head's metal, which the figure includes, although the kit's model of the unit already
@@ -291,10 +288,13 @@ The p net's coupling to a net is compared with the n net's coupling to that net'
 against dn to bp). A name whose last letter before any trailing digits is p or P pairs with the same
 name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by name, vn (the nMOS bias)
 pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
-From `make balance` on the layouts of commit ddbc1ed, every pair of gm_fb agrees within 1 % (gcp and
-gcn 124.5 and 125.0 fF). In gm_in every pair agrees within 2 % (gcp and gcn 120.7 and 121.0 fF) but xp
-and xn, 158.2 and 151.6 fF (4.3 %): IB couples 34.5 fF to xp and 25.8 fF to xn, as on the earlier
-layout, where the totals differed by 1.9 %. In both blocks the level-shift joints lp1 to lp4 and ln1
+From `make balance` on the layouts of commit 146dbab, every pair of gm_fb agrees within 1 % but IOP and
+ION (49.3 and 48.4 fF, 1.9 %), and SENSE and REF, which also drive M1C's gates, read 326.9 and 326.4 fF.
+In gm_in every pair agrees within 2 % (INP and INN 313.2 and 313.7 fF, with M1C's gates) but three:
+ap and an (66.6 and 68.7 fF, 3.1 %) and kp and kn (102.9 and 106.0 fF, 3.0 %), the booster nodes, and
+xp and xn (141.7 and 135.9 fF, 4.2 %), where IB couples 35.0 fF to xp and 25.8 fF to xn, as on the
+earlier layouts. The booster loop's margin (60 degrees or more on the schematic) does not rest on a few
+femtofarads at kp, which carries the 0.2 pF booster capacitor. In both blocks the level-shift joints lp1 to lp4 and ln1
 to ln4 differ by up to 0.8 fF of their 1 to 2 fF, since each side's joints alternate between a metal1
 link of neighbouring units and a metal2 link.
 
@@ -312,136 +312,126 @@ and `tran` 58 s for its four runs. With the fingers merged, `ac` at ss_cold took
 ## Operating point
 
 Nominal tt run of `benches/op.sp` (`signoff sim signoff/abocfia.toml op --corner tt --schematic --at
-vcm=0.2,0.35,0.5`, commit ddbc1ed), 40 dB range, schematic, without the servo. The bench reads devices by name, which the
-extracted netlist does not keep, so it runs on the schematic. S, D and M2's gate are the P side of each
-follower, and g_S is the conductance that one follower presents at S.
+vcm=0.2,0.35,0.5`, commit 146dbab), 40 dB range, schematic, without the servo. The bench reads devices
+by name, which the extracted netlist does not keep, so it runs on the schematic. S, D and M2's gate are
+the P side of each follower, and g_S is the conductance that one follower presents at S.
 
 | vcm (V) | S in | D in | M2 gate in | F1 | S fb | D fb | M2 gate fb | F2 | g_S in (S) | g_S fb (S) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 0.952 | 0.497 | 0.877 | 0.280 | 1.095 | 0.495 | 0.875 | 0.280 | 0.046 | 0.058 |
-| 0.35 | 1.102 | 0.495 | 0.876 | 0.280 | 1.095 | 0.495 | 0.875 | 0.280 | 0.053 | 0.058 |
-| 0.5 | 1.252 | 0.494 | 0.875 | 0.280 | 1.095 | 0.495 | 0.875 | 0.280 | 0.059 | 0.058 |
+| 0.2 | 0.950 | 0.464 | 0.883 | 0.284 | 1.093 | 0.462 | 0.881 | 0.284 | 0.050 | 0.059 |
+| 0.35 | 1.100 | 0.463 | 0.882 | 0.284 | 1.093 | 0.462 | 0.881 | 0.284 | 0.056 | 0.059 |
+| 0.5 | 1.250 | 0.461 | 0.881 | 0.284 | 1.093 | 0.462 | 0.881 | 0.284 | 0.060 | 0.059 |
 
 g_S is read at 1 kHz, where the D node's plates already take part of the loop gain, and the level-shift
-source's output resistance, which the lighter degeneration lowered, loads D there. The DC gain is not
-lowered by it (the `ac` figures below). The feedback top source moves by 0.004 nA and 0.005 nA as
-SENSE goes from 0.35 V to 0.19 V and 0.49 V, a chord output resistance of 30 Gohm. At sf_cold the same
-run reads 0.02 nA and 0.34 nA, 0.44 Gohm (`--corner sf_cold --at vcm=0.35`).
+source's output resistance loads D there. The DC gain is not lowered by it (the `ac` rows). The
+feedback top source moves by 0.030 nA and 0.033 nA as SENSE goes from 0.35 V to 0.19 V and 0.49 V, a
+chord output resistance of 4.6 Gohm, against R_fb's 0.5 Mohm. At sf_cold the same run reads 0.09 nA and
+0.24 nA, 0.62 Gohm (`--corner sf_cold --at vcm=0.35`).
 
 Supply current by block at tt, same run (the bias block draws only its 5 uA reference from IBIAS):
 
 | block | uA |
 |---|---|
-| gm_in | 52.27 |
-| gm_fb | 52.27 |
-| summer | 18.18 |
+| gm_in | 52.13 |
+| gm_fb | 52.13 |
+| summer | 17.19 |
 | outstage | 33.94 |
 | trim_dac | 6.29 |
 | ctrl | 0.00 |
 | bias (IBIAS) | 5.00 |
-| total from VDD | 167.9 |
+| total from VDD | 166.7 |
+
+## Top source
+
+Each follower's top source XTP1 (328/2 um, about 19.4 uA, weak inversion) feeds S through the cascode
+XTP2, whose gate kp is driven by a booster: XTP3 senses XTP1's drain xp against vx, which the diode XB3
+sets about 110 mV below VDD at -40 C and 160 mV at 105 C, and the mirror XTP5, XTP6 turns its current
+onto kp against the load XTP4. With OUT at REF + 150 mV, SENSE sits at 0.5 V and gm_fb's S at about
+1.474 V at sf_cold, so XTP2 has only about 36 mV and works near triode, and the booster must then move
+kp by most of S's move to hold the current. XTP2 is therefore short (160/0.26 um) for little gate
+charge, the mirrors are narrow (0.42/10 um) so the ap pole sits at 4.5 MHz or more, and a 0.2 pF MIM
+from kp to VDD (XCKP, XCKN) is the booster's dominant pole, which puts its crossover at 1.6 to 2.7 MHz
+with at least 60 degrees on the schematic. Seen from S at sf_cold with OUT at REF + 150 mV, the top
+source looked like 7.8 pF before and 1.45 pF with XTP2 at 160/0.25 um (a probe on a copy of the
+schematic), and the 40 dB bandwidth there now holds 120.1 kHz extracted (`bw_40db_swing`).
 
 ## D path
 
-M1's drain C is held by the cascode M1C, and M1C's gate follows S, so M1's source-drain voltage does not
-move with the common mode and the rejection no longer rests on the match of M1's output conductance. The
-gate is driven from S through a pMOS diode (XMDP, XMDN, 120/2 um in four fingers, body at S) that carries
-150 nA from a weak-inversion sink (XGSP, XGSN, biased by the diode XB6 and fed by XB5 from IB). The
-diode's long channel gives it a higher threshold than M1C, so M1 keeps about 0.135 V of Vsd at 105 C and
-0.075 V at -40 C. The diode's threshold offset shifts M1's Vsd on one side only, and at -40 C, where M1's
-output conductance changes steeply with its Vsd, that offset set the CMRR with a 7/0.5 um diode. At 240
-um2 its Vt sigma is about 0.4 mV. The diode's current leaves S, so the sink's output conductance appears
-in parallel with R_fb in gm_fb, and its noise moves M1C's gate, which M1 turns into current through its
-r_ds. 150 nA balances the two. M1C is 0.3 um long, which puts its gate about 35 mV higher than a copy of
-M1 would and keeps the gate sink saturated at the bottom of the common mode. The sink cascodes are twice
-as wide for a lower Vdsat. Their gate comes from a diode of their own (XBC, 1.9/20 um, fed 1.25 uA by
-XB7) at 1/2.1 of the sink diode's W/L, so its extra overdrive follows the sink's Vdsat and no resistor
+M1's drain C is held by the cascode M1C, whose gate is the input beside M1's (INP, INN in gm_in, SENSE,
+REF in gm_fb). M1's source-drain voltage is then the difference of the two devices' Vsg at one current,
+so it moves neither with the common mode nor with the signal, and the rejection does not rest on the
+match of M1's output conductance. M1C is 3500/0.26 um, at 0.84 nA/sq against M1's 3.9 nA/sq, and the
+lower threshold of the shorter channel and the lower current density together leave M1 about 6 U_T of
+Vsd at -40 C and 4.5 U_T at 105 C. The difference follows only the two devices' length and density, and
+its mismatch is that of two large devices, so no bias, diode or sink of its own stands between them and
+nothing loads S. The stack below S holds M1, M1C, the sink cascode and the sink, and at 105 C and a
+common mode of 0.2 V S sits only 0.72 V above VSS. The sinks are therefore at W/L = 3.6 for a Vdsat
+near 0.19 V, and the sink cascodes' gate comes from a diode of their own (XBC, 3.1/20 um, fed 1.25 uA by
+XB7) at 1/2.6 of the sink diode's W/L, so its extra overdrive follows the sink's Vdsat and no resistor
 corner. D sits M2's gate less the level shift, and M2's gate sits on the fold node, which follows the
 resistor corner. The level-shift source (XLP, XLN) is therefore half of the bias diode over only 12
-kohm, and the shift (five segments, 230 kohm in all) follows the resistor corner by about 0.7, which
-holds D near 0.45 V at fs with the passives low and high alike. gm_fb is changed alike, with its diodes
-on the Kelvin sense nodes (ssp, ssn).
+kohm, and the shift (five segments, about 250 kohm in all) follows the resistor corner by about 0.7,
+which holds D near 0.42 V at fs with the passives low and high alike. gm_fb is changed alike.
 
 Saturation margin (|Vds| - |Vdsat|, in mV) of the D path of gm_in's P side, from `benches/op.sp`
 (`signoff sim signoff/abocfia.toml op --corner CORNER --schematic --samples 0 --at vcm=0.2,0.5`, and
-`crossings/abocfia.toml` for the crossings), schematic, no mismatch, at commit ddbc1ed. The gate sink is
-the cascode gate's current sink. A weak-inversion device's Vdsat is about 1.7 U_T (34 mV at -40 C, 55 mV
-at 105 C), so its Vds in U_T follows from the margin.
+`crossings/abocfia.toml` for the crossings), schematic, no mismatch, at commit 146dbab. A weak-inversion
+device's Vdsat is about 1.7 U_T (34 mV at -40 C, 55 mV at 105 C), so its Vds in U_T follows from the
+margin.
 
-| corner | vcm (V) | M1 | M1C | sink cascode | sink | gate sink |
-|---|---|---|---|---|---|---|
-| tt | 0.2 | 61 | 302 | 182 | 53 | 90 |
-| tt | 0.5 | 69 | 596 | 179 | 53 | 387 |
-| ss_cold | 0.2 | 43 | 432 | 331 | 57 | 123 |
-| ss_cold | 0.5 | 51 | 726 | 329 | 57 | 420 |
-| sf_cold | 0.2 | 41 | 523 | 282 | 54 | 128 |
-| sf_cold | 0.5 | 49 | 817 | 280 | 54 | 425 |
-| fs_hot | 0.2 | 80 | 78 | 70 | 48 | 47 |
-| fs_hot | 0.5 | 91 | 370 | 67 | 48 | 345 |
-| ff_hot | 0.2 | 80 | 149 | 39 | 44 | 51 |
-| ff_hot | 0.5 | 90 | 443 | 36 | 44 | 349 |
-| ss_cold_rlow | 0.2 | 44 | 449 | 313 | 57 | 122 |
-| ss_cold_rlow | 0.5 | 53 | 743 | 310 | 57 | 419 |
-| sf_cold_rhigh | 0.2 | 40 | 514 | 292 | 54 | 128 |
-| sf_cold_rhigh | 0.5 | 49 | 808 | 290 | 54 | 426 |
-| fs_hot_rhigh | 0.2 | 79 | 72 | 78 | 48 | 48 |
-| fs_hot_rhigh | 0.5 | 90 | 364 | 75 | 48 | 345 |
-| ss_cold_highv | 0.2 | 42 | 430 | 334 | 57 | 123 |
-| ss_cold_highv | 0.5 | 51 | 723 | 331 | 57 | 421 |
-| ff_hot_lowv | 0.2 | 81 | 154 | 33 | 43 | 50 |
-| ff_hot_lowv | 0.5 | 91 | 448 | 29 | 43 | 347 |
+| corner | vcm (V) | M1 | M1C | sink cascode | sink |
+|---|---|---|---|---|---|
+| tt | 0.2 | 92 | 303 | 218 | 40 |
+| tt | 0.5 | 100 | 597 | 215 | 40 |
+| ss_cold | 0.2 | 87 | 417 | 359 | 43 |
+| ss_cold | 0.5 | 95 | 712 | 357 | 43 |
+| sf_cold | 0.2 | 92 | 500 | 307 | 41 |
+| sf_cold | 0.5 | 100 | 794 | 305 | 41 |
+| fs_hot | 0.2 | 90 | 97 | 122 | 38 |
+| fs_hot | 0.5 | 99 | 392 | 119 | 38 |
+| ff_hot | 0.2 | 96 | 174 | 75 | 36 |
+| ff_hot | 0.5 | 105 | 468 | 72 | 36 |
+| ss_cold_rlow | 0.2 | 88 | 428 | 347 | 43 |
+| ss_cold_rlow | 0.5 | 95 | 723 | 345 | 42 |
+| sf_cold_rhigh | 0.2 | 92 | 494 | 314 | 41 |
+| sf_cold_rhigh | 0.5 | 100 | 788 | 312 | 41 |
+| fs_hot_rhigh | 0.2 | 90 | 99 | 122 | 38 |
+| fs_hot_rhigh | 0.5 | 99 | 394 | 118 | 38 |
+| ss_cold_highv | 0.2 | 87 | 415 | 361 | 43 |
+| ss_cold_highv | 0.5 | 95 | 709 | 359 | 43 |
+| ff_hot_lowv | 0.2 | 96 | 172 | 77 | 36 |
+| ff_hot_lowv | 0.5 | 105 | 465 | 74 | 36 |
 
-Every device is in saturation. At a common mode of 0.2 V M1C keeps 78 mV over its Vdsat at fs_hot and
-72 mV at fs_hot_rhigh (4.2 and 4.0 U_T of Vsd). The least margins are the sink cascode at ff_hot_lowv
-and ff_hot (29 and 36 mV, 3.1 and 3.3 U_T), the gate sink at fs_hot (47 mV, 3.1 U_T) and M1 at the
-cold corners (40 mV at sf_cold_rhigh, 3.8 U_T). D sits lowest at ff, where M2's Vgs is least, so D
-cannot go lower at fs without taking the sink cascode further into its knee at ff. M1's Vsd at -40 C
-is set by the cascode gate diode against M1C and is not mended (doc/failures.md). gm_fb's devices
-have at least as much, its sink cascode 30 mV at ff_hot_lowv and its sink 43 mV. The same bench prints
-the margins of both blocks as `sat_*` figures and their least as `sat_least_mv`.
+Every device is in saturation. M1 keeps at least 87 mV over its Vdsat (about 6.0 U_T of Vsd) at the
+cold corners and 90 mV (4.4 U_T) at the hot ones, and M1C at least 97 mV (4.7 U_T) at fs_hot with a
+common mode of 0.2 V. The sink cascode, in moderate inversion, keeps at least 72 mV at ff_hot, and the
+sinks at least 36 mV at ff_hot and ff_hot_lowv. gm_fb's devices have at least as much (M1 91 mV, M1C
+235 mV, the sink cascode 73 mV and the sink 36 mV). The same bench prints the margins of both blocks as
+`sat_*` figures and their least as `sat_least_mv`.
 
 CMRR in the 40 dB range, schematic, no mismatch, from the `cmrr` bench (trimmed at 27 C, read at the
 corner's temperature, OUT read directly) and the `cmrr_rds` bench (the same, with gm_in's INP-side M1 1 %
-longer), and the same with a 2 mV source in series with M1CP's gate, which lowers M1P's Vsd by 2 mV
-(`vsd`), `signoff sim crossings/abocfia.toml cmrr --corner CORNER --schematic --samples 0 --at g40=1`
-and `... cmrr_rds ...` at commit ddbc1ed, the `vsd` column on a copy of `ip/gm_in.spice` with that
+longer), and the same with a 2 mV source between M1P's drain and M1CP's source, which lowers M1P's Vsd
+by 2 mV (`vsd`), `signoff sim crossings/abocfia.toml cmrr --corner CORNER --schematic --samples 0 --at
+g40=1` and `... cmrr_rds ...` at commit c00b917, the `vsd` column on a copy of `ip/gm_in.spice` with that
 source (not committed):
 
 | corner | cmrr (dB) | cmrr_rds (dB) | vsd (dB) |
 |---|---|---|---|
-| tt | 122.4 | 93.1 | 86.3 |
-| ss_cold | 111.2 | 94.8 | 78.8 |
-| sf_cold | 114.7 | 93.8 | 78.0 |
-| fs_hot | 110.8 | 83.8 | 92.9 |
-| ff_hot | 120.7 | 89.1 | 92.1 |
-| fs_hot_rhigh | 106.4 | 84.6 | |
+| tt | 126.9 | 93.3 | 97.6 |
+| ss_cold | 121.3 | 94.4 | 96.5 |
+| sf_cold | 124.7 | 94.3 | 97.6 |
+| fs_hot | 116.6 | 88.7 | 95.7 |
+| ff_hot | 122.0 | 91.5 | 97.2 |
+| fs_hot_rhigh | 114.1 | 89.9 | |
 
 The figure without mismatch sits near the solver's resolution of OUT and only shows that nothing is
 unbalanced by design. With M1C's gate at VSS an earlier circuit read 66.9 dB in `cmrr_rds` at tt with
-gm_in extracted. `cmrr_rds` is least at the hot corners, and rose at fs_hot from 79.3 dB with the
-former D level, since M1C now keeps 4.2 U_T there at a common mode of 0.2 V. The `vsd` probe is least at
-the cold corners, where M1 keeps 3.9 U_T of Vsd, so the rejection there rests on the two sides' Vsd
-matching to a few millivolts. The circuit before commit ddbc1ed read 76.5 dB at sf_cold and 77.2 dB at
-ss_cold in that probe.
-
-With mismatch, the least CMRR over 20 samples in the 40 dB range is set at the cold corners by the
-threshold match of the cascode gate diodes, M1C and the gate sinks, which all shift M1's Vsd on one side
-(`signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 20 --at g40=1`, schematic):
-
-| corner | least cmrr (dB) | sample |
-|---|---|---|
-| tt | 90.39 | 8 |
-| ss_cold | 83.16 | 5 |
-| sf_cold | 82.81 | 5 |
-| fs_hot | 82.11 | 8 |
-| ff_hot | 88.59 | 8 |
-
-On the schematic without mismatch (`--samples 0`, commit ddbc1ed) the same circuit read 0.69 % gain error
-and 218 kHz of bandwidth in the 40 dB range at fs_hot (`ac`), 0.70 % and 128 kHz at ff_hot, 0.71 % and
-127 kHz at fs_hot_rhigh, 66.7 deg of phase margin in the 20 dB range at fs_hot (`loop`), 37.0 nV/rtHz
-of noise at tt and 41.5 nV/rtHz at ff_hot, the worst corner (`noise`), and 7.2 % overshoot of gm_fb's
-follower at sf_cold (`ssf`). The circuit before it read 0.72 % of gain error at ff_hot on the schematic,
-and 1.49 % at fs_hot_rhigh with gm_in and gm_fb extracted.
+gm_in extracted. The `vsd` probe reads 95.7 to 97.6 dB at every corner, since M1 keeps at least 4.4 U_T
+of Vsd everywhere. With the cascode gate on a diode from S, M1 kept 3.8 U_T at -40 C, and the same probe,
+then a 2 mV source at M1CP's gate, read 78.0 dB at sf_cold and 78.8 dB at ss_cold (commit ddbc1ed).
+A gate-side source in the present circuit read 98.8 to 99.0 dB at tt, fs_hot and ff_hot, but its
+operating points at the cold corners did not converge, so the table uses the drain-side source.
 
 ## Crossings
 
@@ -451,37 +441,40 @@ passives high, fs at 1.62 V and 105 C with the passives high, ss at 1.98 V and -
 high, and ff at 1.62 V and 105 C with the passives low. fs at 1.62 V and 105 C with the passives low is
 the locked fs_hot and is not repeated there. `make crossings-gain` runs the gain rows over 20 mismatch
 samples in both ranges (`signoff sim crossings/abocfia.toml ac --corner NAME --samples 20 --at g40=G`),
-with gm_in and gm_fb extracted, at commit ddbc1ed:
+with gm_in and gm_fb extracted, at commit 146dbab:
 
 | crossing | gain err, 20 dB, worst of 20 (%) | gain err, 40 dB, worst of 20 (%) |
 |---|---|---|
-| ss, 1.62 V, -40 C, passives low | 0.28 | 0.73 |
-| sf, 1.62 V, -40 C, passives high | 0.30 | 0.87 |
-| fs, 1.62 V, 105 C, passives high | 0.41 | 0.86 |
-| ss, 1.98 V, -40 C, passives high | 0.31 | 0.81 |
-| ff, 1.62 V, 105 C, passives low | 0.44 | 0.85 |
+| ss, 1.62 V, -40 C, passives low | 0.26 | 0.21 |
+| sf, 1.62 V, -40 C, passives high | 0.30 | 0.22 |
+| fs, 1.62 V, 105 C, passives high | 0.38 | 0.33 |
+| ss, 1.98 V, -40 C, passives high | 0.31 | 0.27 |
+| ff, 1.62 V, 105 C, passives low | 0.27 | 0.25 |
 
-Every crossing keeps its gain error at 0.87 % or less. Until commit eaefe1c the crossings held fs with
+Every crossing keeps its gain error at 0.38 % or less. Until commit eaefe1c the crossings held fs with
 the passives low in place of fs with the passives high, which was not run. There the circuit of commit
 6c35b03 read 1.73 % in the 20 dB range and 2.29 % in the 40 dB range over the same 20 samples, since D
-followed the fold node up and left M1C 2.4 U_T (doc/failures.md).
+followed the fold node up and left M1C 2.4 U_T (doc/failures.md). With the cascode gate on a diode from
+S the gain error at the crossings was 0.87 % at most (commit ddbc1ed), when the diode's gate sink still
+loaded S.
 
 `make crossings` runs the short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`,
-`cmrr`) once without mismatch at the same crossings, with gm_in and gm_fb extracted, at commit ddbc1ed.
+`cmrr`) once without mismatch at the same crossings, with gm_in and gm_fb extracted, at commit 146dbab.
 The bandwidth and phase margin are taken with OUT at REF, and the swing rows were not run there. Every
 binding row is met:
 
 | crossing | gain err worst (%) | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | ssf worst (%) | start-up (us) | cmrr, no mismatch (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, passives low | 0.61 | 195 | 75.5 | 33.0 | 0.58 | 13.4 | 31.8 | 119 |
-| sf, 1.62 V, -40 C, passives high | 0.74 | 118 | 92.3 | 37.5 | 0.72 | 4.9 | 32.5 | 109 |
-| fs, 1.62 V, 105 C, passives high | 0.72 | 113 | 87.4 | 41.1 | 0.67 | 0.4 | 23.1 | 106 |
-| ss, 1.98 V, -40 C, passives high | 0.68 | 119 | 97.8 | 37.0 | 0.65 | 7.3 | 31.6 | 118 |
-| ff, 1.62 V, 105 C, passives low | 0.71 | 190 | 62.8 | 37.3 | 0.68 | 4.6 | 22.8 | 125 |
+| ss, 1.62 V, -40 C, passives low | 0.13 | 239 | 68.0 | 33.0 | 0.12 | 12.1 | 18.5 | 128 |
+| sf, 1.62 V, -40 C, passives high | 0.18 | 137 | 86.6 | 37.7 | 0.16 | 4.4 | 19.2 | 119 |
+| fs, 1.62 V, 105 C, passives high | 0.25 | 131 | 82.4 | 43.1 | 0.23 | 1.8 | 17.4 | 114 |
+| ss, 1.98 V, -40 C, passives high | 0.19 | 135 | 90.5 | 37.5 | 0.17 | 6.9 | 18.0 | 127 |
+| ff, 1.62 V, 105 C, passives low | 0.13 | 240 | 57.7 | 38.7 | 0.09 | 7.2 | 18.9 | 124 |
 
-The narrowest margin there is the feedback follower's overshoot at ss with the passives low, 13.4 % in
-the 40 dB range against the 15 % of `ssf_fb_stable` (13.9 % before commit ddbc1ed). The D-path margins
-at the crossings are in the D path section.
+The narrowest margins there are the feedback follower's overshoot at ss with the passives low, 12.1 %
+in the 40 dB range against the 15 % of `ssf_fb_stable` (13.4 % at commit ddbc1ed), the phase margin
+at ff with the passives low, 57.7 deg, and the noise at fs with the passives high, 43.1 nV/rtHz. The
+D-path margins at the crossings are in the D path section.
 
 ## Corner devices
 
@@ -501,33 +494,32 @@ for this README:
 
 Input-referred noise contributions at 10 kHz, 40 dB range, tt, schematic, from `.noise` in
 `benches/noise_devices.sp` (`signoff sim signoff/abocfia.toml noise_devices --corner tt --schematic
---samples 0`, commit ddbc1ed).
-Each device's output noise is divided by the gain of 100 and grouped by block, and the total is their
-root sum of squares. The bench groups devices by name, so it runs on the schematic, and it fails where it
-finds none of them. The D sinks of gm_in dominate, because a current at D reaches M2's source one to one
-and is weighted again by 1/gm of M1 against R_in.
+--samples 0`, commit 146dbab). Each device's output noise is divided by the gain of 100 and grouped by
+block, and the total is their root sum of squares. The bench groups devices by name, so it runs on the
+schematic, and it fails where it finds none of them. The D sinks of gm_in dominate, because a current
+at D reaches M2's source one to one and is weighted again by 1/gm of M1 against R_in.
 
 | source | nV/rtHz |
 |---|---|
-| gm_in D sinks | 25.3 |
-| gm_in M1 pair | 13.4 |
-| gm_fb top sources, boosters, bias | 10.2 |
-| gm_in top sources, boosters, bias | 10.2 |
+| gm_in D sinks | 27.0 |
+| gm_in M1 pair | 13.1 |
+| gm_fb top sources, boosters, bias | 11.0 |
+| gm_in top sources, boosters, bias | 11.0 |
 | R_in (16 units) | 9.1 |
-| summer | 8.0 |
-| gm_in level shift and its degeneration | 7.8 |
-| gm_fb D sinks | 7.6 |
-| gm_in cascode gate diodes and sinks | 5.9 |
-| bridge model | 4.0 |
-| gm_fb other | 2.3 |
-| gm_in other | 1.4 |
-| gm_fb cascode gate diodes and sinks | 0.9 |
+| gm_fb D sinks | 8.3 |
+| summer | 7.9 |
+| gm_in level shift and its degeneration | 7.7 |
+| bridge model | 4.1 |
+| gm_fb other | 2.4 |
+| gm_in other | 2.1 |
 | R_fb | 0.9 |
-| total (root sum of squares) | 36.8 |
+| total (root sum of squares) | 38.0 |
 
-The level shift's share rose from 5.8 to 7.8 nV/rtHz when its degeneration was cut to a third, so that
-the shift follows the resistor corner, and the total from 36.9 to 36.8 nV/rtHz with the other small
-changes of that commit. With M1C's gate at VSS an earlier D path read 35.3 nV/rtHz in the same run.
+The sinks at twice the W/L, which give the stack below S its room, raised gm_in's D-sink share from
+25.3 to 27.0 nV/rtHz (their thermal noise follows their g_m), the cascode gate diodes and sinks (5.9
+nV/rtHz) are gone, and the shorter booster mirrors raised each top-source share from 10.2 to 11.0
+nV/rtHz, so the total rose from 36.8 to 38.0 nV/rtHz. With M1C's gate at VSS an earlier
+D path read 35.3 nV/rtHz in the same run.
 
 ## Use
 
@@ -554,21 +546,15 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
 checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and signoff, runs
-`make test` and prints `signoff/pending`. In a clean clone of commit ca737c8 with an empty HOME and a
-copy of `../shared` beside it, `.ci/run` exited 0 in 2280 s of wall time on 8 cores and 272 CPU-minutes
-(268.0 user and 4.1 sys, from `time`), 1931 s of it in the `spec` check of `signoff/abocfia.toml` and
-75 s in its four faults. Its `values.csv` equals that of the run behind the results table. A second
-clean clone, of commit 4a0d701 (a layout expression and comments changed, the same geometry), with no
-`../shared` beside it, so that its lock check read N/A, exited 0 in 2236 s and 271 CPU-minutes (266.6
-user and 4.1 sys), with the same `values.csv`. That is over
-the 25 minutes and 150 CPU-minutes that CI aims at, and on two cores it would come near CI's limit of
-120 minutes. By run folders, `cmrr` took about 119 minutes, `ac` 73 and `trim` 39, and the cold corners
-take two to three times as long a run as tt. On the same machine one `ac` and one `cmrr` run at
-sf_cold, ss_cold and ff_hot took 519 CPU-seconds for the circuit of commit eaefe1c and 531 for that of
-ddbc1ed (`signoff sim signoff/abocfia.toml ac cmrr --corner sf_cold,ss_cold,ff_hot --samples 2 --at
-g40=1`). That points to the machine for most of the rise against the 166 to 171 CPU-minutes that earlier
-clean-clone runs of commits 6c35b03 and 6341f58 read on another machine, but the old circuit's whole run
-was not repeated here. The swing rows add about 3 minutes. No cut of the run's time is made yet.
+`make test` and prints `signoff/pending`. In a clean clone of commit 146dbab with an empty HOME and a
+copy of `../shared` beside it, with nothing else running, `.ci/run` exited 0 in 1829 s of wall time on 8
+cores and 214 CPU-minutes (210.9 user and 3.4 sys, from `time`), 1504 s of it in the `spec` check of
+`signoff/abocfia.toml`. All three configurations ended SIGNOFF PASS, 197 tests passed and
+`signoff/pending` was empty. Its `values.csv` is the one behind the results table. That is over the 25
+minutes and 150 CPU-minutes that CI aims at, and on two cores it would take about 110 minutes, near CI's
+limit of 120. The clean clones of commits ca737c8 and 4a0d701 took 2280 and 2236 s and 272 and 271
+CPU-minutes on the same machine, and the cold corners take two to three times as long a run as tt. No
+cut of the run's time is made yet.
 
 Every whole-circuit deck includes `benches/nodeset.sp`, which starts the operating point near the
 corner's solution. It cut the iterations of one operating point from about 1,700 to about 40 on the

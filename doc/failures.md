@@ -273,42 +273,96 @@ schematic at a common mode of 0.2 V, M1C now keeps 136 mV at fs_hot and 130 mV a
 and 4.0 U_T), the sink cascode at ff_hot keeps 112 mV as before, and every sink keeps at least 44 mV
 over its Vdsat. At commit ddbc1ed the same 20-sample runs read 0.86 % and 0.41 %.
 
-M1's room at -40 C is not mended. It keeps about 78 mV of Vsd at a common mode of 0.2 V at sf_cold and
-ss_cold (3.9 U_T), at the knee of weak-inversion saturation, so the rejection there still rests on the
-two sides' Vsd matching to about 2 mV. A 2 mV source in series with M1CP's gate on a copy of the
-schematic, without mismatch, reads 77.95 dB at sf_cold and 78.85 dB at ss_cold against 92.1 to 92.9 dB
-at the hot corners (`signoff sim signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 0
---at g40=1`; the circuit before this change read 76.53 and 77.24 dB). Three levers were tried on
-copies of the schematic with a scratch copy of `benches/op.sp` that also prints S, D, the gate node
-and each device's Vds (not committed):
+At -40 C M1 kept about 77 mV of Vsd at a common mode of 0.2 V at sf_cold and ss_cold (3.8 U_T), at the
+knee of weak-inversion saturation, so the rejection rested on the two sides' Vsd matching to about 2 mV.
+A 2 mV source in series with M1CP's gate on a copy of the schematic, without mismatch, read 77.95 dB at
+sf_cold and 78.85 dB at ss_cold against 92.1 to 92.9 dB at the hot corners (`signoff sim
+signoff/abocfia.toml cmrr --corner CORNER --schematic --samples 0 --at g40=1`). M1's Vsd was the
+cascode-gate diode's Vsg less M1C's, and the long diode's threshold over the 0.3 um M1C grows with
+temperature, from about 75 mV at -40 C to 137 mV at 105 C. At 105 C the gate sink had 3.1 U_T and M1C
+4.0 U_T at fs_hot_rhigh, so neither end had room to give. Three levers failed on copies of the schematic
+with a scratch copy of `benches/op.sp` that also prints S, D, the gate node and each device's Vds:
 
-- M1's Vsd is the cascode-gate diode's Vsg less M1C's. The diode is long for its threshold match, and
-  its threshold above M1C's short channel grows with temperature, so Vsd runs from about 75 mV at
-  -40 C to 137 mV at 105 C. A smaller diode adds nearly the same millivolts at both ends.
-- The gate node and M1 share 0.2 V plus M1's Vsg less M1C's Vsg at the bottom of the common mode, so
-  at 105 C M1 cannot take more without putting the gate sink (now 100 mV, 3.1 U_T) into its knee. A
-  shorter M1C lifts that sum, but the longer diode then needed steepens the rise of Vsd with
-  temperature, and at 105 C the stack below S (0.72 V at fs, holding M1, M1C, the sink cascode and the
-  sink) has no room for more Vsd either.
+- A smaller diode adds nearly the same millivolts at both ends.
+- A shorter M1C lifts the gate node, but the longer diode then needed steepens the rise of Vsd with
+  temperature, and the stack below S has no room for more Vsd at 105 C.
 - A Vsg multiplier in place of the diode (resistors of 2 Mohm and 0.2 to 0.3 Mohm from S across its
-  gate) turned the rise into 98 to 102 mV at -40 C against 155 mV at 105 C, but its divider current,
-  0.3 to 0.5 uA, comes out of the same gate sink, robs the diode at the cold end, and needs a sink
-  several times larger, whose output conductance adds to 1/R_fb at S.
+  gate) gave 98 to 102 mV at -40 C against 155 mV at 105 C, but its divider current came out of the
+  gate sink.
 
-A Vsd that does not rise with temperature needs an element whose drop falls with it, or D folded onto
-a low-impedance node, and neither is built yet.
+Two more were tried with the wider sink below (next paragraph), at commit 41c4110. M1C at 0.2 um with a
+100/0.5 um diode on 300 nA left M1 4.7 to 4.9 U_T at -40 C, and the worst of 20 draws read 81.9 dB at
+sf_cold. That diode matches about twice as badly as the 120/2 um one (a 200-draw run of bare diode pairs at
+sf_cold read a Vsg sigma of 0.54 mV for 120/2 um and 2.3 mV for 19/0.5 um, which scales by area to
+about 1.0 mV for 100/0.5 um), its gate sink loads S twice as much, M1C's barrier
+lowering rises at 0.2 um, and the generator staggers the gate contacts below 0.26 um, which the row
+scripts do not draw. A diode at 0.35 um gave the flattest Vsd but 4.7 mV of pair mismatch at 8.75 um,
+and at 35 um on 600 nA it left M1C 3.8 U_T at fs_hot.
+
+M1C's gate is now the input, beside M1's. M1's Vsd is then the difference of the two Vsg at one
+current, set by M1C's length and density alone (3500/0.26 um, 0.84 nA/sq against M1's 3.9 nA/sq), and
+no diode, gate sink or bias stands between them. On the schematic at common modes of 0.2 and 0.5 V, M1
+keeps 6.1 to 6.8 U_T at the cold corners and 4.5 to 5.0 U_T at the hot ones. The stack below S gets its
+room from a sink of twice the W/L (units of 8/20 um, with XB2, XB4 and XBC 3.1/20 um alike) and a level
+shift 10 % longer, which leave M1C 4.7 U_T and the sink cascode 4.4 U_T at the hot corners and the sink
+at least 36 mV over its Vdsat. With gm_in and gm_fb extracted, the worst of CI's 20 draws read 99.9 dB
+at sf_cold and 99.8 dB at ss_cold (78.2 and 79.2 dB before), and the gain error at ff_hot 0.19 % in the
+40 dB range, since no gate sink loads S any more. The wider sink raised the noise at ff_hot from 41.45
+to 42.99 nV/rtHz.
+
+## Phase margin after the cascode gate moved to the input
+
+M1C at 3500 um loads D with about three times the drain capacitance of the 1000 um cascode, and in gm_fb
+its gate-drain capacitance couples D to SENSE. With gm_in and gm_fb extracted, `loop` then read 51.5
+degrees at fs_hot in the 20 dB range, and 49.2 degrees at the crossing ff_hot_lowv, below the 50
+degrees of `pm_20db`. On the schematic at fs_hot, M1C at 1000 um gave 62.6 degrees and at 2500 um 56.5
+degrees, with M1 at 4.0 U_T at 105 C, and dropping one of D's two plates gave 54.2 degrees at fs_hot
+but lost 2.4 degrees at tt. The 20 dB range's switched Miller capacitance has a second plate (1.48 pF,
+6.0 pF in all in that range, and the switch is twice as wide so its pole stays above 100 MHz). The 40 dB
+range, which carries the bandwidth rows, is unchanged. Extracted, `loop` then read 61.3 degrees at
+fs_hot and 58.8 degrees at ff_hot_lowv.
 
 ## 40 dB bandwidth at the top of the output swing
 
-With OUT held at REF + 150 mV the 40 dB bandwidth is 46.7 kHz at sf_cold and 82.4 kHz at ss_cold, with
-both transconductors extracted (`swing` rows of the signoff run at commit ddbc1ed); with OUT at REF it is
-149 kHz at tt and 113 kHz at ff_hot. SENSE then sits at 0.5 V, gm_fb's S at about 1.48 V at 1.62 V and
--40 C, and the 140 mV left below VDD must hold the top source and its cascode, both in weak inversion.
-The booster holds the top source's drain about 110 mV below VDD, so the cascode is left in triode, the
-top source's output resistance falls, and with it the follower's loop gain. Two resizes were tried on a
-copy of the schematic at commit ddbc1ed and not kept: the booster reference XB3 at 6 um in place of 3 um,
-which moves the top source's drain about 20 mV nearer VDD at -40 C, gave 69 kHz at sf_cold and 97 kHz at
-ss_cold, and the booster mirrors at 4/20 um in addition gave 70 and 98 kHz. A lower S at the top of the
-range takes room from the bottom of the range at 105 C, where the stack below S has none to spare (the
-previous entry), so the top source itself needs another arrangement. Not mended; `bw_40db_swing` stands
-in `signoff/pending`.
+With OUT held at REF + 150 mV the 40 dB bandwidth was 46.7 kHz at sf_cold and 82.4 kHz at ss_cold, with
+both transconductors extracted (`swing` rows of the signoff run at commit ddbc1ed), and 52.5 and 90.3 kHz
+after the cascode gate moved to the input (commit c00b917); with OUT at REF it is 149 kHz at tt and
+113 kHz at ff_hot. SENSE then sits at 0.5 V and gm_fb's S at about 1.474 V at 1.62 V and -40 C, and the
+146 mV left below VDD must hold the top source XTP1 (109 mV) and its cascode XTP2 (36 mV, in triode).
+The booster holds XTP1's drain, so to keep the top current it must move XTP2's gate by about 0.8 of S's
+move. The charge for that 1.66 pF gate comes out of XTP1's drain and leaves S about three times larger
+(1 + g_ds of XTP1 over g_m of the booster's input), so the top source looked from S like a capacitor of
+7.8 pF at sf_cold and 2.1 pF at ss_cold (a 0 V source in XTP2's drain on a copy of the schematic), a pole
+near 40 kHz with R_fb's 500 kohm. A faster booster alone does not help, since it must deliver the same
+charge, and the booster mirror's pole near 1.9 MHz (1/20 um devices) left even the booster of commit
+c00b917 only 46 to 48 degrees of its own phase margin.
+
+Tried on copies of the schematic and not kept:
+
+- The booster reference XB3 at 6 um (commit ddbc1ed) gave 69 kHz at sf_cold and 97 kHz at ss_cold, and
+  the booster mirrors at 4/20 um in addition 70 and 98 kHz. At 12 um (commit c00b917) it gave 87 kHz
+  but left XTP1 71 mV (3.5 U_T) at -40 C, and the 20 dB phase margin at the top of the swing fell.
+- XB3 at 8 um with four times the booster current gave 116 kHz at sf_cold and 124 kHz at ss_cold, but
+  the 20 dB range kept only 10 degrees of phase margin at the top of the swing at sf_cold, XTP1 kept 3.7
+  U_T at 105 C and the noise at ff_hot rose to 44.3 nV/rtHz. Eight times the current gave 0.5 degrees.
+- XTP2 at 160/0.25 um alone gave 157 and 144 kHz, but the booster, whose crossover then rose to 2.5 to
+  4.2 MHz above its mirror's pole, kept -0.8 to 29 degrees. At 160/0.35 um the booster's resonance
+  landed on the 20 dB crossover (45 degrees at the top of the swing at sf_cold), and 320/0.5 um gave
+  101 kHz.
+
+XTP2 is now 160/0.26 um, a quarter of the gate charge, the booster mirrors 0.42/10 um, which put the ap
+pole at 4.5 MHz or more, and a 0.2 pF MIM from XTP2's gate to VDD is the booster's dominant pole. The
+booster crosses over at 1.6 to 2.7 MHz with at least 60 degrees, and from S the top source looks like
+1.45 pF at sf_cold and 0.40 pF at ss_cold. XTP2 still has only 36 mV at sf_cold at the top of the swing,
+and the booster holds the current. Extracted, the 40 dB bandwidth with OUT at REF + 150 mV reads 120.1
+kHz at sf_cold and 126.4 kHz at ss_cold (`signoff sim signoff/abocfia.toml swing --corner CORNER`, commit
+146dbab), the noise at ff_hot 43.33 nV/rtHz (42.99 before) and the 20 dB phase margin at fs_hot 60.2
+degrees.
+
+## Transient of the block ssf bench at sf_cold
+
+With the top cascode above, `signoff run signoff/gm_fb.toml` stopped its `ssf` transient at sf_cold in
+the 40 dB range at 3 ps with too small a timestep, with gm_fb extracted. The operating point had needed
+true gmin stepping. Gear integration and a smaller gmin did not help (the second stopped later), and a 1
+Tohm shunt at every node (`.options rshunt=1e12` in `benches/ssf_block.sp`) let it run. The overshoot
+then read 4.12 % at fs_hot at worst. The whole-circuit `ssf` bench ran without it (7.66 % at sf_cold).

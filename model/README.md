@@ -84,8 +84,8 @@ The model is loaded with `pre_osdi` in the model's own deck, not through the con
 
 ## Results
 
-`signoff sim signoff/abocfia.toml model --corner CORNER --schematic`, every block a schematic. Each
-corner took about 7 s on one core. The dominant term is rdsc at tt, gm at the cold corners and gmc at
+`signoff sim signoff/abocfia.toml model --corner CORNER --schematic` at commit c00b917, every block a
+schematic. Each corner took about 7 s on one core. The dominant term is rdsc at tt, gm at the cold corners and gmc at
 the hot ones.
 
 | corner | model (dB) | transistors (dB) | error (dB) | balanced, model (dB) | balanced, transistors (dB) |
@@ -109,7 +109,7 @@ through a diode, the model agreed within 0.03 dB at every locked corner with gm_
 ## Planted fault
 
 `tests/faults/summer_mirror_length.patch` gives XMP1 of the summer's mirror load the length of its
-cascode. On a patched copy at tt on the schematic, the bench read summer_a2 = -4.75 against -0.975, the
-summer term 117.5 dB against 180.0 dB and a CMRR of 83.22 dB (model) and 83.22 dB (transistors) against
-130.6 dB. The loop crosses over at 1.94 MHz against 1.24 MHz at fs_hot, and `pm_20db` fails at all five
-corners (12.6 degrees at ss_cold).
+cascode. On a patched copy at tt on the schematic (commit 146dbab), the bench read summer_a2 = -4.75
+against -0.975, the summer term 135.8 dB against 194.8 dB and a CMRR of 83.37 dB (model) and 83.37 dB
+(transistors) against 131.2 dB with gm_in and gm_fb extracted and unpatched. `pm_20db` fails at all
+five corners (19.2 degrees at ss_cold, 37.3 degrees at fs_hot).
