@@ -76,11 +76,11 @@ a row that CI's run meets. Every row is met at the locked corners, the bandwidth
 also with OUT held at REF - 150 mV and REF + 150 mV (the swing rows), and `signoff run
 signoff/abocfia.toml` ends SIGNOFF PASS. The narrowest margins are `noise_40db` at ff_hot (43.33
 nV/rtHz against 45), `pm_20db_swing` at fs_hot (59.8 deg against 50) and `bw_40db_swing` at sf_cold
-with OUT at REF + 150 mV (120.1 kHz against 100), where gm_fb's top cascode works near triode (the D
-path section). `cmrr_40db` reads 93.4 dB least, at fs_hot, and M1 keeps at least 4.4 U_T of Vsd at every
-corner. Over 100 further draws at each cold corner (`make cmrr-tail`, commit 146dbab) the least was
-96.75 dB at sf_cold and 96.33 dB at ss_cold. The CMRR stretch row (at least 90 dB) is met, and the noise stretch row (43.33
-nV/rtHz against 30) is missed. `model_agree` compares the behavioural model with the transistors, and
+with OUT at REF + 150 mV (120.1 kHz against 100), where gm_fb's top cascode works near triode (the Top
+source section). `cmrr_40db` reads 93.4 dB least, at fs_hot, and M1 keeps at least 4.4 U_T of Vsd at
+every corner (the D path section). Over 100 further draws at each cold corner (`make cmrr-tail`, commit
+146dbab) the least was 96.75 dB at sf_cold and 96.33 dB at ss_cold. The CMRR stretch row (at least 90
+dB) is met, and the noise stretch row (43.33 nV/rtHz against 30) is missed. `model_agree` compares the behavioural model with the transistors, and
 the logic rows come from the Icarus bench and the routed ctrl (the table's tt column holds their one
 run).
 `doc/datasheet.md` carries the same figures with the curves and the error budget.
@@ -344,14 +344,15 @@ Supply current by block at tt, same run (the bias block draws only its 5 uA refe
 ## Top source
 
 Each follower's top source XTP1 (328/2 um, about 19.4 uA, weak inversion) feeds S through the cascode
-XTP2, whose gate kp is driven by a booster: XTP3 senses XTP1's drain xp against vx, which the diode XB3
-sets about 110 mV below VDD at -40 C and 160 mV at 105 C, and the mirror XTP5, XTP6 turns its current
-onto kp against the load XTP4. With OUT at REF + 150 mV, SENSE sits at 0.5 V and gm_fb's S at about
+XTP2, whose gate kp is driven by a booster. XTP3 senses XTP1's drain xp against vx from the diode XB3,
+which holds xp about 110 mV below VDD at -40 C and 160 mV at 105 C, and the mirror XTP5, XTP6 turns its
+current onto kp against the load XTP4. With OUT at REF + 150 mV, SENSE sits at 0.5 V and gm_fb's S at about
 1.474 V at sf_cold, so XTP2 has only about 36 mV and works near triode, and the booster must then move
 kp by most of S's move to hold the current. XTP2 is therefore short (160/0.26 um) for little gate
 charge, the mirrors are narrow (0.42/10 um) so the ap pole sits at 4.5 MHz or more, and a 0.2 pF MIM
-from kp to VDD (XCKP, XCKN) is the booster's dominant pole, which puts its crossover at 1.6 to 2.7 MHz
-with at least 60 degrees on the schematic. Seen from S at sf_cold with OUT at REF + 150 mV, the top
+from kp to VDD (XCKP, XCKN) is the booster's dominant pole. A Tian probe at XTP2's gate in gm_fb, on a
+copy of the schematic of commit 146dbab at both ends of the swing, reads the booster's crossover at 1.6
+to 2.7 MHz with at least 60.8 degrees at the locked corners. Seen from S at sf_cold with OUT at REF + 150 mV, the top
 source looked like 7.8 pF before and 1.45 pF with XTP2 at 160/0.25 um (a probe on a copy of the
 schematic), and the 40 dB bandwidth there now holds 120.1 kHz extracted (`bw_40db_swing`).
 
