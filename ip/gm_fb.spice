@@ -23,7 +23,7 @@ XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9
 XSP bp vn VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=20 nf=9 ad=11.6 as=11.6 pd=85.2 ps=85.2 ; 11.25 uA, nine units; its noise reaches the output 1:1, so it is long; W/L = 3.6 for a Vdsat near 0.19 V at 105 C, so that M1, M1C and the sink cascode each keep 4 U_T above it
 XLP gp IB slp VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; half of XB0 over XRDP, about 1.6 uA through the level shift
 XRDP VDD slp VSS sky130_fd_pr__res_high_po_0p35 L=11.6 ; 12k, light degeneration, so the shift follows the resistor corner by about 0.7 as the fold node does
-XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; 250k in five segments, 0.42 V up from D to the M2 gate at tt, puts D near 0.41 V at fs_hot
+XRLP1 gp lp1 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; five segments, 0.42 V up from D to the M2 gate at tt, puts D near 0.42 V at fs_hot
 XRLP2 lp1 lp2 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment
 XRLP3 lp2 lp3 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment
 XRLP4 lp3 lp4 VSS sky130_fd_pr__res_high_po_0p35 L=49.6 ; segment

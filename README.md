@@ -371,7 +371,7 @@ near 0.19 V, and the sink cascodes' gate comes from a diode of their own (XBC, 3
 XB7) at 1/2.6 of the sink diode's W/L, so its extra overdrive follows the sink's Vdsat and no resistor
 corner. D sits M2's gate less the level shift, and M2's gate sits on the fold node, which follows the
 resistor corner. The level-shift source (XLP, XLN) is therefore half of the bias diode over only 12
-kohm, and the shift (five segments, about 250 kohm in all) follows the resistor corner by about 0.7,
+kohm, and the shift (five segments) follows the resistor corner by about 0.7,
 which holds D near 0.42 V at fs with the passives low and high alike. gm_fb is changed alike.
 
 Saturation margin (|Vds| - |Vdsat|, in mV) of the D path of gm_in's P side, from `benches/op.sp`
