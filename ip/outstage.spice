@@ -13,7 +13,7 @@ XMLD OUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=1 nf=11 ad=6.96 as=6.96 pd=51
 * Rz is about fifteen times 1/gm of the driver, so the zero sits in the left half plane near 0.9 MHz and
 * lifts the phase at the 20 dB crossover, which the follower loops of gm_fb otherwise pull down at fs_hot.
 * Cc is 6.0 pF in the 20 dB range and 2.96 pF in the 40 dB range, which has ten times less loop gain.
-* The smaller Cc leaves the 40 dB bandwidth near 127 kHz with R_fb and Cc both high, room for the
+* The smaller Cc leaves the 40 dB bandwidth near 130 kHz with R_fb and Cc both high, room for the
 * capacitance that the layout adds at the S nodes of gm_fb.
 XRZ O Z1 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; nulling resistor, 30k in six units
 XRZ2 Z1 Z2 VSS sky130_fd_pr__res_high_po_2p85 L=42.64 ; second unit

@@ -594,7 +594,7 @@ foreach net {sp sn} {
 }
 set xmax [expr {max($xmax, $riser + 0.5)}]
 
-# bias sinks and booster mirrors, mirrored about the centre, the cascode gate diode between them
+# bias sinks and booster mirrors, mirrored about the centre, the sink cascodes' gate diode between them
 row nfet {
     {XB2 bias_sink vn vn VSS VSS}
     {XTP6 booster_mirror kp ap VSS VSS}
