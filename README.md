@@ -551,7 +551,10 @@ checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and
 copy of `../shared` beside it, with nothing else running, `.ci/run` exited 0 in 1829 s of wall time on 8
 cores and 214 CPU-minutes (210.9 user and 3.4 sys, from `time`), 1504 s of it in the `spec` check of
 `signoff/abocfia.toml`. All three configurations ended SIGNOFF PASS, 197 tests passed and
-`signoff/pending` was empty. Its `values.csv` is the one behind the results table. That is over the 25
+`signoff/pending` was empty. Its `values.csv` is the one behind the results table. A fresh clone of
+commit 650f54c (comments and documents changed since) with no `../shared` beside it, so that its lock
+check read N/A, exited 0 in 1885 s and 222 CPU-minutes (218.1 user and 3.6 sys), with the same
+`values.csv`. That is over the 25
 minutes and 150 CPU-minutes that CI aims at, and on two cores it would take about 110 minutes, near CI's
 limit of 120. The clean clones of commits ca737c8 and 4a0d701 took 2280 and 2236 s and 272 and 271
 CPU-minutes on the same machine, and the cold corners take two to three times as long a run as tt. No
