@@ -10,7 +10,7 @@ all: results
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_rlow sf_cold_rhigh fs_hot_rhigh ss_cold_highv ff_hot_lowv
-SHORT_BENCHES := ac loop ssf startup noise tran cmrr
+SHORT_BENCHES := ac loop swing ssf startup noise tran cmrr
 
 build: build/ctrl.spice layout merged build/model/cfia.osdi
 

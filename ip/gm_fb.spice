@@ -6,17 +6,17 @@ XB1 vn IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 p
 XB7 vnc IB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.25 uA for the sink cascodes' gate diode
 XBC vnc vnc VSS VSS sky130_fd_pr__nfet_01v8 W=3.1 L=20 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; sink cascodes' gate, XB2 at 1/2.6 of its W/L: its extra overdrive keeps the sink at least 0.036 V out of triode at every corner, with no resistor corner in it
 XB2 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long unit, sink flicker falls as 1/L^2
-XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 110 mV below VDD at -40 C and 160 mV at 105 C
+XB3 vx vx VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; booster reference, puts xp and xn 96 mV below VDD at -40 C (4.8 U_T) and 145 mV at 105 C (4.4 U_T), which leaves XTP2 50 mV with SENSE at 0.5 V at sf, -40 C
 XB4 vx vn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1.25 uA reference sink
 
 * p side
-XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; 19.4 uA at tt after the booster share, weak inversion
+XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; 19.6 uA at tt, 19.2 uA of it to S after the booster's share, weak inversion
 XTP2 sp kp xp VDD sky130_fd_pr__pfet_01v8 W=160 L=0.26 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 ; top cascode, short for little gate charge at kp, which the booster must move as S swings, most of all with this device near triode at the top of the swing at -40 C
 XTP3 ap vx xp VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; common-gate booster, senses xp against vx
-XTP4 kp IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.3 uA booster load, sets the booster current
+XTP4 kp IB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 0.42 uA booster load, sets the booster current: 1.5 times gm_in's, as this booster must hold S at the top of the output swing, where XTP2 nears triode; it also sets XTP3's Vsg and so xp
 XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; booster mirror, narrow so the ap pole sits at 4.5 MHz or more, above the booster crossover; 10 um long, since its flicker reaches S
 XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverts the booster current onto the cascode gate
-XCKP kp VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; booster dominant pole, 0.2 pF, so the booster crosses over at 1.6 to 2.7 MHz with 60 deg or more at every corner
+XCKP kp VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 ; booster dominant pole, 0.3 pF, so the faster booster crosses over at 2.1 to 3.2 MHz with near 60 deg or more at every corner and crossing
 XM1P cp SENSE ssp ssp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
 XM1CP dp SENSE cp cp sky130_fd_pr__pfet_01v8 W=3500 L=0.26 nf=140 ad=507.5 as=514.75 pd=3541.2 ps=3591.8 ; gate on the input beside M1's: M1's Vsd is the difference of their Vsg, about 6 U_T at -40 C and 4.5 U_T at 105 C, and follows neither the common mode nor the signal
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot
@@ -37,10 +37,10 @@ XM2P sp gp IOP VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=
 XTN1 xn IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=332.6 ps=374.2 ; as XTP1
 XTN2 sn kn xn VDD sky130_fd_pr__pfet_01v8 W=160 L=0.26 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 ; as XTP2
 XTN3 an vx xn VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XTP3
-XTN4 kn IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as XTP4
+XTN4 kn IB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; as XTP4
 XTN5 an an VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XTP5
 XTN6 kn an VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XTP6
-XCKN kn VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; as XCKP
+XCKN kn VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 ; as XCKP
 XM1N cn REF ssn ssn sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; as XM1P
 XM1CN dn REF cn cn sky130_fd_pr__pfet_01v8 W=3500 L=0.26 nf=140 ad=507.5 as=514.75 pd=3541.2 ps=3591.8 ; as XM1CP
 XSCN dn vnc bn VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; as XSCP

@@ -4,7 +4,7 @@
 set top_source     {20.5 2 8}
 set top_cascode    {20 0.26 4}
 set booster        {20 1 1}
-set booster_load   {10 4 1}
+set booster_load   {15 4 1}
 set booster_mirror {0.42 10 1}
 set follower       {25 0.35 20}
 set cascode        {25 0.26 70}
@@ -25,7 +25,7 @@ set rfb_length     42.64
 set shift_length   49.6
 set degen_length   11.6
 set cap_side       22
-set booster_cap    10
+set booster_cap    12
 
 # spacing: between cell boxes, channel tracks, spines
 set gap 1.6
