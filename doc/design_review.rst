@@ -6,7 +6,7 @@ worst corner (rows 1 to 11). The first whole circuit was read again in the same 
 binding row on the schematic, and the cases were simulated on a copy of the design (rows 12 to 19).
 Row 1a was found while the first circuit was built. The drawn core was read a third time, with its
 waveforms and the cases rerun on the extracted transconductors (rows 20 to 27 and 30 to 35, numbered as
-found). Row 36 was found at a crossing of the ranges that CI does not run. Every fault that could be
+found). Rows 36 and 39 were found at crossings of the ranges that CI does not run. Every fault that could be
 shown is listed below with its fix and the run that covers it. No limit was eased to close one.
 
 .. list-table::
@@ -267,5 +267,10 @@ shown is listed below with its fix and the run that covers it. No limit was ease
      - With OUT at REF + 150 mV the 40 dB bandwidth fell to 46.7 kHz at sf_cold: gm_fb's top cascode in
        triode, its gate charge through a slow booster.
      - serious
-     - Top cascode 160/0.26 um, booster mirrors 0.42/10 um, 0.2 pF booster pole at XTP2's gate.
+     - Top cascode 160/0.26 um, booster mirrors 0.42/10 um, a MIM booster pole at XTP2's gate.
      - ``bw_40db_swing``, ``bw_20db_swing``, ``pm_20db_swing``.
+   * - 39
+     - sf, 1.62 V, -40 C, passives high, OUT at REF + 150 mV: 40 dB bandwidth 95.6 kHz.
+     - moderate
+     - gm_fb's booster current 1.5 times, 0.3 pF pole: XTP2 keeps 50 mV, 110.4 kHz.
+     - ``make crossings`` (swing), ``bw_40db_swing``.

@@ -312,49 +312,56 @@ and `tran` 58 s for its four runs. With the fingers merged, `ac` at ss_cold took
 ## Operating point
 
 Nominal tt run of `benches/op.sp` (`signoff sim signoff/abocfia.toml op --corner tt --schematic --at
-vcm=0.2,0.35,0.5`, commit 146dbab), 40 dB range, schematic, without the servo. The bench reads devices
+vcm=0.2,0.35,0.5`, commit 3126536), 40 dB range, schematic, without the servo. The bench reads devices
 by name, which the extracted netlist does not keep, so it runs on the schematic. S, D and M2's gate are
 the P side of each follower, and g_S is the conductance that one follower presents at S.
 
 | vcm (V) | S in | D in | M2 gate in | F1 | S fb | D fb | M2 gate fb | F2 | g_S in (S) | g_S fb (S) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 0.950 | 0.464 | 0.883 | 0.284 | 1.093 | 0.462 | 0.881 | 0.284 | 0.050 | 0.059 |
-| 0.35 | 1.100 | 0.463 | 0.882 | 0.284 | 1.093 | 0.462 | 0.881 | 0.284 | 0.056 | 0.059 |
-| 0.5 | 1.250 | 0.461 | 0.881 | 0.284 | 1.093 | 0.462 | 0.881 | 0.284 | 0.060 | 0.059 |
+| 0.2 | 0.950 | 0.461 | 0.880 | 0.282 | 1.093 | 0.458 | 0.878 | 0.282 | 0.052 | 0.062 |
+| 0.35 | 1.100 | 0.460 | 0.879 | 0.282 | 1.093 | 0.458 | 0.878 | 0.282 | 0.058 | 0.061 |
+| 0.5 | 1.250 | 0.459 | 0.878 | 0.282 | 1.093 | 0.458 | 0.878 | 0.282 | 0.063 | 0.061 |
 
 g_S is read at 1 kHz, where the D node's plates already take part of the loop gain, and the level-shift
 source's output resistance loads D there. The DC gain is not lowered by it (the `ac` rows). The
-feedback top source moves by 0.030 nA and 0.033 nA as SENSE goes from 0.35 V to 0.19 V and 0.49 V, a
-chord output resistance of 4.6 Gohm, against R_fb's 0.5 Mohm. At sf_cold the same run reads 0.09 nA and
-0.24 nA, 0.62 Gohm (`--corner sf_cold --at vcm=0.35`).
+feedback top source moves by 0.045 nA and 0.049 nA as SENSE goes from 0.35 V to 0.19 V and 0.49 V, a
+chord output resistance of 3.2 Gohm over the 0.30 V, against R_fb's 0.5 Mohm. At sf_cold the same run
+reads 0.14 nA and 0.28 nA, 0.72 Gohm (`--corner sf_cold --at vcm=0.35`).
 
 Supply current by block at tt, same run (the bias block draws only its 5 uA reference from IBIAS):
 
 | block | uA |
 |---|---|
 | gm_in | 52.13 |
-| gm_fb | 52.13 |
-| summer | 17.19 |
+| gm_fb | 52.10 |
+| summer | 17.72 |
 | outstage | 33.94 |
 | trim_dac | 6.29 |
 | ctrl | 0.00 |
 | bias (IBIAS) | 5.00 |
-| total from VDD | 166.7 |
+| total from VDD | 167.2 |
 
 ## Top source
 
-Each follower's top source XTP1 (328/2 um, about 19.4 uA, weak inversion) feeds S through the cascode
+Each follower's top source XTP1 (328/2 um, about 19.6 uA, weak inversion) feeds S through the cascode
 XTP2, whose gate kp is driven by a booster. XTP3 senses XTP1's drain xp against vx from the diode XB3,
-which holds xp about 110 mV below VDD at -40 C and 160 mV at 105 C, and the mirror XTP5, XTP6 turns its
-current onto kp against the load XTP4. With OUT at REF + 150 mV, SENSE sits at 0.5 V and gm_fb's S at about
-1.474 V at sf_cold, so XTP2 has only about 36 mV and works near triode, and the booster must then move
-kp by most of S's move to hold the current. XTP2 is therefore short (160/0.26 um) for little gate
-charge, the mirrors are narrow (0.42/10 um) so the ap pole sits at 4.5 MHz or more, and a 0.2 pF MIM
-from kp to VDD (XCKP, XCKN) is the booster's dominant pole. A Tian probe at XTP2's gate in gm_fb, on a
-copy of the schematic of commit 146dbab at both ends of the swing, reads the booster's crossover at 1.6
-to 2.7 MHz with at least 60.8 degrees at the locked corners. Seen from S at sf_cold with OUT at REF + 150 mV, the top
-source looked like 7.8 pF before and 1.45 pF with XTP2 at 160/0.25 um (a probe on a copy of the
-schematic), and the 40 dB bandwidth there now holds 120.1 kHz extracted (`bw_40db_swing`).
+and the mirror XTP5, XTP6 turns its current onto kp against the load XTP4, which sets the booster's
+current. With OUT at REF + 150 mV, SENSE sits at 0.5 V and gm_fb's S at about 1.473 V at sf, 1.62 V
+and -40 C, so XTP1 and XTP2 share about 147 mV, XTP2 works near triode, and the booster must move kp
+with S to hold the current. The charge that moves kp, and XTP1's small r_ds near its own knee, make the
+top source look from S like a capacitor, which sets a pole with R_fb. XTP2 is therefore short (160/0.26
+um) for little gate charge, and the mirrors are narrow (0.42/10 um) so the ap pole sits at 4.5 MHz or
+more. gm_fb's booster runs at 0.42 uA (XTP4 at 15/4 um, 1.5 times gm_in's 0.3 uA), which puts xp 96 mV
+(4.8 U_T) below VDD at -40 C and 145 mV (4.4 U_T) at 105 C and leaves XTP2 50 mV at the top of the
+swing at sf, -40 C. A 0.3 pF MIM from kp to VDD (XCKP, XCKN; 0.2 pF in gm_in, whose S moves only with
+the common mode) is the booster's dominant pole. A Tian probe at XTP2's gate in gm_fb, on a copy of the
+schematic of commit 3126536 at both ends of the swing, reads the booster's crossover at 2.1 to 3.2 MHz with at least 62.1
+degrees at the locked corners and 59.7 degrees at the crossings (ss, 1.62 V, -40 C, passives low).
+Seen from S at sf_cold with OUT at REF + 150 mV, the top source looks like 0.90 pF at 100 kHz, and kp
+moves 0.36 of S's move (a 0 V source in XTP2's drain on a copy of the schematic). Extracted, the 40 dB
+bandwidth with OUT at REF + 150 mV holds 140.2 kHz at sf_cold and 110.4 kHz at sf, 1.62 V, -40 C with
+the passives high (`signoff sim crossings/abocfia.toml swing --corner CORNER`, commit 3126536), and the noise at
+ff_hot reads 43.57 nV/rtHz.
 
 ## D path
 
@@ -459,23 +466,33 @@ followed the fold node up and left M1C 2.4 U_T (doc/failures.md). With the casco
 S the gain error at the crossings was 0.87 % at most (commit ddbc1ed), when the diode's gate sink still
 loaded S.
 
-`make crossings` runs the short whole-circuit benches (`ac`, `loop`, `ssf`, `startup`, `noise`, `tran`,
-`cmrr`) once without mismatch at the same crossings, with gm_in and gm_fb extracted, at commit 146dbab.
-The bandwidth and phase margin are taken with OUT at REF, and the swing rows were not run there. Every
-binding row is met:
+`make crossings` runs the short whole-circuit benches (`ac`, `loop`, `swing`, `ssf`, `startup`, `noise`,
+`tran`, `cmrr`) once without mismatch at the same crossings, with gm_in and gm_fb extracted, at commit
+3126536. `ac` and `loop` take the bandwidth and phase margin with OUT at REF, and `swing` takes them with
+OUT held at REF - 150 mV and REF + 150 mV, as the swing rows do at the locked corners. Every binding row
+is met:
 
 | crossing | gain err worst (%) | bw 40 dB (kHz) | pm 20 dB (deg) | noise (nV/rtHz) | func worst (%) | ssf worst (%) | start-up (us) | cmrr, no mismatch (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, passives low | 0.13 | 239 | 68.0 | 33.0 | 0.12 | 12.1 | 18.5 | 128 |
-| sf, 1.62 V, -40 C, passives high | 0.18 | 137 | 86.6 | 37.7 | 0.16 | 4.4 | 19.2 | 119 |
-| fs, 1.62 V, 105 C, passives high | 0.25 | 131 | 82.4 | 43.1 | 0.23 | 1.8 | 17.4 | 114 |
-| ss, 1.98 V, -40 C, passives high | 0.19 | 135 | 90.5 | 37.5 | 0.17 | 6.9 | 18.0 | 127 |
-| ff, 1.62 V, 105 C, passives low | 0.13 | 240 | 57.7 | 38.7 | 0.09 | 7.2 | 18.9 | 124 |
+| ss, 1.62 V, -40 C, passives low | 0.13 | 236 | 69.3 | 33.5 | 0.12 | 12.8 | 18.4 | 127 |
+| sf, 1.62 V, -40 C, passives high | 0.18 | 136 | 87.4 | 38.4 | 0.16 | 4.9 | 19.1 | 118 |
+| fs, 1.62 V, 105 C, passives high | 0.25 | 130 | 83.3 | 43.4 | 0.23 | 2.0 | 17.2 | 114 |
+| ss, 1.98 V, -40 C, passives high | 0.19 | 134 | 90.5 | 38.2 | 0.17 | 7.5 | 19.0 | 127 |
+| ff, 1.62 V, 105 C, passives low | 0.13 | 236 | 59.0 | 38.9 | 0.10 | 7.3 | 18.5 | 123 |
 
-The narrowest margins there are the feedback follower's overshoot at ss with the passives low, 12.1 %
-in the 40 dB range against the 15 % of `ssf_fb_stable` (13.4 % at commit ddbc1ed), the phase margin
-at ff with the passives low, 57.7 deg, and the noise at fs with the passives high, 43.1 nV/rtHz. The
-D-path margins at the crossings are in the D path section.
+| crossing | bw 20 dB, REF - 150 mV / + 150 mV (kHz) | bw 40 dB, REF - 150 mV / + 150 mV (kHz) | pm 20 dB, REF - 150 mV / + 150 mV (deg) |
+|---|---|---|---|
+| ss, 1.62 V, -40 C, passives low | 1622 / 1526 | 235.4 / 222.0 | 69.6 / 72.4 |
+| sf, 1.62 V, -40 C, passives high | 867 / 691 | 135.3 / 110.4 | 87.6 / 78.0 |
+| fs, 1.62 V, 105 C, passives high | 811 / 807 | 129.4 / 129.3 | 82.8 / 83.8 |
+| ss, 1.98 V, -40 C, passives high | 808 / 811 | 132.9 / 134.2 | 91.7 / 90.2 |
+| ff, 1.62 V, 105 C, passives low | 1270 / 1284 | 235.6 / 234.4 | 59.0 / 60.1 |
+
+The narrowest margins there are the 40 dB bandwidth at sf with the passives high and OUT at REF + 150
+mV, 110.4 kHz against 100 (the Top source section), the feedback follower's overshoot at ss with the
+passives low, 12.8 % in the 40 dB range against the 15 % of `ssf_fb_stable`, the phase margin at ff
+with the passives low, 59.0 deg, and the noise at fs with the passives high, 43.4 nV/rtHz. The D-path
+margins at the crossings are in the D path section.
 
 ## Corner devices
 
@@ -495,7 +512,7 @@ for this README:
 
 Input-referred noise contributions at 10 kHz, 40 dB range, tt, schematic, from `.noise` in
 `benches/noise_devices.sp` (`signoff sim signoff/abocfia.toml noise_devices --corner tt --schematic
---samples 0`, commit 146dbab). Each device's output noise is divided by the gain of 100 and grouped by
+--samples 0`, commit 3126536). Each device's output noise is divided by the gain of 100 and grouped by
 block, and the total is their root sum of squares. The bench groups devices by name, so it runs on the
 schematic, and it fails where it finds none of them. The D sinks of gm_in dominate, because a current
 at D reaches M2's source one to one and is weighted again by 1/gm of M1 against R_in.
@@ -504,23 +521,22 @@ at D reaches M2's source one to one and is weighted again by 1/gm of M1 against 
 |---|---|
 | gm_in D sinks | 27.0 |
 | gm_in M1 pair | 13.1 |
-| gm_fb top sources, boosters, bias | 11.0 |
+| gm_fb top sources, boosters, bias | 11.9 |
 | gm_in top sources, boosters, bias | 11.0 |
 | R_in (16 units) | 9.1 |
 | gm_fb D sinks | 8.3 |
-| summer | 7.9 |
+| summer | 8.0 |
 | gm_in level shift and its degeneration | 7.7 |
 | bridge model | 4.1 |
 | gm_fb other | 2.4 |
 | gm_in other | 2.1 |
 | R_fb | 0.9 |
-| total (root sum of squares) | 38.0 |
+| total (root sum of squares) | 38.3 |
 
-The sinks at twice the W/L, which give the stack below S its room, raised gm_in's D-sink share from
-25.3 to 27.0 nV/rtHz (their thermal noise follows their g_m), the cascode gate diodes and sinks (5.9
-nV/rtHz) are gone, and the shorter booster mirrors raised each top-source share from 10.2 to 11.0
-nV/rtHz, so the total rose from 36.8 to 38.0 nV/rtHz. With M1C's gate at VSS an earlier
-D path read 35.3 nV/rtHz in the same run.
+The D sinks' thermal noise follows their g_m, and they run at twice the W/L that the stack below S
+needs for its room. A top source's share includes its booster, whose current noise reaches S
+multiplied by one plus XTP1's g_ds over the booster input's g_m. gm_fb's share is the larger, since its
+booster carries 1.5 times gm_in's current and its XTP1 sits nearer its knee (the Top source section).
 
 ## Use
 

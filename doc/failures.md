@@ -366,3 +366,39 @@ the 40 dB range at 3 ps with too small a timestep, with gm_fb extracted. The ope
 true gmin stepping. Gear integration and a smaller gmin did not help (the second stopped later), and a 1
 Tohm shunt at every node (`.options rshunt=1e12` in `benches/ssf_block.sp`) let it run. The overshoot
 then read 4.12 % at fs_hot at worst. The whole-circuit `ssf` bench ran without it (7.66 % at sf_cold).
+
+## 40 dB bandwidth at the top of the swing at sf with the passives high
+
+The swing rows were first run at the crossings when `make crossings` took up the `swing` bench (gm_in
+and gm_fb extracted, commit d3ce26a). At sf, 1.62 V, -40 C with the passives high the 40 dB bandwidth
+read 136.5 kHz with OUT at REF - 150 mV and 95.6 kHz at REF + 150 mV, under the 100 kHz row, while the
+locked sf_cold read 120.1 kHz there. The other crossings held: the least 40 dB bandwidth over the swing
+was 217.8 kHz at ss, 1.62 V, -40 C with the passives low, 130.3 kHz at fs, 1.62 V, 105 C with the
+passives high, 133.7 kHz at ss, 1.98 V, -40 C and 238.4 kHz at ff, 1.62 V, 105 C, and `bw_20db_swing`
+(598.9 kHz least) and `pm_20db_swing` (57.8 deg least) were met at all five.
+
+With SENSE at 0.5 V, XTP1 and XTP2 share about 147 mV. XTP1 held 110 mV, set by the booster, and XTP2
+36 mV, so the booster had to move kp by 0.79 of S's move, and XTP1, near its own knee, has a small r_ds
+against which the booster's finite gain leaves xp free to move. Seen from S the top source was a 1.58
+pF capacitor at 100 kHz (schematic, a 0 V source in XTP2's drain), and with R_fb at its high corner it
+made a pole that took the bandwidth a third down from its 151.8 kHz at REF - 150 mV on the schematic.
+
+Tried on copies of the schematic, where this case read 108.8 kHz, and not kept:
+
+- XB3 at 6 um, which lowers XTP1's set point to 93 mV, gave 122.7 kHz, but XTP1 kept 4.03 U_T at 105 C
+  and the noise at ff_hot rose to 43.91 nV/rtHz: the booster's current noise reaches S multiplied by 1
+  plus XTP1's g_ds over the booster's g_m, and XTP1's g_ds grows as its room shrinks.
+- Twice the booster current (XTP4 at 20/4 um) with XB3 at 2.5 um gave 131.9 kHz, but the booster's own
+  phase margin fell to 48.8 degrees at ss, 1.62 V, -40 C with the passives low, and the noise read 43.72.
+- The 40 dB Miller capacitance at 2.2 pF in place of 2.96 pF gave 131.7 kHz, but it moves the 40 dB
+  range's bandwidth at every corner (408 kHz at ff, 1.62 V, 105 C) and leaves the top source as it was.
+- XTP2 at 320/0.26 um with XB3 at 6 um gave 113.5 kHz, as its gate charge doubles.
+
+gm_fb's booster load is now 15/4 um (0.42 uA, 1.5 times gm_in's). The faster booster holds xp closer,
+and XTP3's larger Vsg puts xp 96 mV (4.8 U_T) below VDD at -40 C and 145 mV (4.4 U_T) at 105 C, so XTP2
+keeps 50 mV and kp moves 0.36 of S's move. The booster capacitor is 0.3 pF (12 by 12 um) for the
+booster's own margin: a Tian probe at XTP2's gate reads 2.1 to 3.2 MHz of crossover with at least 59.7
+degrees (schematic, every corner and crossing at both ends of the swing). The top source now looks like
+0.96 pF from S in this case. Extracted, the 40 dB bandwidth with OUT at REF + 150 mV reads 110.4 kHz
+here and 140.2 kHz at sf_cold, the noise at ff_hot 43.57 nV/rtHz (43.33 before), and the feedback
+follower's overshoot at ss, 1.62 V, -40 C with the passives low 12.8 % (12.1 % before; commit 3126536).
