@@ -29,7 +29,7 @@ trim pins.
 gm_in and gm_fb are simulated from their extracted layout (Magic, capacitance only, parallel fingers
 merged) in every row below. bias, summer, outstage, trim_dac and ctrl are simulated from their schematics
 with junction areas and estimated wire loads. The run is `signoff run signoff/abocfia.toml` in a checkout
-of commit 146dbab, in ngspice 45. The tt column is the worst tt figure (the worst of the 20 tt samples
+of commit 79ceb1e, in ngspice 45. The tt column is the worst tt figure (the worst of the 20 tt samples
 where the row takes mismatch), and the worst column is the worst over the locked corners tt, ss_cold,
 sf_cold, fs_hot and ff_hot and, where the row asks for it, over 20 fixed-seed mismatch samples at each
 corner. signoff's own lines say "on the schematic" for every row, because five of the seven blocks are
@@ -38,34 +38,34 @@ rows from `cmrr_rds` on are the project's own (`signoff/abocfia.toml`).
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| gain_err_20db | at most 1.5 % | 0.3466 | 0.3466 (tt g40=0 sample 20) | met |
-| gain_err_40db | at most 1.5 % | 0.3113 | 0.3113 (tt g40=1 sample 18) | met |
-| bw_20db | at least 100 kHz | 1176 | 827.6 (ff_hot g40=0) | met, OUT at REF, and over REF ± 150 mV in `bw_20db_swing` |
-| bw_40db | at least 100 kHz | 175.2 | 130.7 (ff_hot g40=1) | met, OUT at REF, and over REF ± 150 mV in `bw_40db_swing` |
-| cmrr_40db | at least 76 dB | 99.27 | 93.4 (fs_hot g40=1 sample 12) | met, over CI's 20 draws a corner |
-| vos_trim | at most 0.3 mV | 0.1192 | 0.1395 (ss_cold temp=27 sample 2) | met |
-| noise_40db | at most 45 nV/√Hz | 37.99 | 43.33 (ff_hot g40=1) | met |
-| pm_20db | at least 50 deg | 75.54 | 60.16 (fs_hot g40=0) | met, OUT at REF, and over REF ± 150 mV in `pm_20db_swing` |
-| idd | at most 300 µA | 166.7 | 166.7 (tt) | met |
-| cmrr_40db_goal | at least 90 dB | 99.27 | 93.4 (fs_hot g40=1 sample 12) | met (stretch) |
-| noise_40db_goal | at most 30 nV/√Hz | 37.99 | 43.33 (ff_hot g40=1) | missed (stretch) |
-| cmrr_20db | reported dB | 99.27 to 135.7 | 93.39 to 142.2 (all corners) | reported (stretch) |
-| vos_raw | reported mV | 0.1475 to 1.645 | 0.08892 to 1.751 (all corners) | reported (stretch) |
-| vos_drift | reported µV/C | 0.3293 to 4.519 | 0.2454 to 5.272 (all corners) | reported (stretch) |
-| func_tt | at most 1.5 % | 0.1997 | 0.1997 (tt g40=0 vcm=0.5) | met |
-| func | at most 1.5 % | 0.1997 | 0.1997 (tt g40=0 vcm=0.5) | met |
-| ssf_in_stable | at most 15 % | 0.3765 | 0.5395 (ff_hot) | met |
-| ssf_fb_stable | at most 15 % | 6.374 | 8.1 (fs_hot g40=1) | met |
-| startup | at most 100 µs | 17.86 | 19.23 (ff_hot) | met |
-| model_agree | at most 4 dB | 0.0009692 | 0.03073 (fs_hot) | met |
+| gain_err_20db | at most 1.5 % | 0.3047 | 0.3047 (tt g40=0 sample 19) | met |
+| gain_err_40db | at most 1.5 % | 0.3031 | 0.3031 (tt g40=1 sample 18) | met |
+| bw_20db | at least 100 kHz | 1178 | 822.8 (ff_hot g40=0) | met, OUT at REF, and over REF ± 150 mV in `bw_20db_swing` |
+| bw_40db | at least 100 kHz | 173.5 | 129.7 (ff_hot g40=1) | met, OUT at REF, and over REF ± 150 mV in `bw_40db_swing` |
+| cmrr_40db | at least 76 dB | 99.37 | 94.03 (fs_hot g40=1 sample 12) | met, over CI's 20 draws a corner |
+| vos_trim | at most 0.3 mV | 0.1287 | 0.1432 (ss_cold temp=27 sample 2) | met |
+| noise_40db | at most 45 nV/√Hz | 38.27 | 43.57 (ff_hot g40=1) | met |
+| pm_20db | at least 50 deg | 76.67 | 61.3 (fs_hot g40=0) | met, OUT at REF, and over REF ± 150 mV in `pm_20db_swing` |
+| idd | at most 300 µA | 167.2 | 167.2 (tt) | met |
+| cmrr_40db_goal | at least 90 dB | 99.37 | 94.03 (fs_hot g40=1 sample 12) | met (stretch) |
+| noise_40db_goal | at most 30 nV/√Hz | 38.27 | 43.57 (ff_hot g40=1) | missed (stretch) |
+| cmrr_20db | reported dB | 99.37 to 137.1 | 94.03 to 137.1 (all corners) | reported (stretch) |
+| vos_raw | reported mV | 0.1367 to 1.674 | 0.09065 to 1.786 (all corners) | reported (stretch) |
+| vos_drift | reported µV/C | 0.4688 to 4.741 | 0.3291 to 5.55 (all corners) | reported (stretch) |
+| func_tt | at most 1.5 % | 0.2002 | 0.2002 (tt g40=0 vcm=0.5) | met |
+| func | at most 1.5 % | 0.2002 | 0.2002 (tt g40=0 vcm=0.5) | met |
+| ssf_in_stable | at most 15 % | 0.3151 | 0.5066 (ff_hot) | met |
+| ssf_fb_stable | at most 15 % | 6.822 | 8.371 (fs_hot g40=1) | met |
+| startup | at most 100 µs | 17.61 | 18.89 (sf_cold) | met |
+| model_agree | at most 4 dB | 0.002647 | 0.0262 (fs_hot) | met |
 | logic_bench | at most 0  | 0 | 0 (tt) | met |
 | logic_setup | at least 0 ns | 7.05 | 7.05 (tt) | met |
 | logic_hold | at least 0 ns | 0.4776 | 0.4776 (tt) | met |
 | logic_route | at most 0  | 0 | 0 (tt) | met |
-| cmrr_rds | at least 76 dB | 93.31 | 88.71 (fs_hot g40=1) | met |
-| bw_20db_swing | at least 100 kHz | 1139 | 784.7 (ss_cold g40=0 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
-| bw_40db_swing | at least 100 kHz | 173.9 | 120.1 (sf_cold g40=1 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
-| pm_20db_swing | at least 50 deg | 75.59 | 59.8 (fs_hot g40=0 vout=-0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| cmrr_rds | at least 76 dB | 93.36 | 88.98 (fs_hot g40=1) | met |
+| bw_20db_swing | at least 100 kHz | 1142 | 793.2 (ss_cold g40=0 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| bw_40db_swing | at least 100 kHz | 172.3 | 128.6 (ss_cold g40=1 vout=0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
+| pm_20db_swing | at least 50 deg | 76.73 | 60.92 (fs_hot g40=0 vout=-0.15) | met, OUT at REF - 150 mV and REF + 150 mV |
 | wires_rin | at most 5 ohm | 1.292 | 1.292 (tt) | met |
 | wires_rfb | at most 50 ohm | 2.523 | 2.523 (tt) | met |
 
@@ -74,13 +74,15 @@ The table is printed by `python3 -m abocfia.results_table` from the run's
 output level at which a bandwidth or phase-margin row is taken, and a miss that runs outside CI found in
 a row that CI's run meets. Every row is met at the locked corners, the bandwidth and phase-margin rows
 also with OUT held at REF - 150 mV and REF + 150 mV (the swing rows), and `signoff run
-signoff/abocfia.toml` ends SIGNOFF PASS. The narrowest margins are `noise_40db` at ff_hot (43.33
-nV/rtHz against 45), `pm_20db_swing` at fs_hot (59.8 deg against 50) and `bw_40db_swing` at sf_cold
-with OUT at REF + 150 mV (120.1 kHz against 100), where gm_fb's top cascode works near triode (the Top
-source section). `cmrr_40db` reads 93.4 dB least, at fs_hot, and M1 keeps at least 4.4 U_T of Vsd at
-every corner (the D path section). Over 100 further draws at each cold corner (`make cmrr-tail`, commit
-146dbab) the least was 96.75 dB at sf_cold and 96.33 dB at ss_cold. The CMRR stretch row (at least 90
-dB) is met, and the noise stretch row (43.33 nV/rtHz against 30) is missed. `model_agree` compares the behavioural model with the transistors, and
+signoff/abocfia.toml` ends SIGNOFF PASS. The narrowest margins are `noise_40db` at ff_hot (43.57
+nV/rtHz against 45), `pm_20db_swing` at fs_hot (60.92 deg against 50) and `bw_40db_swing` at ss_cold
+with OUT at REF + 150 mV (128.6 kHz against 100, the Top source section); at the crossings outside CI
+that row reads 110.4 kHz least (the Crossings section).
+`cmrr_40db` reads 94.03 dB least, at fs_hot, and M1 keeps at least 4.4 U_T of Vsd at every corner (the
+D path section). Over 100 further draws at each cold corner (`make cmrr-tail` at commit 146dbab, before
+gm_fb's booster change and not rerun since) the least was 96.75 dB at sf_cold and 96.33 dB at ss_cold.
+The CMRR stretch row (at least 90 dB) is met, and the noise stretch row (43.57 nV/rtHz against 30) is
+missed. `model_agree` compares the behavioural model with the transistors, and
 the logic rows come from the Icarus bench and the routed ctrl (the table's tt column holds their one
 run).
 `doc/datasheet.md` carries the same figures with the curves and the error budget.
@@ -109,7 +111,8 @@ sweep on a working copy, commit 2c35528).
 
 `make cmrr-tail` runs the same bench in the 40 dB range over 100 further fixed-seed draws (seed 1,
 samples 10001 to 10100) at sf_cold and ss_cold, outside CI, with gm_in and gm_fb extracted. At commit
-146dbab the least was 96.75 dB at sf_cold and 96.33 dB at ss_cold, both at sample 10042, with a median
+146dbab, before gm_fb's booster change of commit 3126536 (not rerun since), the least was 96.75 dB at
+sf_cold and 96.33 dB at ss_cold, both at sample 10042, with a median
 of 107.2 dB and a tenth percentile of 101.7 dB at sf_cold. With the cascode gate on a diode from S
 (commit ddbc1ed) the least was 76.86 dB at sf_cold and 77.92 dB at ss_cold, with a median of 89.3 dB and
 a tenth percentile of 80.8 dB at sf_cold. A device added to or taken from a block changes which draw
@@ -132,8 +135,8 @@ terms of M1 are each 89 to 91 dB and of
 opposite sign, because g_m·r_ds in weak inversion does not depend on the current, and M1C's pair cancels
 alike, so the total lies 31 to 40 dB above them. kc is 1.0008 to 1.0009, since S follows the input by a
 little less than 1, and differs between the sides by a few 1e-7 under the imbalance. With gm_in and
-gm_fb extracted the model agrees with the transistors within 0.031 dB at every locked corner (121.4 to
-129.8 dB, the `model` rows of the signoff run at commit 146dbab).
+gm_fb extracted the model agrees with the transistors within 0.027 dB at every locked corner (122.3 to
+132.5 dB, the `model` rows of the signoff run at commit 79ceb1e).
 `model/README.md` gives the mapping of the follower onto the analysis and the parameters, and
 `doc/attempts/model_agree.md` the five attempts.
 
@@ -171,11 +174,11 @@ Magic's extracted netlist, loaded by the other blocks as schematics (`benches/ss
 
 | block | area | DRC | LVS | ssf overshoot, worst | plot |
 |---|---|---|---|---|---|
-| gm_in | 96,411 um2 | no error | match | 0.59 % at fs_hot | `doc/gm_in_layout.png` |
-| gm_fb | 142,117 um2 | no error | match | 4.12 % at fs_hot, 40 dB range | `doc/gm_fb_layout.png` |
+| gm_in | 96,411 um2 | no error | match | 0.53 % at fs_hot | `doc/gm_in_layout.png` |
+| gm_fb | 142,117 um2 | no error | match | 4.63 % at fs_hot, 40 dB range | `doc/gm_fb_layout.png` |
 
 The figures are from `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_fb.toml` in a checkout
-of commit 146dbab. Both end SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with
+of commit 79ceb1e. Both end SIGNOFF PASS, and the overshoot is simulated on Magic's extracted netlist with
 capacitance only.
 Antenna and density rules are not run by signoff.
 
@@ -264,7 +267,7 @@ side, against 0.1 % of R_in (5 ohm) and of R_fb in the 20 dB range (50 ohm).
 | gm_in, R_in's ends (`rin`) | 1.28 ohm | 1.29 ohm | 5 ohm |
 | gm_fb, R_fb's 20 dB taps (`rfb`) | 2.52 ohm | 2.52 ohm | 50 ohm |
 
-The figures are from the `wires` bench of the signoff run at commit 146dbab, and equal those of the
+The figures are from the `wires` bench of the signoff run at commit 79ceb1e, and equal those of the
 layouts of commits 7a6c892 (gm_in) and c0b251a (gm_fb), whose R_in and R_fb wiring is unchanged. The gm_in layout of commit
 768612e read 35.0 and 35.5 ohm by the same bench. Magic gives each 2.85 um unit about 5.2 ohm from its
 terminal to the head's metal, which the figure includes, although the kit's model of the unit already
@@ -288,7 +291,7 @@ The p net's coupling to a net is compared with the n net's coupling to that net'
 against dn to bp). A name whose last letter before any trailing digits is p or P pairs with the same
 name with n or N (sp and sn, lp1 and ln1, IOP and ION). SENSE and REF pair by name, vn (the nMOS bias)
 pairs with nothing, and R_fb's inner nodes mirror as r1 and r97. A missing partner fails the target.
-From `make balance` on the layouts of commit 146dbab, every pair of gm_fb agrees within 1 % but IOP and
+From `make balance` on the layouts of commit 3126536, every pair of gm_fb agrees within 1 % but IOP and
 ION (49.3 and 48.4 fF, 1.9 %), and SENSE and REF, which also drive M1C's gates, read 326.9 and 326.4 fF.
 In gm_in every pair agrees within 2 % (INP and INN 313.2 and 313.7 fF, with M1C's gates) but three:
 ap and an (66.6 and 68.7 fF, 3.1 %) and kp and kn (102.9 and 106.0 fF, 3.0 %), the booster nodes, and
@@ -383,38 +386,38 @@ which holds D near 0.42 V at fs with the passives low and high alike. gm_fb is c
 
 Saturation margin (|Vds| - |Vdsat|, in mV) of the D path of gm_in's P side, from `benches/op.sp`
 (`signoff sim signoff/abocfia.toml op --corner CORNER --schematic --samples 0 --at vcm=0.2,0.5`, and
-`crossings/abocfia.toml` for the crossings), schematic, no mismatch, at commit 146dbab. A weak-inversion
+`crossings/abocfia.toml` for the crossings), schematic, no mismatch, at commit 3126536. A weak-inversion
 device's Vdsat is about 1.7 U_T (34 mV at -40 C, 55 mV at 105 C), so its Vds in U_T follows from the
 margin.
 
 | corner | vcm (V) | M1 | M1C | sink cascode | sink |
 |---|---|---|---|---|---|
-| tt | 0.2 | 92 | 303 | 218 | 40 |
-| tt | 0.5 | 100 | 597 | 215 | 40 |
-| ss_cold | 0.2 | 87 | 417 | 359 | 43 |
-| ss_cold | 0.5 | 95 | 712 | 357 | 43 |
-| sf_cold | 0.2 | 92 | 500 | 307 | 41 |
-| sf_cold | 0.5 | 100 | 794 | 305 | 41 |
-| fs_hot | 0.2 | 90 | 97 | 122 | 38 |
-| fs_hot | 0.5 | 99 | 392 | 119 | 38 |
-| ff_hot | 0.2 | 96 | 174 | 75 | 36 |
-| ff_hot | 0.5 | 105 | 468 | 72 | 36 |
-| ss_cold_rlow | 0.2 | 88 | 428 | 347 | 43 |
-| ss_cold_rlow | 0.5 | 95 | 723 | 345 | 42 |
-| sf_cold_rhigh | 0.2 | 92 | 494 | 314 | 41 |
-| sf_cold_rhigh | 0.5 | 100 | 788 | 312 | 41 |
-| fs_hot_rhigh | 0.2 | 90 | 99 | 122 | 38 |
-| fs_hot_rhigh | 0.5 | 99 | 394 | 118 | 38 |
-| ss_cold_highv | 0.2 | 87 | 415 | 361 | 43 |
-| ss_cold_highv | 0.5 | 95 | 709 | 359 | 43 |
-| ff_hot_lowv | 0.2 | 96 | 172 | 77 | 36 |
-| ff_hot_lowv | 0.5 | 105 | 465 | 74 | 36 |
+| tt | 0.2 | 92 | 305 | 215 | 40 |
+| tt | 0.5 | 100 | 600 | 212 | 40 |
+| ss_cold | 0.2 | 87 | 420 | 356 | 43 |
+| ss_cold | 0.5 | 95 | 715 | 354 | 43 |
+| sf_cold | 0.2 | 92 | 503 | 304 | 41 |
+| sf_cold | 0.5 | 100 | 797 | 302 | 41 |
+| fs_hot | 0.2 | 90 | 100 | 119 | 38 |
+| fs_hot | 0.5 | 99 | 395 | 116 | 38 |
+| ff_hot | 0.2 | 96 | 177 | 72 | 36 |
+| ff_hot | 0.5 | 105 | 471 | 69 | 36 |
+| ss_cold_rlow | 0.2 | 88 | 431 | 344 | 42 |
+| ss_cold_rlow | 0.5 | 95 | 726 | 342 | 42 |
+| sf_cold_rhigh | 0.2 | 92 | 497 | 311 | 41 |
+| sf_cold_rhigh | 0.5 | 100 | 791 | 309 | 41 |
+| fs_hot_rhigh | 0.2 | 90 | 102 | 119 | 38 |
+| fs_hot_rhigh | 0.5 | 99 | 396 | 115 | 38 |
+| ss_cold_highv | 0.2 | 87 | 417 | 359 | 43 |
+| ss_cold_highv | 0.5 | 95 | 712 | 356 | 43 |
+| ff_hot_lowv | 0.2 | 96 | 175 | 74 | 36 |
+| ff_hot_lowv | 0.5 | 105 | 469 | 71 | 36 |
 
 Every device is in saturation. M1 keeps at least 87 mV over its Vdsat (about 6.0 U_T of Vsd) at the
-cold corners and 90 mV (4.4 U_T) at the hot ones, and M1C at least 97 mV (4.7 U_T) at fs_hot with a
-common mode of 0.2 V. The sink cascode, in moderate inversion, keeps at least 72 mV at ff_hot, and the
-sinks at least 36 mV at ff_hot and ff_hot_lowv. gm_fb's devices have at least as much (M1 91 mV, M1C
-235 mV, the sink cascode 73 mV and the sink 36 mV). The same bench prints the margins of both blocks as
+cold corners and 90 mV (4.4 U_T) at the hot ones, and M1C at least 100 mV (4.8 U_T) at fs_hot with a
+common mode of 0.2 V. The sink cascode, in moderate inversion, keeps at least 69 mV at ff_hot, and the
+sinks at least 36 mV at ff_hot and ff_hot_lowv. gm_fb's devices have as much (M1 91 mV, M1C 239 mV,
+the sink cascode 69 mV and the sink 36 mV). The same bench prints the margins of both blocks as
 `sat_*` figures and their least as `sat_least_mv`.
 
 CMRR in the 40 dB range, schematic, no mismatch, from the `cmrr` bench (trimmed at 27 C, read at the
@@ -563,16 +566,13 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib),
 checks for ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus, OpenROAD and signoff, runs
-`make test` and prints `signoff/pending`. In a clean clone of commit 146dbab with an empty HOME and a
-copy of `../shared` beside it, with nothing else running, `.ci/run` exited 0 in 1829 s of wall time on 8
-cores and 214 CPU-minutes (210.9 user and 3.4 sys, from `time`), 1504 s of it in the `spec` check of
-`signoff/abocfia.toml`. All three configurations ended SIGNOFF PASS, 197 tests passed and
-`signoff/pending` was empty. Its `values.csv` is the one behind the results table. A fresh clone of
-commit 650f54c (comments and documents changed since) with no `../shared` beside it, so that its lock
-check read N/A, exited 0 in 1885 s and 222 CPU-minutes (218.1 user and 3.6 sys), with the same
-`values.csv`. That is over the 25
-minutes and 150 CPU-minutes that CI aims at, and on two cores it would take about 110 minutes, near CI's
-limit of 120. The clean clones of commits ca737c8 and 4a0d701 took 2280 and 2236 s and 272 and 271
+`make test` and prints `signoff/pending`. In a clean clone of commit 79ceb1e with an empty HOME and a
+read-only copy of `../shared` beside it, with nothing else running, `.ci/run` exited 0 in 2129 s of wall
+time on 8 cores and 244 CPU-minutes (239.8 user and 4.0 sys, from `time`), 1714 s of it in the `spec`
+check of `signoff/abocfia.toml`. All three configurations ended SIGNOFF PASS, the lock check passed, 197
+tests passed and `signoff/pending` was empty. Its `values.csv` is the one behind the results table. That
+is over the 25 minutes and 150 CPU-minutes that CI aims at, and on two cores it would take about two
+hours, at CI's limit of 120 minutes. Earlier clean clones took 1829 to 2280 s and 214 to 272
 CPU-minutes on the same machine, and the cold corners take two to three times as long a run as tt. No
 cut of the run's time is made yet.
 
