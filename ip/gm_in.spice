@@ -14,9 +14,9 @@ XTP1 xp IB VDD VDD sky130_fd_pr__pfet_01v8 W=328 L=2 nf=16 ad=47.56 as=53.5 pd=3
 XTP2 sp kp xp VDD sky130_fd_pr__pfet_01v8 W=160 L=0.26 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 ; top cascode, short for little gate charge at kp, which the booster must move as S swings, most of all with this device near triode at the top of the swing at -40 C
 XTP3 ap vx xp VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; common-gate booster, senses xp against vx
 XTP4 kp IB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.3 uA booster load, sets the booster current
-XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; booster mirror, narrow so the ap pole sits at 4.5 MHz or more, above the booster crossover; 10 um long, since its flicker reaches S
+XTP5 ap ap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; booster mirror, narrow so the ap pole sits at 4.5 MHz or more on the schematic, above the booster crossover; 10 um long, since its flicker reaches S
 XTP6 kp ap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverts the booster current onto the cascode gate
-XCKP kp VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; booster dominant pole, 0.2 pF, so the booster crosses over at 1.6 to 2.7 MHz with 60 deg or more at every corner
+XCKP kp VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; booster dominant pole, 0.2 pF, so the booster crosses over at 1.6 to 2.7 MHz with 60 deg or more at every corner on the schematic, and at 1.4 to 1.8 MHz with 50.7 deg or more with gm_in extracted
 XM1P cp INP sp sp sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=40 ad=145 as=152.2 pd=1012 ps=1062 ; deep weak inversion for top headroom at 0.5 V
 XM1CP dp INP cp cp sky130_fd_pr__pfet_01v8 W=3500 L=0.26 nf=140 ad=507.5 as=514.75 pd=3541.2 ps=3591.8 ; gate on the input beside M1's: M1's Vsd is the difference of their Vsg, about 6 U_T at -40 C and 4.5 U_T at 105 C, and follows neither the common mode nor the signal
 XSCP dp vnc bp VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; sink cascode, r_ds at D sets g_S; wide for a low Vdsat at ff_hot

@@ -353,18 +353,24 @@ current. With OUT at REF + 150 mV, SENSE sits at 0.5 V and gm_fb's S at about 1.
 and -40 C, so XTP1 and XTP2 share about 147 mV, XTP2 works near triode, and the booster must move kp
 with S to hold the current. The charge that moves kp, and XTP1's small r_ds near its own knee, make the
 top source look from S like a capacitor, which sets a pole with R_fb. XTP2 is therefore short (160/0.26
-um) for little gate charge, and the mirrors are narrow (0.42/10 um) so the ap pole sits at 4.5 MHz or
-more. gm_fb's booster runs at 0.42 uA (XTP4 at 15/4 um, 1.5 times gm_in's 0.3 uA), which puts xp 96 mV
+um) for little gate charge, and the mirrors are narrow (0.42/10 um) so the ap pole sits at 7.4 MHz or
+more with device capacitance alone. gm_fb's booster runs at 0.42 uA (XTP4 at 15/4 um, 1.5 times gm_in's 0.3 uA), which puts xp 96 mV
 (4.8 U_T) below VDD at -40 C and 145 mV (4.4 U_T) at 105 C and leaves XTP2 50 mV at the top of the
 swing at sf, -40 C. A 0.3 pF MIM from kp to VDD (XCKP, XCKN; 0.2 pF in gm_in, whose S moves only with
 the common mode) is the booster's dominant pole. A Tian probe at XTP2's gate in gm_fb, on a copy of the
-schematic of commit 3126536 at both ends of the swing, reads the booster's crossover at 2.1 to 3.2 MHz with at least 62.1
-degrees at the locked corners and 59.7 degrees at the crossings (ss, 1.62 V, -40 C, passives low).
+schematic of commit 3126536 at both ends of the swing, reads the booster's crossover at 2.1 to 3.2
+MHz with at least 62.1 degrees at the locked corners and 59.7 degrees at the crossings (ss, 1.62 V, -40 C, passives low).
+With gm_fb extracted the same probe (in a copy of the swing bench's run folders, commit 3126536) reads
+1.5 to 2.0 MHz and at least 41.7 degrees, at fs_hot, and 41.2 degrees with the booster of commit
+d3ce26a: the drawn ap net carries about 108 fF of wiring, 28 fF of it to kp and 23 fF to sp, which
+brings the ap pole near the crossover. gm_in extracted reads at least 50.7 degrees at the locked corners
+with OUT at REF. The closed-loop rows hold with these margins, and the layout of ap is not yet
+changed (doc/failures.md).
 Seen from S at sf_cold with OUT at REF + 150 mV, the top source looks like 0.90 pF at 100 kHz, and kp
 moves 0.36 of S's move (a 0 V source in XTP2's drain on a copy of the schematic). Extracted, the 40 dB
 bandwidth with OUT at REF + 150 mV holds 140.2 kHz at sf_cold and 110.4 kHz at sf, 1.62 V, -40 C with
-the passives high (`signoff sim crossings/abocfia.toml swing --corner CORNER`, commit 3126536), and the noise at
-ff_hot reads 43.57 nV/rtHz.
+the passives high (`signoff sim crossings/abocfia.toml swing --corner CORNER`, commit 3126536), and
+the noise at ff_hot reads 43.57 nV/rtHz.
 
 ## D path
 

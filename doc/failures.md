@@ -402,3 +402,16 @@ degrees (schematic, every corner and crossing at both ends of the swing). The to
 0.96 pF from S in this case. Extracted, the 40 dB bandwidth with OUT at REF + 150 mV reads 110.4 kHz
 here and 140.2 kHz at sf_cold, the noise at ff_hot 43.57 nV/rtHz (43.33 before), and the feedback
 follower's overshoot at ss, 1.62 V, -40 C with the passives low 12.8 % (12.1 % before; commit 3126536).
+
+## Booster margin with the drawn ap net
+
+The booster loop's phase margin had been read only on the schematic. A Tian probe at the top
+cascode's gate in a copy of the swing bench's run folders, with gm_fb extracted (commit 3126536, locked
+corners, both ends of the swing), reads 1.5 to 2.0 MHz of crossover and 41.7 to 59.9 degrees, least at
+fs_hot, where the schematic reads 62.1 degrees or more. The booster of commit d3ce26a read 41.2 degrees
+there, so the faster booster did not cause it. gm_in extracted reads 50.7 to 55.3 degrees. The cause is
+the drawn ap net: about 108 fF of wiring (35 fF to VSS, 28 fF to kp, 23 fF to sp, 15 fF to vx) against
+about 47 fF of device capacitance, which brings the ap pole from 7.4 MHz or more down near the
+crossover. Every closed-loop row holds with it (bandwidth, phase margin, `ssf`, `tran`, start-up, extracted). Not
+fixed: a shorter ap track away from kp and sp in the layouts is the next step, with this probe rerun
+extracted after it.
