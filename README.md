@@ -579,8 +579,8 @@ check of `signoff/abocfia.toml`. All three configurations ended SIGNOFF PASS, th
 tests passed and `signoff/pending` was empty. Its `values.csv` is the one behind the results table. A
 fresh clone of commit b135795 (comments and documents changed since), with no `../shared` beside it so
 that its lock check read N/A, exited 0 in 1822 s and 216 CPU-minutes (212.4 user and 3.5 sys), with the
-same `values.csv`. That is over the 25 minutes and 150 CPU-minutes that CI aims at, and on two cores it would take about two
-hours, at CI's limit of 120 minutes. Earlier clean clones took 1829 to 2280 s and 214 to 272
+same `values.csv`. That is over the 25 minutes and 150 CPU-minutes that CI aims at, and on two cores
+the two runs would take about 108 and 122 minutes, at CI's limit of 120. Earlier clean clones took 1829 to 2280 s and 214 to 272
 CPU-minutes on the same machine, and the cold corners take two to three times as long a run as tt. No
 cut of the run's time is made yet.
 
